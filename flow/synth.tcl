@@ -5,7 +5,7 @@ yosys -import
 set lib $::env(LIB)
 set out $::env(OUT)
 read_liberty -lib $lib
-read_slang rtl/tiq5_encoder.sv rtl/tiq5_logic.sv --top tiq5_logic
+read_slang rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv --top tiq5_logic
 hierarchy -check -top tiq5_logic
 synth -top tiq5_logic -flatten
 dfflibmap -liberty $lib

@@ -67,12 +67,9 @@ module tiq5_logic (
   assign TRK  = ~trk_n_q;
   assign TRKB = trk_n_q;
 
-  // Gray -> binary from the register: b4 = g4, b(i) = b(i+1) ^ g(i).
+  // Gray -> binary from the register.
   logic [4:0] bin;
-  always_comb begin
-    bin[4] = gray_q[4];
-    for (int i = 3; i >= 0; i--) bin[i] = bin[i+1] ^ gray_q[i];
-  end
+  tiq5_gray2bin u_g2b (.gray(gray_q), .bin(bin));
   assign CODE = bin;
 
   // Serial output: bit cnt of the registered word in cycles 0-4 (LSB first).
