@@ -22,6 +22,11 @@ class _VectorInfo(C.Structure):
                 ("v_length", C.c_int)]
 
 
+# Lines that void a run wherever they are printed: the co-simulation did not start or lost ports.
+_FATAL_ANYWHERE = ("unable to open input file", "can not be reused", "co-simulator input counts",
+                   "co-simulator output counts")
+
+
 class SpiceError(RuntimeError):
     """ngspice reported an error, or a result it should have made is missing."""
 
@@ -44,6 +49,7 @@ class Session:
         self.lib = C.CDLL(name)
         self.lines = []
         self.errors = []
+        self.cosim_over = False     # set once a reset has ended the co-simulation on purpose
         self.log = open(log_path, "a") if log_path else None
         self._cb = (_SendChar(self._on_char), _SendStat(lambda *a: 0),
                     _Exit(self._on_exit), _SendData(0), _SendInit(0), _BGRun(lambda *a: 0))
@@ -59,7 +65,9 @@ class Session:
             self.log.write(line + "\n")
         body = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
         low = body.lower()
-        if line.startswith("stderr") and any(m in low for m in _ERROR_MARKS):
+        if not self.cosim_over and any(m in low for m in _FATAL_ANYWHERE):
+            self.errors.append(body)
+        elif line.startswith("stderr") and any(m in low for m in _ERROR_MARKS):
             if "warning" not in low:
                 self.errors.append(body)
         return 0
@@ -81,7 +89,8 @@ class Session:
         """What the kit's and the sign-off's start-up file do: one thread, the kit's OSDI models."""
         osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
         for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
-                     f"osdi {osdi}/psp103.osdi", f"osdi {osdi}/r3_cmc.osdi"):
+                     f"osdi {osdi}/psp103.osdi", f"osdi {osdi}/psp103_nqs.osdi",
+                     f"osdi {osdi}/r3_cmc.osdi", f"osdi {osdi}/mosvar.osdi"):
             self.cmd(line)
 
     def load(self, deck_path):

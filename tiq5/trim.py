@@ -110,13 +110,14 @@ def _search(plant):
     return TrimResult(code=chosen, in_reach=True, reads=reads)
 
 
-def t16_sampled(plant, lo_mv, hi_mv, approach, steps):
+def t16_sampled(plant, lo_mv, hi_mv, approach, steps, read=read_code):
     """T16 in sampled mode by bisection between lo_mv (reads <= 15) and hi_mv (reads >= 16);
-    each read comes after a conversion at the bottom ('up') or top ('down') of the range."""
+    each read comes after a conversion at the bottom ('up') or top ('down') of the range.
+    read(plant) gives the code of the input last set (by default through the serial words)."""
     for _ in range(steps):
         mid = 0.5 * (lo_mv + hi_mv)
         plant.set_input(mid, approach=approach)
-        if read_code(plant) >= 16:
+        if read(plant) >= 16:
             hi_mv = mid
         else:
             lo_mv = mid

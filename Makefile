@@ -1,0 +1,52 @@
+# tiq5: 5-bit TIQ flash ADC on IHP SG13G2.
+#   make sim    the main job: the whole converter at typical, trimmed; transitions, offset, DNL,
+#               and a PNG of the transfer (docs/transfer_tt.png)
+#   make test   the tests: pytest, the logic bench, the sign-off run, then the pending list
+PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT      = $(PDK_ROOT)/ihp-sg13g2
+STDV     = $(KIT)/libs.ref/sg13g2_stdcell/verilog
+LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+B        = build/logic
+RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
+
+.PHONY: all logic sim test pytest logic-bench signoff pending clean
+all: logic
+
+logic: $(B)/tiq5_logic_cosim.vvp $(B)/tiq5_logic.spice
+
+# The logic's RTL for d_cosim (Icarus), with the kit's cell models for the clock gate.
+$(B)/tiq5_logic_cosim.vvp: rtl/tiq5_logic_cosim.sv $(RTL)
+	mkdir -p $(B)
+	iverilog -g2012 -o $@ -s tiq5_logic_cosim rtl/tiq5_logic_cosim.sv $(RTL) \
+	  $(STDV)/sg13g2_stdcell.v $(STDV)/sg13g2_udp.v 2>&1 | { grep -v '^.*sorry:' || true; }
+	test -s $@
+
+# The synthesised logic as the kit's standard-cell transistors (generated, never committed).
+$(B)/tiq5_logic.spice: flow/synth.tcl flow/netlist_spice.py $(RTL)
+	mkdir -p $(B)
+	TMPDIR=/tmp LIB=$(LIB) OUT=$(B) yosys -q -c flow/synth.tcl > $(B)/synth.log 2>&1 || { tail -20 $(B)/synth.log; exit 1; }
+	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@
+
+sim: logic
+	$(PYTHON) benches/make_sim.py
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+logic-bench: logic
+	signoff sim signoff/tiq5.toml logic
+
+signoff: logic
+	signoff run signoff/tiq5.toml
+
+pending:
+	@echo "--- signoff/pending: figures not yet met, parts not built yet ---"
+	@cat signoff/pending
+
+test: logic
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+	signoff run signoff/tiq5.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
+
+clean:
+	rm -rf build
