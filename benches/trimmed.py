@@ -19,16 +19,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tiq5 import deck, plant, transfer, trim  # noqa: E402
-from tiq5.ngspice import Session  # noqa: E402
+from tiq5 import deck, part, plant, transfer, trim  # noqa: E402
+from tiq5.part import TRIM_TEMP, TRIM_VDD, say  # noqa: E402
 
-TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 BISECT_STEPS = 12            # 120 mV window -> 0.03 mV
 WINDOW_MV = (400.0, 520.0)
-
-
-def say(name, value):
-    print(f"{name} = {value}", flush=True)
 
 
 def t16(sp, approach):
@@ -38,19 +33,7 @@ def t16(sp, approach):
 
 def main():
     env = deck.Env()
-    s = Session(os.path.join(env.dir, "ngspice.log"))
-    s.init_kit()
-    text = deck.converter(deck.header_at(env.header_text, TRIM_TEMP, TRIM_VDD), env.netlist,
-                          env.dir, mode=0, trim=trim.UNTRIMMED, pd=1)
-    path = os.path.join(env.dir, "trimmed.cir")
-    with open(path, "w") as f:
-        f.write(text)
-    s.load(path)
-
-    lp = plant.LogicPlant(s, TRIM_VDD)
-    result = trim.search(lp)
-    say("trim_code", result.code)
-    say("trim_in_reach", int(result.in_reach))
+    s, result = part.trimmed(env, "trimmed")
     say("trim_reads", len(result.reads))
 
     before = plant.SampledPlant(s, trim.UNTRIMMED, TRIM_VDD, TRIM_TEMP, env.dir)

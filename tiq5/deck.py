@@ -73,10 +73,10 @@ def vvp_path(run_dir):
     return "tiq5_logic_cosim.vvp"
 
 
-def converter(header, netlist, run_dir, mode=0, vin_mv=460.0, trim=16, pd=1, vin_source=None):
-    """The deck text. vin_source replaces the DC input (e.g. a PWL ramp)."""
+def converter(header, netlist, run_dir, mode=0, vin_mv=460.0, trim=16, pd=1, ramp=None):
+    """The deck text. The input is VIN (DC, swept by the static transfer) in series with VRAMP
+    (0 V, or the waveform `ramp` that adds to it, e.g. a PWL starting at 0)."""
     bits = [(trim >> i) & 1 for i in range(5)]
-    vin = vin_source or f"dc {vin_mv / 1000.0:.6f}"
     lines = [
         "* tiq5 converter bench: core + logic RTL (d_cosim)",
         header.rstrip("\n"),
@@ -85,7 +85,8 @@ def converter(header, netlist, run_dir, mode=0, vin_mv=460.0, trim=16, pd=1, vin
         f".param mode={mode}",
         "VDD vdd 0 dc {vdd}",
         "VREF vref 0 dc {vref}",
-        f"VIN vsrc 0 {vin}",
+        f"VIN vsrc0 0 dc {vin_mv / 1000.0:.6f}",
+        f"VRAMP vsrc vsrc0 {ramp or 'dc 0'}",
         "RSRC vsrc vin 10k",                      # the sensor's source resistance
         f"VCLK clk01 0 pulse(0 1 0 1n 1n {CLK_NS / 2 - 1}n {CLK_NS}n)",
         "BCLK clk 0 v = v(clk01) * v(vdd)",
