@@ -7,10 +7,11 @@ not decide within the 250 ns hold, so that a conversion after a large step keeps
 2. At the row's supply and temperature: the static transfer, rising and falling (TRK = 1, DC
    sweep, RTL encoder), gives each code's mid-point input (half an LSB from both its
    transitions; the end codes half an LSB outside T1 and T31).
-3. For every code and both directions: one conversion at the far end of the window (620 mV for
-   a falling step, 300 mV for a rising one), then one at the mid-point; the code captured at the
-   end of the second conversion's hold (frame timing of the logic, RTL encoder) must equal the
-   static code at that input in the sweep of the same direction.
+3. For every code, the full-scale step that crosses most comparators: codes 0-15 are approached
+   from 620 mV (a falling step: the low comparators must all flip back), codes 16-31 from 300 mV
+   (a rising step). One conversion at the far end, then one at the mid-point; the code captured
+   at the end of the second conversion's hold (frame timing of the logic, RTL encoder) must equal
+   the static code at that input in the sweep of the same direction.
 Prints mismatches (conversions that differ), the worst code distance, and the checks made.
 """
 import bisect
@@ -57,6 +58,8 @@ def main():
         f.write("direction,code,input_mv,static,sampled\n")
         for direction, sw in sweeps.items():
             for c, mv in sorted(midpoints(transfer.transitions(sw)).items()):
+                if (c < 16) != (direction == "down"):
+                    continue
                 want = static_code(sw, mv)
                 got = sp.convert(mv, approach=direction)
                 checks += 1

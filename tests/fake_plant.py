@@ -19,6 +19,8 @@ class FakePlant:
         self.came_from_above = False
         self.last_code = 0
         self.trims_set = []
+        self.changed = True                     # the next word is the stale one
+        self.served = 0                         # words of a fixed list already served
 
     def t16(self, trim=None):
         trim = self.trim if trim is None else trim
@@ -35,11 +37,13 @@ class FakePlant:
             raise ValueError(f"TRIM {code} does not exist")
         self.trim = code
         self.trims_set.append(code)
+        self.changed = True
 
     def set_input(self, mv, approach=None):
         if approach is not None:
             self.came_from_above = approach == "down"
         self.vin = mv
+        self.changed = True
 
     @staticmethod
     def word(code):
@@ -47,8 +51,13 @@ class FakePlant:
 
     def read_words(self, n):
         if self.words is not None:
-            return list(self.words[:n])
-        first = {"previous": self.last_code, "zero": 0, "full": 31}[self.stale]
+            out = list(self.words[self.served:self.served + n])
+            self.served += len(out)
+            return out
         c = self.code()
+        out = [self.word(c)] * n
+        if self.changed and n:
+            out[0] = self.word({"previous": self.last_code, "zero": 0, "full": 31}[self.stale])
+            self.changed = False
         self.last_code = c
-        return [self.word(first)] + [self.word(c)] * (n - 1)
+        return out

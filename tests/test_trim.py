@@ -57,7 +57,8 @@ def test_two_equal_words_needed():
 
 def test_absent_read_stops_without_trim():
     w = FakePlant.word
-    plant = FakePlant(T.MID_MV, words=[w(16), None, w(16), w(16), w(16), w(16)])
+    # enough good words follow that only the absent ones can stop the search
+    plant = FakePlant(T.MID_MV, words=[w(16), None, None] + [w(16)] * 40)
     got = None
     try:
         T.search(plant)
@@ -77,7 +78,7 @@ def test_short_read_stops():
 @pytest.mark.parametrize("bad", ["01x01", "0110", "011011", "01z10"])
 def test_garbled_read_stops_without_trim(bad):
     w = FakePlant.word
-    plant = FakePlant(T.MID_MV, words=[w(16), bad, bad, bad, bad, bad])
+    plant = FakePlant(T.MID_MV, words=[w(16)] + [bad] * 40)
     got = None
     try:
         T.search(plant)

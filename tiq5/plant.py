@@ -11,6 +11,8 @@ loaded once; then:
   - static_sweep: mode 2, TRK held at 1, a DC sweep of the input; codes by the RTL encoder.
 """
 import bisect
+import sys
+import time
 
 from . import encoder
 from .deck import CLK_NS, FRAME_NS, T
@@ -30,6 +32,7 @@ class Transient:
         self.tstop_s = tstop_s
         self.started = False
         self.now = 0.0
+        self.t0 = time.time()
 
     def run_to(self, t):
         self.s.cmd("delete all")
@@ -44,6 +47,7 @@ class Transient:
         if tv[-1] < t:
             raise SpiceError(f"transient stopped at {tv[-1]:.4g} s before {t:.4g} s")
         self.now = tv[-1]
+        sys.stderr.write(f"transient at {self.now * 1e6:.3f} us, {time.time() - self.t0:.1f} s\n")
 
     def sample(self, name, t):
         """The value of a vector at time t (the first point at or after t)."""

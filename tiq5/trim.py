@@ -59,15 +59,21 @@ def decode_word(word):
 
 
 def read_code(plant):
-    """One code: the first word after a change dropped, then two equal words in a row."""
-    words = plant.read_words(MAX_WORDS)
+    """One code: the first word after a change dropped, then words until two equal ones come in
+    a row (three words at least, MAX_WORDS at most)."""
+    words = plant.read_words(3)
     if len(words) < 3:
-        raise TrimError(f"absent read: {len(words)} words where {MAX_WORDS} were asked")
+        raise TrimError(f"absent read: {len(words)} words where 3 were asked")
     codes = [decode_word(w) for w in words[1:]]
-    for a, b in zip(codes, codes[1:]):
-        if a == b:
-            return a
-    raise TrimError(f"no two equal words in a row: {codes}")
+    while codes[-1] != codes[-2]:
+        if len(words) >= MAX_WORDS:
+            raise TrimError(f"no two equal words in a row: {codes}")
+        more = plant.read_words(1)
+        if len(more) != 1:
+            raise TrimError("absent read: no word where one was asked")
+        words += more
+        codes.append(decode_word(more[0]))
+    return codes[-1]
 
 
 def code_at(plant, trim, reads):
