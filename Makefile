@@ -10,7 +10,7 @@ LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 B        = build/logic
 RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
 
-.PHONY: all logic sim test pytest logic-bench signoff pending clean
+.PHONY: all deps logic sim test pytest logic-bench signoff pending clean
 all: logic
 
 logic: $(B)/tiq5_logic_cosim.vvp $(B)/tiq5_logic.spice
@@ -28,7 +28,11 @@ $(B)/tiq5_logic.spice: flow/synth.tcl flow/netlist_spice.py $(RTL)
 	TMPDIR=/tmp LIB=$(LIB) OUT=$(B) yosys -q -c flow/synth.tcl > $(B)/synth.log 2>&1 || { tail -20 $(B)/synth.log; exit 1; }
 	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@
 
-sim: logic
+# Python packages the project imports (pytest for the tests, matplotlib for the plots).
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+sim: deps logic
 	$(PYTHON) benches/make_sim.py
 
 pytest:
@@ -44,7 +48,7 @@ pending:
 	@echo "--- signoff/pending: figures not yet met, parts not built yet ---"
 	@cat signoff/pending
 
-test: logic
+test: deps logic
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 	signoff run signoff/tiq5.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
 
