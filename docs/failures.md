@@ -1,0 +1,88 @@
+# Design failures
+
+Each failure met while building tiq5, with its cause and its fix. Where a limit is still missed,
+the attempts at it are listed. Figures name the run that made them; "block bench" means the
+block's own first-cut deck, run alone at the corner named while the block was designed, before it
+joined the converter (those decks are not kept in the project; the converter's benches judge the
+blocks now).
+
+## Sample switch (sample_hold)
+
+- **R_on rose with width past about 16 um a finger** (block bench, ss_cold). A 24 um single-finger
+  PMOS gave a higher R_on than a 16 um one: the PSP card misbehaves for very wide single fingers.
+  Fix: 4 um fingers (the PMOS is w=24u ng=6).
+- **Half-size dummies left a pedestal that varies with the input** (0.56 mV over 0.30-0.62 V at
+  tt, block bench; budget 0.625 mV). Cause: with 10 kOhm and no capacitance on VIN, more than half
+  of the switch's channel charge goes to VH on a 1 ns edge. Fix: dummies at 0.8 times the switch
+  width (worst 0.16 mV, ss_cold). The ratio depends on the source impedance and on the edge rate
+  (1 pF on VIN gives 0.68 mV at ff_hot): it is checked again once the macro's VIN node and the
+  logic's TRK driver are drawn.
+
+## Level shifters (level_shifters)
+
+- **Hysteresis on a falling input** (the second review's case 2). A alone had to pull N2 down
+  against P2. Fix: T is taken from N1 (the node B pulls down) and P2 is made much weaker than the A
+  pull-down at the A level where B switches, so that N2 is already low in both directions when B
+  decides (block bench: at most 0.025 mV in transient, 0.1 mV from a DC up/down sweep at ss_cold).
+- **Current just above the trip point at ff_hot.** A only has one inverter's gain and stays at
+  0.2-0.3 V for several mV above the trip at 85 C, so the A pull-down conducted 0.5-0.9 uA a cell.
+  Fix (partial): two A devices in series and current-limited pull-ups: about 0.33 uA for the one or
+  two cells within about 1 LSB above the input, leakage only once every cell is 32 mV or more from
+  its trip. A weaker A pull-down brings the hysteresis back at ss_cold (0.7 mV with a 0.2 um stack),
+  so the current is left; it is counted in the power row, which it does not threaten.
+- **Falling delay of 100-130 ns.** The weak pull-ups were long PMOS gated by the latch nodes, about
+  60 fF on N1. Fix: each pull-up is a long always-on limiter (gate at VSS) above a small 0.15u/0.3u
+  switch gated by the other latch node (block bench: at most 8.9 ns).
+- **0.7 mV hysteresis at ss_cold, VREG 0.72 V,** once the A stack used L = 0.2 um: its VT is too
+  high at -40 C to beat P2 at A of about 0.35 V. Fix: the A stack at L = 0.5 um (lower VT in this kit).
+
+## Regulator and trim ladder (regulator, trim_ladder)
+
+- **A ladder of units in series alone needed more than 1000 units** for steps within 1%. Fix: each
+  segment is a series/parallel network of up to 8 units of one size, chosen by the generator
+  (cells/gen_trim_ladder.py): 287 units, steps 6.385-6.491 mV (block bench, tt).
+- **Phase margin 11 deg at tt on the first try**: C_c = 0.15 pF put the crossover at 17 MHz, on the
+  output pole. Fix: C_c about 1 pF.
+- **Phase margin 57 deg at ss_cold**: the mux path (n 1u / p 2u at L = 0.13 um) was 184 kOhm at 1.08 V
+  and -40 C, a pole near 6 MHz with about 0.15 pF on FB. Fix: gates n 2u / p 4u at L = 0.3 um (lower
+  VT): 50 kOhm, 65 deg.
+- **+7 mV systematic offset on FB and an OTA gain of 23**: the mirror diode's VSD (0.6 V) was far from
+  the pass device's VSG (0.36 V). Fix: 4u/4u inputs and a wide 16u/2u mirror in weak inversion
+  (offset about +3 mV, trimmed out).
+- **Wake 526 ns at ss_cold** (budget 500 ns): the VREG slope is I_tail/C_c, after about 190 ns spent
+  taking the pass gate down from VDD. Fix: C_c 0.8 pF with R_z raised to 20 kOhm to win the phase
+  margin back (block bench: 420 ns at TRIM 16, 438 ns at TRIM 31).
+- **Phase margin 59.6 deg at ff_hot, light load, C_OUT 2 pF**: the output pole is low at light load.
+  Fix: C_OUT 1.2 pF (61.7 deg). With 5 pF on VREG it falls below 55 deg: the array's own capacitance
+  on VREG counts against it.
+- **Line regulation missed** (architecture budget 0.5 mV over VDD 1.08-1.32 V; not a row of the
+  specification). First 1.04 mV at 300 uA. Attempts: (1) pass L 0.13/0.2/0.3/0.5 um and W times 2:
+  heavy load 1.04 to 0.72 mV, light load worse; (2) mirror width 2/6/10/16/24 um: trades light load
+  against heavy with a spread of about 1.1 mV; (3) tail bias from a resistor to VDD, an ideal
+  source, and a resistor on the pair's common source (kept, it has no VDD term). Best: 0.46 mV at
+  tt and 10/60 uA, 0.6-0.7 mV at 300 uA on the other corners (block bench). Cause: the 5T OTA's
+  gain of about 31 dB (this kit's NMOS gm/gds is about 40 at 3 uA); meeting it everywhere needs a
+  cascoded or two-stage amplifier, which the specification's 5T OTA is not.
+- **0.914 V at TRIM 31 with 600 uA at 1.08 V** (budget: holds 0.92 V): not dropout (VREG moves 1.5 mV
+  from 1.32 to 1.08 V) but load regulation (-7 to -11 mV from 10 to 600 uA), from the same loop gain.
+
+## Logic and benches
+
+- **The d_cosim bridge to Icarus passes a port wider than 32 bits as all zeros** (ngspice 45):
+  a single 33-bit input vector {CLK, PD, T[31:1]} left the logic in reset in a first converter
+  run. Fix: two input ports, ctl[1:0] and t[31:1] (rtl/tiq5_logic_cosim.sv).
+- **Icarus runs once a process under d_cosim**: a `reset` (or a second analysis) after the first
+  transient gives "This VVP simulation has already run and can not be reused" and the logic's
+  ports vanish. Fix: the trim runs in one paused transient; the measurements after it drive TRK
+  from a frame pulse with the logic's timing (mode 1) or hold it (mode 2); the ramp trims in a
+  process of its own.
+- **A DC sweep of a PWL source sweeps nothing** (its waveform overrides the DC value): the ramp's
+  static comparison first ran on a constant input. Fix: the input is a swept DC source in series
+  with the ramp's PWL source.
+- **The converter runs at about 12 s of computing per microsecond** at tt with the first-cut blocks
+  (about 1000 MOS and 290 resistors; the trimmed bench at tt did not finish within 10 minutes).
+  Replacing the ladder or the level shifters by ideal elements, in a scratch run, cut the time
+  by about half each. Attempts: (1) reltol 1e-3: 1.5 times faster; (2) KLU: "timestep too small"
+  at the first step; (3) the clock from a digital oscillator (d_osc): slower. The benches now read
+  only what a run is judged on (three words a code at least, a narrow bisection window, no offset
+  bisection in mismatch samples).
