@@ -1,99 +1,78 @@
 #!/usr/bin/env python3
-"""Generate trim_ladder.spice: rppd divider VREG->VSS with 32 taps and a 5-level TG mux.
+"""Writes cells/trim_ladder.spice: the rppd divider VREG->VSS with 32 graded taps and a 5-level
+TG mux.
 
-VREG_k = VREF*Rt/Rb_k must step equally, 0.72 V (TRIM 0) .. 0.92 V (TRIM 31), so the
-segment between taps k-1 and k is Rt*VREF*(1/V_{k-1} - 1/V_k): graded, 0.0075*Rt .. 0.0046*Rt.
-Every resistance is a series/parallel network of ONE rppd unit (UNIT_W x UNIT_L), so all
-ratios track over process and temperature. For each target the cheapest network (fewest
-units, up to NMAX in the fractional part) within TOL is chosen. Run: python3 cells/gen_trim_ladder.py
+    python3 cells/gen_trim_ladder.py
+
+VREG_k = VREF*Rt/Rb_k must step equally, 0.72 V (TRIM 0) .. 0.92 V (TRIM 31), so the segment
+between taps k-1 and k is Rt*VREF*(1/V_{k-1} - 1/V_k): graded, 0.0075*Rt .. 0.0046*Rt
+(design review DR2: equal segments would give 5.1-8.2 mV steps).
+Every segment is ONE rppd of width 4 um whose length gives its resistance; the top and bottom
+parts are strings of equal devices of the same width. R(L) = R_END + R_PER_UM * L is the kit's
+rppd at tt, 27 C (fitted to 4u x 4u and 4u x 8u: 276.7 and 535.9 ohm); the head resistance R_END
+is 0.27 um of body at every corner (ss_cold 0.263, ff_hot 0.28), so the ratios of these
+4-6 um segments hold to about 0.2 % over the corners. (A first cut built every segment from
+series/parallel networks of one 1u x 1.5u unit: 287 resistors, which made the converter's
+transient slow and stop with 'timestep too small' on the string's nodes.)
 """
 import os
-from fractions import Fraction as F
 
 VREF = 0.6
 NT = 32
 V = [0.72 + k * 0.2 / (NT - 1) for k in range(NT)]
 RB = [VREF / v for v in V]                     # tap k resistance-to-VSS, in units of Rt
-R_UNITS = 120                                  # Rt / R_unit
-UNIT_W, UNIT_L = "1u", "1.5u"                  # rppd unit ~455 ohm -> Rt ~ 54.6 kohm
-NMAX = 8
-TOL_SEG, TOL_END = 0.01, 0.003
+RT = 54.6e3                                    # total: >= 15 uA, the loop's minimum load (DR3)
+W = "4u"
+R_END, R_PER_UM = 17.5, 64.8
+N_TOP, N_BOT = 3, 11                           # the end parts as strings of equal devices
 
-# all two-terminal series/parallel networks of up to NMAX units: value -> (count, tree)
-S = {F(1): (1, "u")}
-by_n = {1: {F(1): "u"}}
-for n in range(2, NMAX + 1):
-    d = {}
-    for i in range(1, n // 2 + 1):
-        for a, ea in by_n[i].items():
-            for b, eb in by_n[n - i].items():
-                for v, e in ((a + b, ("s", ea, eb)), (a * b / (a + b), ("p", ea, eb))):
-                    if v not in S and v not in d:
-                        d[v] = e
-    by_n[n] = d
-    for v, e in d.items():
-        S[v] = (n, e)
-vals = sorted(S.items(), key=lambda kv: float(kv[0]))
 
-def best(t, tol):
-    """k series units + one network (or none) closest in cost to target t (units)."""
-    bc = None
-    for k in range(0, int(t) + 1):
-        cand = [(k, F(k), None)] if k > 0 else []
-        for v, (n, e) in vals:
-            cand.append((k + n, k + v, e))
-        for c, v, e in cand:
-            err = abs(float(v) - t) / t
-            if err <= tol and (bc is None or (c, err, -k) < (bc[0], bc[3], -bc[1])):
-                bc = (c, k, e, err, v)
-    return bc
+def length_um(r):
+    return round((r - R_END) / R_PER_UM, 2)
 
-# string order from VREG down: top (VREG..tap0), seg 1..31 (tap k-1..tap k), bottom (tap31..VSS)
-targets = [("top", 1 - RB[0], TOL_END)]
-targets += [("seg%d" % k, RB[k - 1] - RB[k], TOL_SEG) for k in range(1, NT)]
-targets += [("bot", RB[NT - 1], TOL_END)]
-chosen = []
-for name, t, tol in targets:
-    b = best(t * R_UNITS, tol)
-    chosen.append((name, b))
 
-lines, cnt = [], [0, 0]
-def emit(tree, a, b):
-    if tree == "u":
-        cnt[0] += 1
-        lines.append("XR%d %s %s VSS rppd w=%s l=%s b=0 m=1 ; ladder unit: one size for all so ratios match" % (cnt[0], a, b, UNIT_W, UNIT_L))
-        return
-    op, x, y = tree
-    if op == "p":
-        emit(x, a, b); emit(y, a, b)
-    else:
-        cnt[1] += 1
-        mid = "n%d" % cnt[1]
-        emit(x, a, mid); emit(y, mid, b)
+# string order from VREG down: top (VREG..t0), seg 1..31 (t(k-1)..t(k)), bottom (t31..VSS)
+lines = []
+n = 0
+rt = 0.0
+vals = []
+top = (1 - RB[0]) * RT
+lt = length_um(top / N_TOP)
+lines.append("* top part: %d x 4u/%.2fu = %.0f ohm (VREG to tap 0)" % (N_TOP, lt, top))
+prev = "VREG"
+for j in range(N_TOP):
+    n += 1
+    nxt = "t0" if j == N_TOP - 1 else "top%d" % j
+    lines.append("XR%d %s %s VSS rppd w=%s l=%.2fu b=0 m=1 ; top part, equal devices" % (n, prev, nxt, W, lt))
+    prev = nxt
+vals.append(N_TOP * (R_END + R_PER_UM * lt))
+for k in range(1, NT):
+    r = (RB[k - 1] - RB[k]) * RT
+    lk = length_um(r)
+    n += 1
+    lines.append("XR%d t%d t%d VSS rppd w=%s l=%.2fu b=0 m=1 ; segment %d: %.1f ohm, graded step" % (n, k - 1, k, W, lk, k, r))
+    vals.append(R_END + R_PER_UM * lk)
+bot = RB[NT - 1] * RT
+lb = length_um(bot / N_BOT)
+lines.append("* bottom part: %d x 4u/%.2fu = %.0f ohm (tap 31 to VSS)" % (N_BOT, lb, bot))
+prev = "t%d" % (NT - 1)
+for j in range(N_BOT):
+    n += 1
+    nxt = "VSS" if j == N_BOT - 1 else "bot%d" % j
+    lines.append("XR%d %s %s VSS rppd w=%s l=%.2fu b=0 m=1 ; bottom part, equal devices" % (n, prev, nxt, W, lb))
+    prev = nxt
+vals.append(N_BOT * (R_END + R_PER_UM * lb))
 
-nodes = ["VREG"] + ["t%d" % k for k in range(NT)] + ["VSS"]
-vals_u = []
-for i, (name, (c, k, tree, err, v)) in enumerate(chosen):
-    a, b = nodes[i], nodes[i + 1]
-    lines.append("* %s: %d unit(s) in series%s = %.4f units (target %.4f, err %+.2f%%)" % (
-        name, k, " + network" if tree else "", float(v), targets[i][1] * R_UNITS, 100 * (float(v) / (targets[i][1] * R_UNITS) - 1)))
-    prev = a
-    for j in range(k):
-        nxt = b if (j == k - 1 and tree is None) else "%s_%d" % (name, j)
-        emit("u", prev, nxt); prev = nxt
-    if tree is not None:
-        emit(tree, prev, b)
-    vals_u.append(float(v))
-
-# predicted VREG per code from the chosen unit counts
-rt = sum(vals_u)
-below = [sum(vals_u[k + 1:]) for k in range(NT)]
+# predicted VREG per code from the lengths chosen
+rt = sum(vals)
+below = [sum(vals[k + 1:]) for k in range(NT)]
 vreg = [VREF * rt / rb for rb in below]
 steps = [1e3 * (vreg[k] - vreg[k - 1]) for k in range(1, NT)]
+cnt = [n]
 
 out = []
 out.append("* trim_ladder.spice -- GENERATED by cells/gen_trim_ladder.py (do not edit by hand; edit and rerun the script)")
-out.append("* rppd string VREG->VSS built from one unit rppd w=%s l=%s (~455 ohm at 260 ohm/sq), %d units, Rt = %.2f units" % (UNIT_W, UNIT_L, cnt[0], rt))
+out.append("* rppd string VREG->VSS, %d devices of width %s, Rt = %.0f ohm (tt, 27 C)" % (cnt[0], W, rt))
 out.append("* predicted: VREG(TRIM0)=%.4f V, VREG(TRIM31)=%.4f V, step %.3f..%.3f mV" % (vreg[0], vreg[-1], min(steps), max(steps)))
 out.append("* mux: binary TG tree, level j switched by TRIM<j> (TRIM0 = LSB picks odd/even tap); complements by local inverters on VDD")
 out.append(".subckt trim_ladder VREG FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS")
@@ -123,5 +102,5 @@ for j in range(5):
     lvl = nxt
 out.append(".ends trim_ladder")
 open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "trim_ladder.spice"), "w").write("\n".join(out) + "\n")
-print("units", cnt[0], "Rt_units %.3f" % rt, "vreg0 %.5f vreg31 %.5f" % (vreg[0], vreg[-1]),
+print("resistors", cnt[0], "Rt %.0f" % rt, "vreg0 %.5f vreg31 %.5f" % (vreg[0], vreg[-1]),
       "step_min %.3f step_max %.3f mV" % (min(steps), max(steps)))
