@@ -5,14 +5,16 @@
    prints trim_code). It runs in a process of its own: the logic's co-simulation runs once a
    process, and the ramp needs it again. The ramp bench has no mismatch samples, so the second
    process simulates the very same devices (the corner's models, no random draw).
-2. At the row's supply and temperature, with the chosen TRIM: the input ramps 300 -> 620 mV
-   through 10 kOhm at 5 conversions per LSB (256 conversions), the logic as RTL through d_cosim.
+2. At the row's supply and temperature, with the chosen TRIM: the input ramps 340 -> 580 mV
+   (every transition of the specification's range with 3 LSB to spare at each end) through
+   10 kOhm at 4 conversions per LSB (154 conversions), the logic as RTL through d_cosim.
    Every word is read as a tester would: SYNC marks bit 0, DOUT gives bits 0..4, LSB first; the
    parallel CODE is read in the same frame.
-3. The static transfer (TRK = 1, DC sweep, RTL encoder) in the same session, for comparison.
 Prints codes_in_order (1 if the codes never fall and every code 0..31 comes), serial_matches (1
-if every serial word equals CODE), conversions, and the largest gap between the ramp's and the
-static transitions in LSB.
+if every serial word equals CODE), conversions, and the ramp's transitions T1, T16 and T31 (the
+input at the end of track of the first conversion that gives code k or more; the ramp moves
+1.56 mV a conversion). Writes conversions.csv in the run folder.
+The comparison with the static transfer waits for it (not built yet, signoff/pending).
 """
 import bisect
 import os
@@ -25,8 +27,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tiq5 import deck, part, plant, transfer  # noqa: E402
 from tiq5.ngspice import Session, SpiceError  # noqa: E402
 from tiq5.part import say  # noqa: E402
-LO_MV, HI_MV = 300.0, 620.0
-PER_LSB = 5
+LO_MV, HI_MV = 340.0, 580.0
+PER_LSB = 4
 START_US = 3.0
 
 
@@ -51,8 +53,8 @@ def main():
     pwl = f"pwl(0 0 {START_US}u 0 {t1}u {span} {stop_us}u {span})"
     s = Session(os.path.join(env.dir, "ngspice.log"))
     s.init_kit()
-    text = deck.converter(env.header_text, env.netlist, env.dir, mode=0, vin_mv=LO_MV, trim=trim_code,
-                          pd=1, ramp=pwl)
+    text = deck.converter(env.header_text, env.netlist, env.dir, mode=0, vin_mv=LO_MV,
+                          trim=trim_code, pd=1, ramp=pwl)
     path = os.path.join(env.dir, "ramp.cir")
     with open(path, "w") as f:
         f.write(text)
@@ -90,11 +92,10 @@ def main():
     say("codes_seen", len(set(codes)))
     say("code_falls", sum(1 for a, b in zip(codes, codes[1:]) if b < a))
 
-    static = transfer.transitions(plant.static_sweep(s, trim_code, env.vdd, env.temp, False, env.dir))
     ramp_t = transfer.transitions([(v, c) for v, c, _ in convs])
-    gaps = [abs(ramp_t[k] - static[k]) for k in static if ramp_t[k] is not None and static[k] is not None]
-    if gaps:
-        say("ramp_static_gap_lsb", f"{max(gaps) / transfer.LSB_MV:.3f}")
+    for k in (1, 16, 31):
+        if ramp_t[k] is not None:
+            say(f"t{k}_mv", f"{ramp_t[k]:.2f}")
     with open(os.path.join(env.dir, "conversions.csv"), "w") as f:
         f.write("vin_mv,code,serial\n")
         for v, c, w in convs:

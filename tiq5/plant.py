@@ -8,7 +8,6 @@ loaded once; then:
   - SampledPlant: after the logic's transient (a `reset` ends d_cosim), mode 1: TRK from a frame
     pulse with the logic's timing, and the code of a conversion is read at its capture instant
     (the end of hold) from T[31:1], decoded by the logic's RTL encoder.
-  - static_sweep: mode 2, TRK held at 1, a DC sweep of the input; codes by the RTL encoder.
 """
 import bisect
 import sys
@@ -25,7 +24,7 @@ NS = 1e-9
 class Transient:
     """A transient that runs in pieces: run_to(t) continues it up to time t."""
 
-    def __init__(self, session, saves, tmax_ns=5.0, tstop_s=5e-3):
+    def __init__(self, session, saves, tmax_ns=25.0, tstop_s=5e-3):
         self.s = session
         self.saves = saves
         self.tmax_ns = tmax_ns
@@ -144,31 +143,3 @@ class SampledPlant:
         self.tr.run_to(self.frame * FRAME_NS * NS)
         state = [1 if self.tr.sample(f"v({t})", t_cap) > 0.5 * self.vdd else 0 for t in T]
         return encoder.decode([state], self.workdir)[0]
-
-
-def static_sweep(session, trim, vdd, temp, falling=False, workdir=None, step_mv=0.1):
-    """The static transfer (mode 2, TRK = 1): a DC sweep of the input over 300-620 mV. Returns
-    [(mV, code)] in sweep order."""
-    session.cosim_over = True
-    session.cmd("alterparam mode=2")
-    session.cmd(f"alterparam vdd={vdd}")
-    session.cmd("reset")
-    session.cmd(f"option temp={temp}")
-    for i in range(5):
-        session.cmd(f"alter VTRIM{i} dc={(trim >> i) & 1}")
-    session.cmd("alter VPD dc=0")
-    session.cmd("save " + " ".join(f"v({t})" for t in T))
-    lo, hi = 0.300, 0.620
-    step = step_mv / 1000.0
-    if falling:
-        session.cmd(f"dc vin {hi} {lo} {-step}")
-    else:
-        session.cmd(f"dc vin {lo} {hi} {step}")
-    vin = session.vec("v-sweep")
-    cols = [session.vec(f"v({t})") for t in T]
-    n = len(vin)
-    if n < int(round((hi - lo) / step)):
-        raise SpiceError(f"the DC sweep stopped after {n} points")
-    states = [[1 if cols[k][i] > 0.5 * vdd else 0 for k in range(31)] for i in range(n)]
-    codes = encoder.decode(states, workdir)
-    return [(vin[i] * 1000.0, codes[i]) for i in range(n)]

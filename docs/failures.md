@@ -18,6 +18,35 @@ blocks now).
   (1 pF on VIN gives 0.68 mV at ff_hot): it is checked again once the macro's VIN node and the
   logic's TRK driver are drawn.
 
+## TIQ array (tiq_array)
+
+- **The specification's plain topology did not reach the thresholds** (block bench, tt): one NMOS
+  size for all k and one PMOS width, L_p setting T_k, with a long (low-VT) NMOS: s16 of 0.7-0.8,
+  only about 105 mV of threshold range, fold-back at short L_p, and microsecond decisions for the
+  low codes. The top codes need the NMOS weak against a PMOS that sees only 0.27 V at T31. Fix in
+  this first cut: the first inverter is a series stack of short NMOS units (high VT, good matching
+  area, weak W/L) against a stack of PMOS units, with the unit widths and lengths graded per k.
+  **This departs from the specification's wording** ("each first inverter keeps W fixed and sets
+  its trip point by the PMOS channel length alone"; the lowest with diode-connected compensation):
+  it stays open in the pending list until the array meets the rows either way.
+- **Diode above the PMOS plus diode below the NMOS** (the DR1 remedy): keeps s at 0.50 but draws
+  only 10-17 nA at tt (four thresholds add up to more than VREG). Not used.
+- **One NMOS size for every k**: the trip current falls exponentially with T_k, the low codes were
+  about 50 times slower. Fix: per-k widths for about the same current at each trip point.
+- **Span shrinks at cold** (115 mV at ss_cold against 187 mV at tt): threshold steps from size
+  ratios scale with temperature. Fix (partial): VT-graded lengths for the low codes. Open: the
+  upper half still compresses (narrowest code 2.74 mV at ss_cold after trim, block bench).
+- **Input capacitance 7.7 pF** with the first area rules (10 / 4 um2). Fix: 6 / 3 um2 and a PMOS
+  area cap: 3.8-4.3 pF at the ends of the range, 5.4-5.6 pF in mid-range (the comparators near VH
+  multiply their gate-drain capacitance) against a budget of about 4 pF (block bench, tt).
+- **Decision time at ss_cold** (the second review's case 1): at VREG 0.842 V (trimmed there),
+  half an LSB of overdrive after a full-scale step, k = 1-8 decide in 116-147 ns, k = 16 in 231 ns,
+  k = 25 in 731 ns and k = 26-31 not within 800 ns (block bench); at tt k <= 29 within 150 ns, k = 31
+  209 ns. The comparators run at about 1/20 of their tt current there. Open: the steps bench
+  judges it in the converter.
+- **Kinks between codes**: the number of stacked units changes with k and the PMOS area cap sets
+  in near k = 20: 2.6 mV codes at ss_cold, codes 19-20. Open.
+
 ## Level shifters (level_shifters)
 
 - **Hysteresis on a falling input** (the second review's case 2). A alone had to pull N2 down
@@ -38,9 +67,16 @@ blocks now).
 
 ## Regulator and trim ladder (regulator, trim_ladder)
 
-- **A ladder of units in series alone needed more than 1000 units** for steps within 1%. Fix: each
-  segment is a series/parallel network of up to 8 units of one size, chosen by the generator
-  (cells/gen_trim_ladder.py): 287 units, steps 6.385-6.491 mV (block bench, tt).
+- **A ladder of units in series alone needed more than 1000 units** for steps within 1%. First fix:
+  each segment a series/parallel network of up to 8 units of one size: 287 units, steps
+  6.385-6.491 mV (block bench, tt). That string then stopped the converter's transient with
+  'timestep too small' on its inner nodes (trimmed bench, tt, reltol 1e-4) and cost about a tenth
+  of the run time. Second fix: one rppd of width 4 um a segment, its length giving its
+  resistance (cells/gen_trim_ladder.py), 45 resistors; the head resistance is 0.27 um of body at
+  every corner, so the ratios hold: steps 6.443-6.458 mV at tt, 6.422-6.446 at ss_cold,
+  6.445-6.485 at ff_hot (a scratch run of regulator and ladder with a 20 kOhm load, all 32 codes;
+  not kept in the project). The ratios now rest on length alone, not on identical units: their
+  matching is to be looked at again when the ladder is drawn.
 - **Phase margin 11 deg at tt on the first try**: C_c = 0.15 pF put the crossover at 17 MHz, on the
   output pole. Fix: C_c about 1 pF.
 - **Phase margin 57 deg at ss_cold**: the mux path (n 1u / p 2u at L = 0.13 um) was 184 kOhm at 1.08 V
