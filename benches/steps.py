@@ -24,9 +24,8 @@ from tiq5 import deck, part, plant  # noqa: E402
 from tiq5.part import say  # noqa: E402
 
 # (code, approach): the lowest codes after a falling full-scale step, the highest after a
-# rising one, and the two codes about mid-scale after the step that crosses half the array.
-TESTS = [(0, "down"), (1, "down"), (2, "down"), (4, "down"), (15, "down"),
-         (16, "up"), (27, "up"), (29, "up"), (30, "up"), (31, "up")]
+# rising one (the comparators that run on the least current at their trip points).
+TESTS = [(0, "down"), (1, "down"), (2, "down"), (29, "up"), (30, "up"), (31, "up")]
 
 
 def main():

@@ -14,7 +14,8 @@ Prints trim_code, trim_in_reach, trim_reads, offset_before_lsb (27 C, 1.2 V), of
 Not built yet (see signoff/pending): the static transfer (DNL, missing codes, T1, T31, widths,
 the mismatch samples' missing codes). A DC sweep of the whole converter falls back to gmin
 stepping at every point here (30-45 s a point, docs/failures.md), so a run of a mismatch sample,
-which is judged on missing codes alone, stops with an error instead of printing a figure.
+which is judged on missing codes alone, stops with an error instead of printing a figure. The
+offset at -40 and 85 C is not measured yet either (run time): those runs stop with an error too.
 """
 import os
 import sys
@@ -45,6 +46,10 @@ def main():
     if "_mismatch" in env.header_text:
         sys.exit("error: missing codes of a mismatch sample need the static transfer, which is not "
                  "built yet (signoff/pending): no figure")
+    if env.temp != TRIM_TEMP:
+        sys.exit("error: the offset at -40 and 85 C is not measured yet (a run costs a trim and a "
+                 "bisection, over the sign-off's time budget; signoff/pending), and the static "
+                 "transfer is not built: no figure")
     s, result = part.trimmed(env, "trimmed")
     say("trim_reads", len(result.reads))
     if (env.temp, env.vdd) == (TRIM_TEMP, TRIM_VDD):

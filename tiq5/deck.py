@@ -114,7 +114,7 @@ def converter(header, netlist, run_dir, mode=0, vin_mv=460.0, trim=16, pd=1, ram
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f"AOUT [{' '.join(douts)}] [{' '.join(n + '01' for n in outs)}] tolevels",
         ".model tolevels dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10",
-        ".option method=gear",
+        ".option method=gear reltol=1e-4",
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -18,6 +18,14 @@ blocks now).
   (1 pF on VIN gives 0.68 mV at ff_hot): it is checked again once the macro's VIN node and the
   logic's TRK driver are drawn.
 
+- **Falling full-scale step leaves 0.98 mV at the end of track** (settle bench, tt, row
+  settle_down, budget 0.625 mV; the rising step leaves 0.16 mV). It is not RC settling: with C_H cut
+  from 4.7 to 3.46 pF (attempt 1) the errors grew to 1.32 mV falling and 0.31 mV rising. The
+  comparators that flip late in the track phase kick charge through their gate-drain capacitance
+  onto VH, and the 10 kOhm source must take it away again; less C_H makes the kick larger. Kept at
+  4.7 pF; open (signoff/pending). Next: faster comparator decisions (see the array), or a lower
+  source impedance seen by VH early in the track phase.
+
 ## TIQ array (tiq_array)
 
 - **The specification's plain topology did not reach the thresholds** (block bench, tt): one NMOS
