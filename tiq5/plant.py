@@ -118,11 +118,14 @@ class SampledPlant:
         self.s.cmd(f"option temp={temp}")
         for i in range(5):
             self.s.cmd(f"alter VTRIM{i} dc={(trim >> i) & 1}")
-        self.s.cmd("alter VPD dc=0")
+        # Start in power-down, as the part does: the operating point of the powered-down circuit
+        # converges at once, where the running one falls back to gmin stepping and can fail.
+        self.s.cmd("alter VPD dc=1")
         self.tr = Transient(session, [f"v({t})" for t in T])
         self.vdd = vdd
-        self.frame = 0
-        self.tr.run_to(2 * FRAME_NS * NS)      # the rail and the switch settle
+        self.tr.run_to(LogicPlant.PD_RELEASE)
+        self.s.cmd("alter VPD dc=0")
+        self.tr.run_to(2 * FRAME_NS * NS)      # the rail wakes and the switch settles
         self.frame = 2
 
     def set_input(self, mv, approach=None):

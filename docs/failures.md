@@ -130,3 +130,22 @@ blocks now).
   at the first step; (3) the clock from a digital oscillator (d_osc): slower. The benches now read
   only what a run is judged on (three words a code at least, a narrow bisection window, no offset
   bisection in mismatch samples).
+- **The operating point of the running converter is hard**: after a `reset` the sampled plant's
+  first transient began with an operating point that fell back to gmin stepping and, at some
+  corners, failed ("Transient op failed, timestep too small", trimmed bench at ss_cold, 27 C,
+  1.2 V) or did not finish within the run's time (sf, tt at 1.2 V; sign-off run of 2026-12-24
+  06:47). Fix: the sampled plant starts in power-down, as the logic plant does, and releases PD
+  after 0.3 us; the powered-down circuit's operating point converges at once (the same points
+  then gave offsets of 0.18-0.46 LSB, runs of benches/trimmed.py under signoff's headers).
+- **A DC sweep of the whole converter falls back to gmin stepping at every point** (30-45 s a
+  point at tt; 21 points in 161 s with the logic's bridges, 5 in 218 s without them). Attempts:
+  (1) options: itl1/itl2 1000, rshunt 1e10 (op 19 s instead of 37 s, points still slow), gmin
+  1e-10, abstol 1e-9/1e-8, vntol 1e-4, reltol 1e-2: no point converged by Newton alone; (2) a
+  slow transient ramp with TRK held instead: 'timestep too small' at the input node 0.16 us into
+  the ramp; (3) the blocks apart: the array alone sweeps at about 4 ms a point, the array with
+  the level shifters needs gmin stepping at every point (2.5 s a point), so the shifters' latches
+  with their long-L limiters and stacked pull-downs are the cause. The static transfer (DNL,
+  missing codes, mismatch yield, hysteresis) is therefore not built yet (signoff/pending).
+- **The ramp at ss_cold stops with 'timestep too small'** 36 us into the ramp (gear, reltol
+  1e-4; sign-off run of 2026-12-24 06:47). At 1e-3 the ramp's wake stopped the same way at tt
+  (0.41 us), which 1e-4 cured. Open (signoff/pending).

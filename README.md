@@ -1,0 +1,97 @@
+# tiq5
+
+tiq5 is a 5-bit threshold-inverter-quantization (TIQ) flash ADC, a hard macro on IHP SG13G2
+(sg13_lv MOS, rppd, cap_cmim, sg13g2_stdcell). It digitizes an RFID tag's temperature sensor,
+360-560 mV from a 10 kOhm source, at 1 MS/s in bursts, from one supply of 1.08-1.32 V over
+-40 to 85 C, after one production trim of the comparators' rail at 27 C and 1.2 V. Codes come out
+in parallel (CODE[4:0]) and serially, LSB first (DOUT, SYNC). This is a first cut: every block is
+transistors and the whole converter converts at typical, but several rows of the specification
+are not met or not measured yet (table below, and `signoff/pending`).
+
+```
+VIN ─10k─[S/H: TG + dummies + C_H]─ VH ─► TIQ array (31 × two inverters, on VREG) ─A,B─► 31 DCVSL level shifters
+                                              ▲ VREG                               (on VDD, PD footer) ─ T[31:1] ─┐
+VREF ─► 5T OTA ─► PMOS pass ─► VREG ─┬─ C_OUT                                                                    ▼
+          ▲      └──C_c + R_z──────┘ ├─ rppd ladder, 32 graded taps ─ TG mux ◄─ TRIM[4:0]     logic (sg13g2_stdcell, VDD):
+          └──────────── FB ◄─────────────────────────────────────┘                            clock gate (PD), sequencer ─► TRK, TRKB
+PD ─► OTA off, pass gate to VDD, VREG to VSS, shifter footers off, logic clock gated          encoder (one Gray register) ─► CODE[4:0]
+CLK (8 MHz, 8 cycles a conversion) ──────────────────────────────────────────────────────────► serial out ─► DOUT, SYNC
+```
+
+## Results
+
+Figures from the sign-off run started 2026-12-24 06:47 on commit 0102db5 (`signoff run
+signoff/tiq5.toml`, schematic transistors, corners tt, ss_cold, ff_hot, sf, fs), and, for the
+offset at the 27 C points that run could not finish, from benches/trimmed.py run at 07:21 under
+the same headers and netlists with the sampled plant starting in power-down (docs/failures.md).
+Rows not met or not measured are in `signoff/pending` with their reasons; the CI run of this
+commit prints its own verdict.
+
+| row | limit | first cut |
+|---|---|---|
+| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | 0.02 to 0.46 LSB at the points measured (tt 0.46, ss_cold 0.18-0.22, ff_hot 0.02, sf 0.38-0.42, fs 0.18); trim codes tt 16, ss_cold 16, ff_hot 14, sf 8, fs 23; offset before trim sf +4.78, fs -3.82, tt +0.46 LSB |
+| mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not measured yet (run time) |
+| DNL (dnl) | ±0.8 LSB | not measured: static transfer not built |
+| missing codes (missing_codes) | 0 | not measured: static transfer not built |
+| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not measured: static transfer not built |
+| phase margin (phase_margin) | ≥ 55 deg | met: 57.6 (ss_cold) to 66.3 deg (ff_hot); tt 61.6 |
+| supply power, tt (supply_power) | ≤ 500 uW | met: 92.2 uW (regulator and array 66.1 uA, logic 7.3 uA, level shifters 3.4 uA) |
+| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.82 uA (logic 1.50, level shifters 0.14, ladder mux 0.10, regulator 0.09) |
+| ramp codes in order (ramp_in_order) | 1 | not measured at ss_cold (the transient stops); other corners: see the CI run |
+| serial word = parallel code (serial_matches) | 1 | as ramp_in_order |
+| model agreement (model_agreement) | ≤ 0.25 LSB | not built: no real-number model yet |
+| INL, stretch (inl) | ±0.5 LSB | not built: no real-number model yet |
+| first valid code, stretch (wake) | ≤ 2 us | 1.2 us (the first capture after PD falls) |
+
+Own rows: logic testbench 0 failures of 2164 checks; settling after a rising full-scale step
+0.02-0.32 mV (met), after a falling one 0.32-1.28 mV (missed at four corners); the array alone
+(rows array_narrowest, array_sensitivity) and the first code after a full-scale step
+(first_code_after_step) are open, see `signoff/pending`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind (the tools below installed, the
+IHP SG13G2 kit under `$PDK_ROOT`):
+
+    make sim     # the main job: the whole converter at typical, trimmed, a slow ramp through it;
+                 # prints its transitions, offset and DNL and writes docs/transfer_tt.png
+    make test    # the tests: pytest, the sign-off run, then the pending list
+
+`make test` is what CI runs (`.ci/run`, which installs what it uses first). It runs
+`signoff run signoff/tiq5.toml`, every bench at every corner; it takes more than an hour on
+8 cores (docs/failures.md, Logic and benches).
+
+### Tools the project needs
+
+- **signoff**, the project's sign-off command. It judges the benches' figures against the locked
+  rows of the specification (`signoff/tiq5.limits.toml`, an equal copy of the locked file) and the
+  project's own rows (`signoff/tiq5.toml`). Its last line is the verdict: only **SIGNOFF PASS** is
+  signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+  (`signoff/pending`); this first cut ends there.
+- ngspice 45 with its shared library (libngspice) and XSPICE's d_cosim for Icarus (ivlng),
+  Icarus Verilog 13, Yosys with read_slang, Python 3.11 with pytest and matplotlib
+  (`requirements.txt`), GNU make and patch.
+
+## What is where
+
+| path | what |
+|---|---|
+| `cells/` | the blocks, one a file: `sample_hold`, `tiq_array` (generated from `tiq_array_sizes.json` by `gen_tiq_array.py`), `level_shifters` (generated by `gen_level_shifters.py`), `regulator`, `trim_ladder` (generated by `gen_trim_ladder.py`); the levels above, instances only: `tiq5_core`, `tiq5_adc` |
+| `rtl/` | the logic in SystemVerilog: `tiq5_logic` (clock gate, sequencer, one Gray capture register, serial out), `tiq5_encoder`, `tiq5_gray2bin`, and the d_cosim wrapper |
+| `tb/` | the logic's testbench, and the vector bench that decodes comparator states with the RTL encoder |
+| `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors |
+| `tiq5/` | Python: the trim procedure (`trim.py`), the ngspice runner, the converter's deck and plants, the transfer analysis, the RTL-encoder decoder |
+| `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `power`, `powerdown`, `wake`, `settle`, `array` (decks); `logic` |
+| `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the four planted trim bugs (`tests/faults/`) |
+| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
+| `docs/` | `results.md` (the sign-off run's figures), `review.md` (the review table), `failures.md` (design failures, causes, fixes) |
+
+## The trim procedure
+
+`tiq5/trim.py`, at 27 C and 1.2 V: the input is held at 460 mV; TRIM[4:0] is searched MSB first
+(successive approximation) for the 15/16 transition, keeping a bit while the code read is still
+16 or more; the chosen TRIM is the one above the last that read 16 or more, so that T16 lies just
+above 460 mV. Each code is read from the serial output: the first word after a change is dropped,
+and a code is taken only as two equal words in a row (at most six words). An absent or garbled
+word stops the procedure with an error and no trim is applied. A part beyond the trim's reach gets
+the end code and is reported so. The offset is reported before trim (TRIM 16) and after.
