@@ -24,8 +24,11 @@ Figures from the sign-off run started 2026-12-24 06:47 on commit 0102db5 (`signo
 signoff/tiq5.toml`, schematic transistors, corners tt, ss_cold, ff_hot, sf, fs), and, for the
 offset at the 27 C points that run could not finish, from benches/trimmed.py run at 07:21 under
 the same headers and netlists with the sampled plant starting in power-down (docs/failures.md).
-Rows not met or not measured are in `signoff/pending` with their reasons; the CI run of this
-commit prints its own verdict.
+Rows not met or not measured are in `signoff/pending` with their reasons. The CI run of
+2026-12-24 07:45 (`.ci/run` on a clean clone of commit 858cf25, 51 minutes) ended SIGNOFF FAIL:
+besides the listed rows, the offset at ss_cold, 27 C, 1.32 V passed its time limit, the power deck
+stopped ('timestep too small'), and the array's rows lacked a reason for not using VDD; those
+three are now in `signoff/pending` or fixed, and CI has not been run again on this commit.
 
 | row | limit | first cut |
 |---|---|---|

@@ -149,3 +149,9 @@ blocks now).
 - **The ramp at ss_cold stops with 'timestep too small'** 36 us into the ramp (gear, reltol
   1e-4; sign-off run of 2026-12-24 06:47). At 1e-3 the ramp's wake stopped the same way at tt
   (0.41 us), which 1e-4 cured. Open (signoff/pending).
+- **The power deck stopped with 'timestep too small' at node vin** 1.6 us in (CI run of
+  2026-12-24 07:45, tt), where the sign-off run of 06:47 on the same deck gave 92.2 uW. The input
+  steps 200 mV in 1 ns each microsecond through 10 kOhm into the sample switch. Open
+  (signoff/pending); next: input edges of a few ns, as a sensor's output has.
+- **The array bench's rows had no reason for not using VDD** (CI run of 07:45: "the deck of bench
+  array never uses {vdd}"): the array alone runs on VREG from the bench. Fix: the rows say so.
