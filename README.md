@@ -61,8 +61,8 @@ IHP SG13G2 kit under `$PDK_ROOT`):
     make test    # the tests: pytest, the sign-off run, then the pending list
 
 `make test` is what CI runs (`.ci/run`, which installs what it uses first). It runs
-`signoff run signoff/tiq5.toml`, every bench at every corner; it takes more than an hour on
-8 cores (docs/failures.md, Logic and benches).
+`signoff run signoff/tiq5.toml`, every bench at every corner; it took 51 minutes on 8 cores
+(CI run of 2026-12-24 07:45).
 
 ### Tools the project needs
 
