@@ -1,9 +1,9 @@
-* Bench wake (stretch row): the first valid code after power-down release. PD falls at
-* t0 = 2.3 us (the core has been in power-down, VREG at VSS, C_H following the input). The logic
-* captures on the tenth CLK rising edge after PD falls (3.5 us) and every microsecond after; the
-* code after each capture is read half a microsecond later. The settled code is the ninth
-* capture's (11.5 us). first_valid_us = capture time of the first code equal to it, less t0.
-* Also printed: the time for VREG first to come within 2 mV of its settled value, less t0.
+* ------------------------------------------------------------------------------------------------
+* wake.sp -- bench `wake` (stretch row): first valid code after power-down release, three inputs
+* ------------------------------------------------------------------------------------------------
+* Wake w = 0, 1, 2 at input 0.41, 0.46, 0.545 V; PD falls at t0 = 1.3, 7.175, 13.05 us.
+* Per wake: captures at t0 + 1.2, 2.2, 3.2, 4.2 us, each read 0.5 us later; the settled code is
+* the last one. PD rises at t0 + 4.875 us for 1 us; the input steps at that rise (C_H tracks in PD).
 .include $ROOT/cells/tiq5_core.spice
 VDD vdd 0 dc {vdd}
 VREF vref 0 dc {vref}
@@ -15,8 +15,11 @@ VT1 trim1 0 dc 0
 VT2 trim2 0 dc 0
 VT3 trim3 0 dc 0
 VT4 trim4 0 dc {vdd}
-VPD pd 0 pwl(0 {vdd} 2.3u {vdd} 2.301u 0)
-VIN vsrc 0 dc 0.41
+* PD: three releases, 47 CLK periods apart (same CLK phase each time)
+VPD pd 0 pwl(0 {vdd} 1.3u {vdd} 1.302u 0 6.175u 0 6.177u {vdd} 7.175u {vdd} 7.177u 0
++ 12.05u 0 12.052u {vdd} 13.05u {vdd} 13.052u 0)
+* input: 5 ns steps at the PD rises
+VIN vsrc 0 pwl(0 0.41 6.175u 0.41 6.18u 0.46 12.05u 0.46 12.055u 0.545)
 RSRC vsrc vin 10k
 * The logic's RTL through d_cosim (Icarus): inputs {CLK, PD}, T[31:1]; outputs TRK, TRKB,
 * CODE[4:0], DOUT, SYNC as 0/1 levels, scaled to VDD where they drive the core.
@@ -32,28 +35,45 @@ BCODE code 0 v = v(c001) + 2*v(c101) + 4*v(c201) + 8*v(c301) + 16*v(c401)
 .option method=gear reltol=1e-4
 .control
 save v(code) v(xcore.vreg)
-tran 0.5n 12.2u 0 2n
-meas tran vreg_end find v(xcore.vreg) at=12u
-meas tran code_end find v(code) at=12u
-let t0 = 2.3e-6
-let first_valid_us = -1
-let m = 0
-while m < 9
-  let tcap = 3.5e-6 + m * 1e-6
-  let tread = tcap + 0.5e-6
-  meas tran cm find v(code) at=$&tread
-  if abs(cm - code_end) < 0.5
-    if first_valid_us < 0
-      let first_valid_us = (tcap - t0) * 1e6
+tran 0.5n 17.8u 0 2n
+let first_valid_us = 0
+let vreg_settle_us = 0
+let w = 0
+while w < 3
+  let t0 = 1.3e-6 + w * 5.875e-6
+* settled code and VREG: the last capture of this wake
+  let tend = t0 + 4.7e-6
+  meas tran code_end find v(code) at=$&tend
+  meas tran vreg_end find v(xcore.vreg) at=$&tend
+* first valid: the first capture from which every code equals the settled one
+  let fv = -1
+  let m = 0
+  while m < 4
+    let tcap = t0 + 1.2e-6 + m * 1e-6
+    let tread = tcap + 0.5e-6
+    meas tran cm find v(code) at=$&tread
+    if abs(cm - code_end) < 0.5
+      if fv < 0
+        let fv = (tcap - t0) * 1e6
+      end
+    else
+      let fv = -1
     end
-  else
-    let first_valid_us = -1
+    let m = m + 1
   end
-  let m = m + 1
+* VREG: last exit from the band of +-2 mV about its settled value, within this wake
+  let dev = abs(v(xcore.vreg) - vreg_end) * (time ge t0) * (time le tend)
+  meas tran t_last when dev=0.002 cross=last
+  let vs = (t_last - t0) * 1e6
+  echo "wake $&w: t0 $&t0 code_end $&code_end first_valid_us $&fv vreg_settle_us $&vs vreg_end $&vreg_end"
+  if fv > first_valid_us
+    let first_valid_us = fv
+  end
+  if vs > vreg_settle_us
+    let vreg_settle_us = vs
+  end
+  let w = w + 1
 end
-let lo = vreg_end - 0.002
-meas tran t_in when v(xcore.vreg)=$&lo rise=1
-let vreg_settle_us = (t_in - t0) * 1e6
-print first_valid_us vreg_settle_us code_end vreg_end
+print first_valid_us vreg_settle_us
 .endc
 .end
