@@ -37,7 +37,7 @@ three are now in `signoff/pending` or fixed, and CI has not been run again on th
 | DNL (dnl) | ±0.8 LSB | not measured: static transfer not built |
 | missing codes (missing_codes) | 0 | not measured: static transfer not built |
 | mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not measured: static transfer not built |
-| phase margin (phase_margin) | ≥ 55 deg | met: 57.6 (ss_cold) to 66.3 deg (ff_hot); tt 61.6 |
+| phase margin (phase_margin) | ≥ 55 deg | met: 68.4 (ss_cold) to 77.4 deg (ff_hot); tt 72.7 (regulator with C_c 1.0 pF, R_z 26 kOhm; `signoff sim signoff/tiq5.toml loop`, five corners, 2026-12-24 15:52-15:58) |
 | supply power, tt (supply_power) | ≤ 500 uW | met: 92.2 uW (regulator and array 66.1 uA, logic 7.3 uA, level shifters 3.4 uA) |
 | power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.82 uA (logic 1.50, level shifters 0.14, ladder mux 0.10, regulator 0.09) |
 | ramp codes in order (ramp_in_order) | 1 | not measured at ss_cold (the transient stops); other corners: see the CI run |
@@ -49,7 +49,11 @@ three are now in `signoff/pending` or fixed, and CI has not been run again on th
 Own rows: logic testbench 0 failures of 2164 checks; settling after a rising full-scale step
 0.02-0.32 mV (met), after a falling one 0.32-1.28 mV (missed at four corners); the array alone
 (rows array_narrowest, array_sensitivity) and the first code after a full-scale step
-(first_code_after_step) are open, see `signoff/pending`.
+(first_code_after_step) are open, see `signoff/pending`. Regulator (`signoff sim signoff/tiq5.toml
+line`, five corners, 2026-12-24 15:47): the array draws at most 577 uA from VREG (ff_hot, TRIM 31);
+line regulation 0.39-1.28 mV (row line_regulation, limit 0.5 mV: missed at four corners); with
+twice that peak VREG moves 0.17-2.72 mV from VDD 1.32 to 1.08 V (row dropout, limit 0.5 mV:
+missed at four corners).
 
 ## Set-up and use
 
@@ -84,8 +88,8 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 | `tb/` | the logic's testbench, and the vector bench that decodes comparator states with the RTL encoder |
 | `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors |
 | `tiq5/` | Python: the trim procedure (`trim.py`), the ngspice runner, the converter's deck and plants, the transfer analysis, the RTL-encoder decoder |
-| `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `power`, `powerdown`, `wake`, `settle`, `array` (decks); `logic` |
-| `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the four planted trim bugs (`tests/faults/`) |
+| `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array` (decks); `logic` |
+| `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the planted bugs (`tests/faults/`): four in the trim procedure, R_z shorted in the regulator, the serial word MSB first in the logic |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `docs/` | `results.md` (the sign-off run's figures), `review.md` (the review table), `failures.md` (design failures, causes, fixes) |
 

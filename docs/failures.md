@@ -109,6 +109,39 @@ blocks now).
   cascoded or two-stage amplifier, which the specification's 5T OTA is not.
 - **0.914 V at TRIM 31 with 600 uA at 1.08 V** (budget: holds 0.92 V): not dropout (VREG moves 1.5 mV
   from 1.32 to 1.08 V) but load regulation (-7 to -11 mV from 10 to 600 uA), from the same loop gain.
+- **Phase margin 57.6 deg at ss_cold, under the 60 deg design target** (loop bench, `signoff sim
+  signoff/tiq5.toml loop`, five corners, 2026-12-24 15:17: tt 61.6, ss_cold 57.6, ff_hot 66.3, sf
+  60.2, fs 63.6 deg). The least is at light load: TRIM 31 with the input at 0.30 V (array 0.1 uA,
+  ladder 15.5 uA at ss_cold); at TRIM 0 the array draws under 0.3 uA at every input there. Cause:
+  the crossover (3.9-5 MHz) sat on the excess phase of the mux, pass-gate and mirror poles (loop
+  phase -132 deg at 5 MHz, -173 deg at 10 MHz, TRIM 31, 0.30 V). Scratch sweeps (ngspice on the
+  loop deck as signoff wrote it, sizes changed, 15:25-15:36; ss_cold and ff_hot, TRIM 0/31, input
+  0.30/0.62 V): C_c 1.2 pF alone 73.7 deg but VREG's wake at ss_cold
+  0.45 -> 0.51 us; R_z 31 kOhm alone 62.8; C_OUT 1.9 pF 55.4 (0.6 pF 59.4); tail current +27%
+  alone 54.5. Fix: C_c 0.8 -> 1.0 pF, R_z 20 -> 26 kOhm and the tail 6 -> 8 uA (keeps the wake
+  slope I_tail/C_c): 72.7 tt, 68.4 ss_cold, 77.4 ff_hot, 71.3 sf, 74.8 fs (loop bench, 15:52-15:58);
+  at the lightest load (TRIM 0, input at either end) 69.1-79.8 deg. OTA and ladder draw 7.9 +
+  16.9 = 24.8 uA at tt, TRIM 31 (budget 25 uA). The ladder still draws 12.1 uA at ss_cold, TRIM 0,
+  under the 15 uA minimum load of the plan: with this OTA, 15 uA there would make OTA and ladder
+  about 27 uA at TRIM 31; left open, the margin being met without it.
+- **Line regulation on the line bench** (`signoff sim signoff/tiq5.toml line`, five corners,
+  15:47): VREG's range over VDD 1.08-1.32 V is 0.39 (ss_cold) to 1.28 mV (ff_hot, heaviest load,
+  577 uA); tt 0.65 mV at the lightest load (TRIM 0, input 0.62 V), 0.25 mV at the heaviest
+  (151 uA). The first-cut regulator on the same bench at tt: 0.56 mV light, 0.36 mV heavy (the
+  8 uA tail costs 0.09 mV at light load). Further attempts on this bench (scratch copies, tt and
+  ff_hot): pass 300 um (m = 60): heavy load 0.04 mV at tt, ff_hot 0.88 mV, light load worse
+  (0.73 mV at tt); pass 300 um at L = 0.5 um: light 0.72 mV, ff_hot 1.10 mV. Neither longer nor
+  wider pass devices help the light load, so the error there is the OTA's (5T, about 31 dB, see the
+  entry above); open (signoff/pending).
+- **Dropout: twice the array's peak current at VDD 1.08 V** (line bench, 15:47). The array's peak
+  from VREG at TRIM 31 is 577 uA at ff_hot (input 0.50 V), 151 uA at tt, 10.7 uA at ss_cold. With
+  twice it, VREG moves 2.72 mV from VDD 1.32 to 1.08 V at ff_hot (0.9142 -> 0.9115 V), 0.71 mV at
+  tt, 0.17 mV at ss_cold (row dropout, held to the line budget of 0.5 mV). Attempts: (1) the
+  8 uA tail of this cut against the first cut's 6 uA: tt 0.83 -> 0.71 mV; (2) pass 300 um (m = 60):
+  ff_hot 1.77 mV, tt 0.41 mV, but the light-load line error grows (0.73 mV at tt) and the pass
+  gate's capacitance by half; (3) pass 300 um at L = 0.5 um: ff_hot 2.57 mV. Not adopted; open
+  (signoff/pending). Not isolated yet: the pass device near triode at VSD 0.17 V or the OTA's
+  output swing at 1.2 mA.
 
 ## Logic and benches
 

@@ -11,7 +11,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 |---|---|---|
 | DR1 compensated comparators track rail, skew and temperature differently | bench `array` (rows array_narrowest, array_sensitivity; figures sens_ratio_min/max); row dnl | open: block bench gave dT_k/dVREG ratios 0.89-1.30 of T16's (budget 0.9-1.1); the array departs from the specification's topology (docs/failures.md); dnl not measured (static transfer not built) |
 | DR2 trim reach and trim step | trim_ladder steps (generator, cells/gen_trim_ladder.py); bench `trimmed` figures trim_code, offset_before_lsb; row offset_27c | ladder steps 6.42-6.49 mV at tt, ss_cold, ff_hot (scratch run, docs/failures.md); offset_27c: see the sign-off run |
-| DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin), array as load, TRIM 0/31, input 300-620 mV | see the sign-off run (57.0 deg at tt in `signoff sim ... loop --corner tt` with the first-cut array) |
+| DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin; figures pm_light_deg at TRIM 0 with the input at either end, pm_heavy_deg at the largest array current), array as load, TRIM 0/31, input 300-620 mV; fault regulator_rz_shorted (R_z shorted: 41.5 deg at ss_cold); bench `line` (rows line_regulation, dropout) | phase_margin met: 68.4 (ss_cold) to 77.4 deg (ff_hot), lightest load 69.1-79.8 deg (`signoff sim ... loop`, five corners, 2026-12-24 15:52-15:58); the load-step run is not built; line_regulation and dropout missed (signoff/pending) |
 | DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | see the sign-off run |
 | DR5 mismatch yield ignored the systematic shrink | bench `trimmed` at ss_cold (narrowest width), row mismatch_yield | not measured: the static transfer is not built (signoff/pending) |
 | DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | not measured: the static transfer is not built (signoff/pending) |
