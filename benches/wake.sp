@@ -34,10 +34,13 @@ BTRKB trkb 0 v = v(trkb01) * v(vdd)
 BCODE code 0 v = v(c001) + 2*v(c101) + 4*v(c201) + 8*v(c301) + 16*v(c401)
 .option method=gear reltol=1e-4
 .control
-save v(code) v(xcore.vreg)
+save v(code) v(xcore.vreg) v(xcore.vh)
 tran 0.5n 17.8u 0 2n
 let first_valid_us = 0
 let vreg_settle_us = 0
+let fv_041 = 0
+let fv_046 = 0
+let fv_0545 = 0
 let w = 0
 while w < 3
   let t0 = 1.3e-6 + w * 5.875e-6
@@ -51,7 +54,11 @@ while w < 3
   while m < 4
     let tcap = t0 + 1.2e-6 + m * 1e-6
     let tread = tcap + 0.5e-6
+    let thold = tcap - 5e-9
     meas tran cm find v(code) at=$&tread
+    meas tran vh_c find v(xcore.vh) at=$&thold
+    meas tran vreg_c find v(xcore.vreg) at=$&thold
+    echo "wake $&w capture $&m code $&cm vh $&vh_c vreg $&vreg_c"
     if abs(cm - code_end) < 0.5
       if fv < 0
         let fv = (tcap - t0) * 1e6
@@ -66,6 +73,15 @@ while w < 3
   meas tran t_last when dev=0.002 cross=last
   let vs = (t_last - t0) * 1e6
   echo "wake $&w: t0 $&t0 code_end $&code_end first_valid_us $&fv vreg_settle_us $&vs vreg_end $&vreg_end"
+  if w = 0
+    let fv_041 = fv
+  end
+  if w = 1
+    let fv_046 = fv
+  end
+  if w = 2
+    let fv_0545 = fv
+  end
   if fv > first_valid_us
     let first_valid_us = fv
   end
@@ -74,6 +90,10 @@ while w < 3
   end
   let w = w + 1
 end
+let first_valid_041_us = fv_041
+let first_valid_046_us = fv_046
+let first_valid_0545_us = fv_0545
 print first_valid_us vreg_settle_us
+print first_valid_041_us first_valid_046_us first_valid_0545_us
 .endc
 .end
