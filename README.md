@@ -44,7 +44,7 @@ three are now in `signoff/pending` or fixed, and CI has not been run again on th
 | serial word = parallel code (serial_matches) | 1 | as ramp_in_order |
 | model agreement (model_agreement) | ≤ 0.25 LSB | not built: no real-number model yet |
 | INL, stretch (inl) | ±0.5 LSB | not built: no real-number model yet |
-| first valid code, stretch (wake) | ≤ 2 us | tt 1.2 us at inputs 0.41, 0.46 and 0.545 V; ss_cold 2.2 us (missed: 0.46 V, the first capture one code high; 1.2 us at 0.41 and 0.545 V); VREG within 2 mV 0.45-0.46 us after PD falls (`signoff sim signoff/tiq5.toml wake`, 2026-12-24 15:46 tt, 16:06 ss_cold) |
+| first valid code, stretch (wake) | ≤ 2 us | tt 1.2 us at inputs 0.41, 0.46 and 0.545 V; ss_cold 2.2 us (missed: 0.46 V, the first capture one code high; 1.2 us at 0.41 and 0.545 V); VREG within 2 mV 0.45-0.46 us after PD falls (`signoff sim signoff/tiq5.toml wake`, 2026-12-24 16:17 tt, 16:06 ss_cold) |
 
 Own rows: logic testbench 0 failures of 2164 checks; settling after a rising full-scale step
 0.02-0.32 mV (met), after a falling one 0.32-1.28 mV (missed at four corners); the array alone

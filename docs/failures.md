@@ -143,12 +143,12 @@ blocks now).
   (signoff/pending). Not isolated yet: the pass device near triode at VSD 0.17 V or the OTA's
   output swing at 1.2 mA.
 - **First valid code 2.2 us after wake at ss_cold** (stretch row wake, limit 2 us; wake bench,
-  `signoff sim signoff/tiq5.toml wake --corner ss_cold`, 2026-12-24 16:06-16:16, 9 min 58 s). The
+  `signoff sim signoff/tiq5.toml wake --corner ss_cold`, 2026-12-24 16:06-16:16, 10 min). The
   bench wakes three times (inputs 0.41, 0.46, 0.545 V, TRIM 16 untrimmed). At 0.46 V the first
   capture gave code 18 and every later one 17: the held input was 460.45 mV in frame 0 against
   459.72 mV once settled (T18 lies between), while VREG was already within 0.01 mV of its settled
   value (its last exit from the 2 mV band 0.455 us after PD fell). The 0.41 and 0.545 V wakes gave
-  1.2 us; tt gave 1.2 us at all three inputs (`signoff sim ... wake --corner tt`, 15:46-15:51).
+  1.2 us; tt gave 1.2 us at all three inputs (`signoff sim ... wake --corner tt`, 16:17-16:22, 4 min 44 s).
   Likely cause, not isolated: the array's input charge changes while VREG rises, and the 10 kOhm
   source has not taken that disturbance off C_H by frame 0's hold (as in the settle_down miss).
   Open; not attempted in this cut.

@@ -15,7 +15,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | see the sign-off run |
 | DR5 mismatch yield ignored the systematic shrink | bench `trimmed` at ss_cold (narrowest width), row mismatch_yield | not measured: the static transfer is not built (signoff/pending) |
 | DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | not measured: the static transfer is not built (signoff/pending) |
-| DR7 stale words after wake carry SYNC | logic bench case 4/5 (row logic_failures); trim tests test_stale_first_word_is_dropped; bench `wake` | logic: SYNC only on words captured since wake (logic bench: 0 failures); trim drops the first word and needs two equal words (pytest); wake bench (three wakes, inputs 0.41/0.46/0.545 V; VREG's last exit from its 2 mV band): tt 1.2 us, VREG 0.449 us; ss_cold 2.2 us (0.46 V: held input 0.73 mV high in frame 0), VREG 0.455 us (`signoff sim ... wake`, 2026-12-24 15:46 and 16:06); open at ss_cold |
+| DR7 stale words after wake carry SYNC | logic bench case 4/5 (row logic_failures); trim tests test_stale_first_word_is_dropped; bench `wake` | logic: SYNC only on words captured since wake (logic bench: 0 failures); trim drops the first word and needs two equal words (pytest); wake bench (three wakes, inputs 0.41/0.46/0.545 V; VREG's last exit from its 2 mV band): tt 1.2 us, VREG 0.449 us; ss_cold 2.2 us (0.46 V: held input 0.73 mV high in frame 0), VREG 0.455 us (`signoff sim ... wake`, 2026-12-24 16:17 tt and 16:06 ss_cold); open at ss_cold |
 | DR8 settling budget left out the switch and the capacitor corner | bench `settle` with TRK from the logic (rows settle_up, settle_down) | see the sign-off run (0.39 mV both ways at tt in an early `signoff sim ... settle --corner tt`) |
 | R2-1 low-threshold comparators too slow for the hold phase | bench `steps` (row first_code_after_step): after full-scale steps, first sampled code = settled code | see the sign-off run; block bench at ss_cold: k = 26-31 did not decide within 800 ns |
 | R2-2 level-shifter hysteresis for falling inputs | row hysteresis (static sweeps both ways) | not measured in the converter (static transfer not built); block bench: at most 0.025 mV (transient), 0.1 mV (DC, ss_cold) |
