@@ -2,6 +2,7 @@
 #   make sim    the main job: the whole converter at typical, trimmed; transitions, offset, DNL,
 #               and a PNG of the transfer (docs/transfer_tt.png)
 #   make test   the tests: pytest, the logic bench, the sign-off run, then the pending list
+#   make array-mc  mismatch of the TIQ array alone (200 samples, ss, -40 C): sigma(T_k) per code
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT      = $(PDK_ROOT)/ihp-sg13g2
@@ -10,7 +11,7 @@ LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 B        = build/logic
 RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
 
-.PHONY: all deps logic sim test pytest logic-bench signoff pending clean
+.PHONY: all deps logic sim test pytest logic-bench signoff pending clean array-mc
 all: logic
 
 logic: $(B)/tiq5_logic_cosim.vvp $(B)/tiq5_logic.spice
@@ -34,6 +35,10 @@ deps:
 
 sim: deps logic
 	$(PYTHON) benches/make_sim.py
+
+# Mismatch of the array alone: 200 fixed-seed samples at ss, -40 C; sigma(T_k) per code.
+array-mc:
+	$(PYTHON) benches/array_mc.py
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider

@@ -1,15 +1,18 @@
-* Bench array: the TIQ array alone, its input swept by DC (own rows; design review DR1, DR2, DR5).
-* VH 200-720 mV in 0.1 mV steps at VREG 0.72, 0.82 and 0.92 V (TRIM 0, mid-code and TRIM 31).
-* Transition k = VH where B_k (second inverter) crosses VREG/2, rising. The window is wider than
-* the converter's 300-620 mV because at the end rails the end transitions leave it. The sweeps
-* are written to array_VREG.txt in the run folder; benches/array_post.py turns them into
-* figures: t1_mv..t31_mv (0.82 V), s_t16 = dT16/dVREG, the least and largest ratio of
-* dT_k/dVREG to dT16/dVREG, the narrowest and widest code 1..30 over the three rails, and the
-* array's current from VREG at VH = 460 mV and 0.82 V (iarray_ua).
+* Bench array: the TIQ array alone, its input swept by DC, on rails set by the bench
+* ----------------------------------------------------------------------------------------------
+* array.sp: own rows of the array (design review DR1, DR2, DR5, DR9-DR12)
+* ----------------------------------------------------------------------------------------------
+* at the corner's temperature: VH swept in 0.25 mV steps at VREG 0.72, 0.82 and 0.92 V (TRIM 0,
+*   mid-code, TRIM 31) -> array_0.72.txt, array_0.82.txt, array_0.92.txt
+* the same process at VREG 0.82 V and -40, 27, 85 C -> array_t-40.txt, array_t27.txt, array_t85.txt
+* input capacitance: small signal at 1 MHz, VH 300-620 mV in 40 mV steps, VREG 0.82 V, the
+*   corner's temperature -> cin_300.txt .. cin_620.txt
+* transition k: VH where B_k (second inverter) rises through VREG/2; benches/array_post.py
+*   turns the files into figures
 VR vreg 0 dc 0.82
-VH vh 0 dc 0.46
-XARR vh vreg 0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 
-+ b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 
+VH vh 0 dc 0.46 ac 1
+XARR vh vreg 0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31
++ b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31
 + tiq_array
 * each output drives one level-shifter NMOS gate (5 fF) and 1 fF of wiring
 CA1 a1 0 6f
@@ -76,18 +79,61 @@ CA31 a31 0 6f
 CB31 b31 0 6f
 .option method=gear reltol=1e-4
 .control
-save v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)  v(vreg) i(vr)
-op
-let iarray_ua = -i(vr) * 1e6
-print iarray_ua
+save v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) i(vr) i(vh)
 alter VR dc=0.72
-dc VH 0.20 0.72 0.0001
-wrdata array_0.72.txt v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) 
+dc VH 0.23 0.58 0.00025
+wrdata array_0.72.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 alter VR dc=0.82
-dc VH 0.20 0.72 0.0001
-wrdata array_0.82.txt v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) 
+dc VH 0.27 0.65 0.00025
+wrdata array_0.82.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 alter VR dc=0.92
-dc VH 0.20 0.72 0.0001
-wrdata array_0.92.txt v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) 
+dc VH 0.32 0.72 0.00025
+wrdata array_0.92.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
+alter VR dc=0.82
+alter VH dc=0.30
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_300.txt cin_pf
+alter VH dc=0.34
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_340.txt cin_pf
+alter VH dc=0.38
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_380.txt cin_pf
+alter VH dc=0.42
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_420.txt cin_pf
+alter VH dc=0.46
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_460.txt cin_pf
+alter VH dc=0.50
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_500.txt cin_pf
+alter VH dc=0.54
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_540.txt cin_pf
+alter VH dc=0.58
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_580.txt cin_pf
+alter VH dc=0.62
+ac lin 1 1e6 1e6
+let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
+wrdata cin_620.txt cin_pf
+option temp=-40
+dc VH 0.25 0.68 0.00025
+wrdata array_t-40.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
+option temp=27
+dc VH 0.25 0.68 0.00025
+wrdata array_t27.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
+option temp=85
+dc VH 0.25 0.68 0.00025
+wrdata array_t85.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 .endc
 .end
