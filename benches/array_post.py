@@ -58,6 +58,8 @@ def main():
     print(f"sens_ratio_max = {max(ratios):.4f}")
     # widths over the three rails; the code order (each transition above the one below)
     ws = [w for v in RAILS for w in widths(ts[v])]
+    wt_all = ws + [w for c in TEMPS for w in widths(tt[c])]
+    print(f"order_errors = {sum(1 for w in wt_all if w <= 0)}")
     print(f"narrowest_mv = {min(ws):.3f}")
     print(f"widest_mv = {max(ws):.3f}")
     print(f"narrowest_code = {1 + min(range(90), key=lambda i: ws[i]) % 30}")
@@ -77,7 +79,7 @@ def main():
     span = {c: tt[c][30] - tt[c][0] for c in TEMPS}
     print(f"span_growth_pct = {100 * (span[85] / span[27] - 1):.2f}")
     print(f"span_cold_pct = {100 * (span[-40] / span[27] - 1):.2f}")
-    wt = [w for c in TEMPS for w in widths(tt[c])]
+    wt = wt_all[len(ws):]
     print(f"narrowest_temp_mv = {min(wt):.3f}")
     # current from VREG at VH = 460 mV, VREG 0.82 V (the sweep point nearest 460 mV)
     row = min(rail[0.82], key=lambda r: abs(r[0] - 0.46))
