@@ -52,8 +52,49 @@ blocks now).
   k = 25 in 731 ns and k = 26-31 not within 800 ns (block bench); at tt k <= 29 within 150 ns, k = 31
   209 ns. The comparators run at about 1/20 of their tt current there. Open: the steps bench
   judges it in the converter.
-- **Kinks between codes**: the number of stacked units changes with k and the PMOS area cap sets
-  in near k = 20: 2.6 mV codes at ss_cold, codes 19-20. Open.
+- **Kinks between codes**: 2.4 mV codes at ss_cold (code 20; array bench, `signoff sim
+  signoff/tiq5.toml array --corner ss_cold`, 2026-12-24 15:58, before revision 2) and 3.75 mV at
+  ff_hot (code 2). Causes: the finger count followed the width (ng = W/5 um rounded up), and this
+  kit's VT moves with the finger width: at k = 21 the NMOS went from two 3.1 um fingers to one of
+  4.75 um; at k = 15 the PMOS from seven fingers to four. And the lengths stepped unevenly (0.01
+  and 0.02 um in turn), which left wide and narrow codes alternating at -40 and 85 C. Fix
+  (revision 2): four fingers on every first-inverter device and equal steps (Ln 0.01 um a code,
+  Lp 0.005 um a code); the unit counts and trip currents of the first cut kept, the widths solved
+  again. Narrowest code 4.47 mV at ss_cold, 4.83 at ff_hot, 5.50 at tt, 5.21 at sf (array bench,
+  15:55-16:05). Attempts at the last 0.03 mV (scratch fits with the same loop as `make array-mc`,
+  all five processes at -40, 27, 85 C and VREG 0.72-0.92 V; not kept in the project):
+  (1) Lp 0.13 um for all lower codes, graded only above k = 16: upper codes wider at cold, but
+  s16 0.57 at tt and 0.61 at ff, 85 C; (2) Lp rising fast above k = 16 (0.004 (k-16)^2 um, 1.18 um
+  at k = 31): 4.41 mV, no current gained at ss, -40 C for the top codes, PMOS of 41 um2 at k = 31;
+  (3) Ln graded 0.20 -> 0.13 um in 0.005 um steps (to spread the cold compression evenly):
+  4.24 mV and s ratio 0.81 for the low codes; (4) fewer NMOS units (6.3 um2 each): 7% less gate
+  area, 4.40 mV. Kept: Lp = 0.13 + 0.005 (k-1) + 0.001 (k-16)^2 um above k = 16. Open
+  (signoff/pending): the upper half is made of W/L steps, which shrink with absolute temperature;
+  the VT steps of the lower half do not.
+- **s16 0.566 at ff_hot** (array bench, before revision 2; limit 0.50-0.56). The NMOS runs nearer
+  its VT than the PMOS at T16, so it is the more strongly inverted of the two. Fix: the narrow
+  NMOS fingers of revision 2 raise VTN: s16 0.511 (ss_cold) to 0.553 (ff_hot).
+- **Rail and temperature tracking by code** (design review DR11; array bench rows). dT_k/dVREG of
+  the top codes is 1.23 (tt) to 1.33 (ff_hot) times code 16's: their NMOS stacks run near strong
+  inversion against a PMOS at |VGS| = 0.27 V. dT_k/dTemp runs from 0.02 to 0.5 mV/K up the codes
+  (0.15 mV/K at code 16): the W/L part of each threshold grows with absolute temperature, so
+  within 10% of code 16's is not reachable with steps made of size ratios; the span growth from
+  27 to 85 C (13.7-14.8%) and the cold compression are the consequence. Open.
+- **Input capacitance** (design review DR12) 6.3 pF at tt and 7.7 pF at ff_hot at 1 MHz (largest
+  over VH 300-620 mV; 3.9 pF at ss_cold) after revision 2, 5.8 and 6.3 pF before: the narrow
+  NMOS fingers need wider devices for the same trip current (gate area 476 um2, was 392). Budget
+  4.3 pF beside the 4.7 pF hold capacitor. Open: less area costs matching (sigma(T) is 0.84-1.15
+  mV before revision 2, `make array-mc`).
+- **The trip-point loop of the Monte Carlo did not converge for some samples.** Each comparator
+  closes its own loop, VH_k = T_k,ideal + g (VREG/2 - B_k), so one operating point gives all 31
+  thresholds; at g = 20 (and 5 for one sample in 200) the operating point failed with NaN. Fix:
+  retries at g = 10, 2 and 1, and a check that B_k sits within 50 mV of VREG/2 (the systematic
+  residual is the same in every sample and leaves sigma alone).
+- **The specification's comparator** (bench `topology`, `signoff sim signoff/tiq5.toml topology
+  --corner tt`, 2026-12-24 15:36): one NMOS 0.15/0.13 um, one PMOS width 10 um, L_p 0.13-20 um;
+  plain 411-493 mV (s 0.39-0.60 over L_p), one diode 316-355 mV (s 0.31), two diodes 262-289 mV
+  (s 0.21); 56 and 27 mV that no L_p reaches between the groups. Kept as the own rows
+  topology_gap_upper, topology_gap_lower, topology_sensitivity (pending).
 
 ## Level shifters (level_shifters)
 

@@ -9,11 +9,11 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 
 | fault | check that shows it | status at this first cut |
 |---|---|---|
-| DR1 compensated comparators track rail, skew and temperature differently | bench `array` (rows array_narrowest, array_sensitivity; figures sens_ratio_min/max); row dnl | open: block bench gave dT_k/dVREG ratios 0.89-1.30 of T16's (budget 0.9-1.1); the array departs from the specification's topology (docs/failures.md); dnl not measured (static transfer not built) |
+| DR1 compensated comparators track rail, skew and temperature differently | bench `array` (rows array_narrowest, array_sensitivity, array_sens_ratio_low/high, array_code_order); bench `topology` (rows topology_gap_upper/lower, topology_sensitivity); row dnl | open: dT_k/dVREG 0.876-1.225 of T16's at tt, 0.90-1.33 at ff_hot (array bench after revision 2; budget 0.9-1.1); the specified comparator leaves 56 and 27 mV gaps and s 0.21 with two diodes (topology bench, tt); dnl not measured (static transfer not built) |
 | DR2 trim reach and trim step | trim_ladder steps (generator, cells/gen_trim_ladder.py); bench `trimmed` figures trim_code, offset_before_lsb; row offset_27c | ladder steps 6.42-6.49 mV at tt, ss_cold, ff_hot (scratch run, docs/failures.md); offset_27c: see the sign-off run |
 | DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin), array as load, TRIM 0/31, input 300-620 mV | see the sign-off run (57.0 deg at tt in `signoff sim ... loop --corner tt` with the first-cut array) |
 | DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | see the sign-off run |
-| DR5 mismatch yield ignored the systematic shrink | bench `trimmed` at ss_cold (narrowest width), row mismatch_yield | not measured: the static transfer is not built (signoff/pending) |
+| DR5 mismatch yield ignored the systematic shrink | bench `array` row array_narrowest (ss_cold); `make array-mc`; bench `trimmed` at ss_cold, row mismatch_yield | open: narrowest code of the array alone 4.47 mV at ss_cold (was 2.40; limit 4.5); mismatch_yield not measured (static transfer not built) |
 | DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | not measured: the static transfer is not built (signoff/pending) |
 | DR7 stale words after wake carry SYNC | logic bench case 4/5 (row logic_failures); trim tests test_stale_first_word_is_dropped; bench `wake` | logic: SYNC only on words captured since wake (logic bench: 0 failures); trim drops the first word and needs two equal words (pytest); wake: see the sign-off run |
 | DR8 settling budget left out the switch and the capacitor corner | bench `settle` with TRK from the logic (rows settle_up, settle_down) | see the sign-off run (0.39 mV both ways at tt in an early `signoff sim ... settle --corner tt`) |
@@ -21,3 +21,8 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | R2-2 level-shifter hysteresis for falling inputs | row hysteresis (static sweeps both ways) | not measured in the converter (static transfer not built); block bench: at most 0.025 mV (transient), 0.1 mV (DC, ss_cold) |
 | R2-3 binary code and serial word registered separately | logic RTL: the five Gray bits are the one capture register, CODE and DOUT both derive from it (rtl/tiq5_logic.sv); logic bench case 1 (serial word = CODE); row ramp serial_matches | fixed in the RTL; logic bench 0 failures; serial_matches: see the sign-off run |
 | R2-4 missing-code rows could pass on codes the encoder never gives | tiq5/encoder.py decodes every sampled state with the RTL encoder (tb/tiq5_encode_vectors.sv); tests/test_transfer.py with swapped T16/T17 and a double bubble | fixed in the analysis (pytest passes); the swapped pair is one bubble that this encoder corrects (codes 15, 16, 17); a double bubble loses code 16, which counting would hide |
+| DR9 per-instance length error: sigma(T) above 1.0 mV on single-unit PMOS codes | `make array-mc` (200 samples, ss, -40 C, VREG 0.82 V): sigma(T_k) per code | open: see signoff/pending key array-sigma |
+| DR10 narrow codes where unit counts or the area cap change | bench `array` row array_narrowest at ss_cold | open, improved: 4.47 mV at ss_cold (was 2.40), the kinks came from finger counts changing with k (docs/failures.md) |
+| DR11 top codes: s_k and dT_k/dTemp far from code 16's | bench `array` rows array_sens_ratio_low/high, array_tc_ratio_low/high, array_t16_drift, array_span_growth | open: s ratio up to 1.33 (ff_hot); dT_k/dTemp 0.13-3.6 of code 16's; T16 drift 0.14-0.15 mV/K; span growth 13.7-14.8% (met) |
+| DR12 top codes too slow at ss_cold; input capacitance over the settling budget | row first_code_after_step (steps bench, ss_cold); bench `array` row array_input_cap; settle rows | open: trip current of k = 31 at ss, -40 C unchanged (about 13 nA at 0.82 V); input capacitance 6.3 pF at tt, 7.7 pF at ff_hot (budget 4.3 pF) |
+| fault array_swapped_16_17 (planted: comparators 16 and 17 with each other's sizes) | [[fault]] on row array_code_order (array bench, every corner) | see the report of `signoff run ... --only faults` |
