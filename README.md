@@ -48,8 +48,11 @@ three are now in `signoff/pending` or fixed, and CI has not been run again on th
 
 Own rows: logic testbench 0 failures of 2164 checks; settling after a rising full-scale step
 0.02-0.32 mV (met), after a falling one 0.32-1.28 mV (missed at four corners); the array alone
-(rows array_narrowest, array_sensitivity) and the first code after a full-scale step
-(first_code_after_step) are open, see `signoff/pending`.
+(bench `array`, revision 2 of its sizes, `signoff sim` runs of 2026-12-24 15:55-16:11): s16 0.511-0.553
+(met at every corner), narrowest code 4.47 mV at ss_cold (missed; 4.83-5.50 elsewhere), rail and
+temperature tracking by code, T16 drift and input capacitance open; the specification's comparator
+as worded (bench `topology`) leaves thresholds no L_p reaches; the first code after a full-scale
+step (first_code_after_step) is open, see `signoff/pending`.
 
 ## Set-up and use
 
@@ -59,6 +62,8 @@ IHP SG13G2 kit under `$PDK_ROOT`):
     make sim     # the main job: the whole converter at typical, trimmed, a slow ramp through it;
                  # prints its transitions, offset and DNL and writes docs/transfer_tt.png
     make test    # the tests: pytest, the sign-off run, then the pending list
+    make array-mc  # mismatch of the TIQ array alone: 200 fixed-seed samples at ss, -40 C;
+                   # prints sigma(T_k) per code (about 6 minutes on two processes)
 
 `make test` is what CI runs (`.ci/run`, which installs what it uses first). It runs
 `signoff run signoff/tiq5.toml`, every bench at every corner; it took 51 minutes on 8 cores
@@ -84,7 +89,7 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 | `tb/` | the logic's testbench, and the vector bench that decodes comparator states with the RTL encoder |
 | `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors |
 | `tiq5/` | Python: the trim procedure (`trim.py`), the ngspice runner, the converter's deck and plants, the transfer analysis, the RTL-encoder decoder |
-| `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `power`, `powerdown`, `wake`, `settle`, `array` (decks); `logic` |
+| `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`; `array_mc.py` (`make array-mc`) |
 | `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the four planted trim bugs (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `docs/` | `results.md` (the sign-off run's figures), `review.md` (the review table), `failures.md` (design failures, causes, fixes) |

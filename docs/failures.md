@@ -53,7 +53,7 @@ blocks now).
   209 ns. The comparators run at about 1/20 of their tt current there. Open: the steps bench
   judges it in the converter.
 - **Kinks between codes**: 2.4 mV codes at ss_cold (code 20; array bench, `signoff sim
-  signoff/tiq5.toml array --corner ss_cold`, 2026-12-24 15:58, before revision 2) and 3.75 mV at
+  signoff/tiq5.toml array --corner ss_cold`, 2026-12-24 15:58, on the sizes before revision 2) and 3.75 mV at
   ff_hot (code 2). Causes: the finger count followed the width (ng = W/5 um rounded up), and this
   kit's VT moves with the finger width: at k = 21 the NMOS went from two 3.1 um fingers to one of
   4.75 um; at k = 15 the PMOS from seven fingers to four. And the lengths stepped unevenly (0.01
@@ -61,7 +61,7 @@ blocks now).
   (revision 2): four fingers on every first-inverter device and equal steps (Ln 0.01 um a code,
   Lp 0.005 um a code); the unit counts and trip currents of the first cut kept, the widths solved
   again. Narrowest code 4.47 mV at ss_cold, 4.83 at ff_hot, 5.50 at tt, 5.21 at sf (array bench,
-  15:55-16:05). Attempts at the last 0.03 mV (scratch fits with the same loop as `make array-mc`,
+  15:55-16:11). Attempts at the last 0.03 mV (scratch fits with the same loop as `make array-mc`,
   all five processes at -40, 27, 85 C and VREG 0.72-0.92 V; not kept in the project):
   (1) Lp 0.13 um for all lower codes, graded only above k = 16: upper codes wider at cold, but
   s16 0.57 at tt and 0.61 at ff, 85 C; (2) Lp rising fast above k = 16 (0.004 (k-16)^2 um, 1.18 um

@@ -25,4 +25,4 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | DR10 narrow codes where unit counts or the area cap change | bench `array` row array_narrowest at ss_cold | open, improved: 4.47 mV at ss_cold (was 2.40), the kinks came from finger counts changing with k (docs/failures.md) |
 | DR11 top codes: s_k and dT_k/dTemp far from code 16's | bench `array` rows array_sens_ratio_low/high, array_tc_ratio_low/high, array_t16_drift, array_span_growth | open: s ratio up to 1.33 (ff_hot); dT_k/dTemp 0.13-3.6 of code 16's; T16 drift 0.14-0.15 mV/K; span growth 13.7-14.8% (met) |
 | DR12 top codes too slow at ss_cold; input capacitance over the settling budget | row first_code_after_step (steps bench, ss_cold); bench `array` row array_input_cap; settle rows | open: trip current of k = 31 at ss, -40 C unchanged (about 13 nA at 0.82 V); input capacitance 6.3 pF at tt, 7.7 pF at ff_hot (budget 4.3 pF) |
-| fault array_swapped_16_17 (planted: comparators 16 and 17 with each other's sizes) | [[fault]] on row array_code_order (array bench, every corner) | see the report of `signoff run ... --only faults` |
+| fault array_swapped_16_17 (planted: comparators 16 and 17 with each other's sizes) | [[fault]] on row array_code_order (array bench, every corner) | caught: with the patch the row fails at all five corners (6 transitions out of order; `signoff run signoff/tiq5.toml --only faults`, 2026-12-24 16:12, its faulty part); without it 0 at all five (array bench, 15:55-16:23); signoff's verdict on the fault was not waited for (its clean pass runs every row, stopped) |
