@@ -52,6 +52,15 @@ blocks now).
   k = 25 in 731 ns and k = 26-31 not within 800 ns (block bench); at tt k <= 29 within 150 ns, k = 31
   209 ns. The comparators run at about 1/20 of their tt current there. Open: the steps bench
   judges it in the converter.
+- **Decision time at ss_cold after revision 2** (design review DR12; scratch transient of single
+  comparators, ss, -40 C, VREG 0.82 V, input stepped from 300 mV to T_k + 3.125 mV, B_k through
+  VREG/2; 2026-12-24 16:27; not kept in the project): k = 1 212 ns, 8 212, 16 381, 20 541, 24 1050,
+  26 1480, 28 2150 ns, k = 30-31 not within 3 us; on the sizes before revision 2 185, 209, 345,
+  512, 925, 1290, 1830, 2590 ns and k = 31 not within 3 us: 10-15% slower (the wider NMOS of the
+  narrow fingers load A). Cause: at half an LSB of overdrive the net current is about a fifth of
+  the trip current, 13 nA at k = 31 at ss, -40 C (0.40 uA at tt); the hold phase needs about 20
+  times more, which at |VGS| = 0.27 V for the top PMOS costs tens of um2 of gate a comparator
+  against the input-capacitance budget. Open (row first_code_after_step at ss_cold).
 - **Kinks between codes**: 2.4 mV codes at ss_cold (code 20; array bench, `signoff sim
   signoff/tiq5.toml array --corner ss_cold`, 2026-12-24 15:58, on the sizes before revision 2) and 3.75 mV at
   ff_hot (code 2). Causes: the finger count followed the width (ng = W/5 um rounded up), and this
