@@ -54,7 +54,7 @@ blocks now).
   judges it in the converter.
 - **Decision time at ss_cold after revision 2** (design review DR12; scratch transient of single
   comparators, ss, -40 C, VREG 0.82 V, input stepped from 300 mV to T_k + 3.125 mV, B_k through
-  VREG/2; 2026-12-24 16:27; not kept in the project): k = 1 212 ns, 8 212, 16 381, 20 541, 24 1050,
+  VREG/2; 2026-12-24 16:25; not kept in the project): k = 1 212 ns, 8 212, 16 381, 20 541, 24 1050,
   26 1480, 28 2150 ns, k = 30-31 not within 3 us; on the sizes before revision 2 185, 209, 345,
   512, 925, 1290, 1830, 2590 ns and k = 31 not within 3 us: 10-15% slower (the wider NMOS of the
   narrow fingers load A). Cause: at half an LSB of overdrive the net current is about a fifth of
