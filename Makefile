@@ -1,8 +1,10 @@
 # tiq5: 5-bit TIQ flash ADC on IHP SG13G2.
 #   make sim    the main job: the whole converter at typical, trimmed; transitions, offset, DNL,
 #               and a PNG of the transfer (docs/transfer_tt.png)
-#   make test   the tests: pytest, the logic bench, the sign-off run, then the pending list
+#   make test   the tests: pytest, the sign-off runs (the drawn array, the converter), the pending list
+#   make layout the TIQ array's GDS (build/tiq_array.gds; layout-png redraws docs/tiq_array_layout.png)
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT      = $(PDK_ROOT)/ihp-sg13g2
 STDV     = $(KIT)/libs.ref/sg13g2_stdcell/verilog
@@ -10,7 +12,7 @@ LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 B        = build/logic
 RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
 
-.PHONY: all deps logic sim test pytest logic-bench signoff pending clean
+.PHONY: all deps logic layout layout-png sim test pytest logic-bench signoff pending clean
 all: logic
 
 logic: $(B)/tiq5_logic_cosim.vvp $(B)/tiq5_logic.spice
@@ -28,6 +30,14 @@ $(B)/tiq5_logic.spice: flow/synth.tcl flow/netlist_spice.py $(RTL)
 	TMPDIR=/tmp LIB=$(LIB) OUT=$(B) yosys -q -c flow/synth.tcl > $(B)/synth.log 2>&1 || { tail -20 $(B)/synth.log; exit 1; }
 	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@
 
+# The TIQ array drawn by klayout.db with the kit's PCells (generated, never committed).
+layout: build/tiq_array.gds
+build/tiq_array.gds: layout/tiq_array.py cells/tiq_array.spice
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(PYTHON_EXE) layout/tiq_array.py $@
+
+layout-png: build/tiq_array.gds
+	$(PYTHON_EXE) layout/tiq_array_png.py $< docs/tiq_array_layout.png
+
 # Python packages the project imports (pytest for the tests, matplotlib for the plots).
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -41,16 +51,17 @@ pytest:
 logic-bench: logic
 	signoff sim signoff/tiq5.toml logic
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/tiq_array.toml
 	signoff run signoff/tiq5.toml
 
 pending:
 	@echo "--- signoff/pending: figures not yet met, parts not built yet ---"
 	@cat signoff/pending
 
-test: deps logic
+test: deps logic layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider
-	signoff run signoff/tiq5.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
+	rc=0; signoff run signoff/tiq_array.toml || rc=1; signoff run signoff/tiq5.toml || rc=1; $(MAKE) -s pending; exit $$rc
 
 clean:
 	rm -rf build

@@ -289,7 +289,8 @@ def main(out):
     box(top, "m1", 0, RAIL_N[0], W, RAIL_N[1])
     box(top, "m1", 0, RAIL_P[0], W, RAIL_P[1])
     box(top, "nwell", 0, NW0, W, H)
-    for y0, rail, kind in ((RAIL_N[0] + 0.1, "ptap1", None), (RAIL_P[0] + 0.1, "ntap1", None)):
+    # substrate tie under VSS and well tie under VREG, the array's whole length (LU.a, LU.b)
+    for rail, y0 in (("ptap1", RAIL_N[0] + 0.1), ("ntap1", RAIL_P[0] + 0.1)):
         tap = pcell(rail, w=f"{W - 1.0:.2f}u", l="1.0u")
         top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.5, g(y0))))
     for lo, hi in (RAIL_N, RAIL_P, VH):
