@@ -85,8 +85,9 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 | `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors |
 | `tiq5/` | Python: the trim procedure (`trim.py`), the ngspice runner, the converter's deck and plants, the transfer analysis, the RTL-encoder decoder |
 | `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `power`, `powerdown`, `wake`, `settle`, `array` (decks); `logic` |
-| `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the four planted trim bugs (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
+| `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`, `make layout` writes `build/tiq_array.gds`), and its picture (`tiq_array_png.py`, `docs/tiq_array_layout.png`) |
+| `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, the four planted trim bugs and the planted layout fault (`tests/faults/`) |
+| `signoff/` | the sign-off configurations (`tiq5.toml`, the converter; `tiq_array.toml`, the drawn array alone: DRC, LVS, extraction, one row), the locked limits' copy, the pending list |
 | `docs/` | `results.md` (the sign-off run's figures), `review.md` (the review table), `failures.md` (design failures, causes, fixes) |
 
 ## The trim procedure
