@@ -55,6 +55,21 @@ blocks now).
 - **Kinks between codes**: the number of stacked units changes with k and the PMOS area cap sets
   in near k = 20: 2.6 mV codes at ss_cold, codes 19-20. Open.
 
+### Layout of the array (layout/tiq_array.py)
+
+Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.toml --only drc,lvs`
+(2026-12-24, 15:20-15:24), since fixed (that run's DRC is clean, LVS matches).
+- **Metal1 area (M1.d, 62 places)**: the second inverter's drains, a 0.16 x 0.26 um contact column
+  with a 0.21 x 0.29 um via landing, hold 0.06 um2 of Metal1 (rule 0.09). Fix: a 0.32 um square of
+  Metal1 under each drain via.
+- **Metal2 space (M2.b, 13 places)** in the mirrored NMOS stacks with most inner nodes (k = 20:
+  seven tracks at 0.43 um): the vias' own Metal2 landings (0.26 um tall) came within 0.20 um of the
+  next track. Fix: a via on a track lands on the track alone (0.2 um wide: the 0.005 um side
+  enclosure of Via1; the 0.05 um end enclosure lies along the track).
+- **Metal2 notch (M2.b, 1 place)** where a dummy's Metal2 plate half covered a VSS rail via
+  stack's landing. Fix: the rail stacks leave the dummies' columns; the dummies' plates reach their
+  rails through Via1s of their own.
+
 ## Level shifters (level_shifters)
 
 - **Hysteresis on a falling input** (the second review's case 2). A alone had to pull N2 down
