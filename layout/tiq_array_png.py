@@ -5,6 +5,7 @@
 # Top: the left dummy and comparators 1-5; below: comparators 26-31 and the right dummy.
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -20,8 +21,7 @@ picture = ly.create_cell("picture")
 for n, x0 in enumerate((box.left, box.right - SPAN)):
     end = ly.clip(top.cell_index(), db.DBox(x0, box.bottom, x0 + SPAN, box.top).to_itype(ly.dbu))
     picture.insert(db.DCellInstArray(end, db.DTrans(-x0, -n * (box.height() + 3.0))))
-tmp = png + ".gds"
-ly.write(tmp, db.SaveLayoutOptions(), ) if False else None
+tmp = os.path.join(tempfile.mkdtemp(), "picture.gds")
 opt = db.SaveLayoutOptions()
 opt.add_cell(picture.cell_index())
 ly.write(tmp, opt)
@@ -30,6 +30,7 @@ view.load_layout(tmp, True)
 view.load_layer_props(LYP)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 1400, 760)
