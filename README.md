@@ -51,6 +51,17 @@ Own rows: logic testbench 0 failures of 2164 checks; settling after a rising ful
 (rows array_narrowest, array_sensitivity) and the first code after a full-scale step
 (first_code_after_step) are open, see `signoff/pending`.
 
+The TIQ array is drawn (`layout/tiq_array.py`, `make layout`; picture `docs/tiq_array_layout.png`):
+31 comparators and a dummy at each end, one orientation, at a pitch of 11.55 um; 381.15 x 17.00 um
+(6480 um2). `signoff run signoff/tiq_array.toml` (2026-12-24 15:44, 3 min 5 s) ends SIGNOFF PASS:
+the kit's DRC deck finds nothing, LVS matches (455 devices, 65 ports), the C-only extraction holds
+528.6 fF of wiring (182 fF of it on VH), the array bench on the extraction gives a narrowest code of
+4.928 mV at tt (4.917 mV on the schematic), and the planted layout fault is caught (LU.b). With the
+array's `layout` key in `signoff/tiq5.toml` every converter bench simulates the extracted array:
+its 31 thresholds at tt lie within 0.05 mV of the schematic's (`signoff sim signoff/tiq5.toml array
+--corner tt`, 15:26 and, without the key, 15:29), and the wake bench at tt took 4 min 49 s against
+3 min 13 s on the schematic (15:32 and 15:39). The whole sign-off has not been run with the layout.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (the tools below installed, the
