@@ -2,7 +2,8 @@
 #   make sim    the main job: the whole converter at typical, trimmed; transitions, offset, DNL,
 #               and a PNG of the transfer (docs/transfer_tt.png)
 #   make test   the tests: pytest, the sign-off runs (the drawn array, the converter), the pending list
-#   make layout the TIQ array's GDS (build/tiq_array.gds; layout-png redraws docs/tiq_array_layout.png)
+#   make layout the TIQ array's GDS (build/tiq_array.gds) and its extraction with fingers as devices
+#               (build/tiq_array.extracted.spice); layout-png redraws docs/tiq_array_layout.png
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -31,9 +32,15 @@ $(B)/tiq5_logic.spice: flow/synth.tcl flow/netlist_spice.py $(RTL)
 	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@
 
 # The TIQ array drawn by klayout.db with the kit's PCells (generated, never committed).
-layout: build/tiq_array.gds
+layout: build/tiq_array.gds build/tiq_array.extracted.spice
 build/tiq_array.gds: layout/tiq_array.py cells/tiq_array.spice
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(PYTHON_EXE) layout/tiq_array.py $@
+
+# Magic's extraction (one transistor a gate), each unit's fingers merged into one device for the
+# converter's benches (the extracted key in signoff/tiq5.toml).
+build/tiq_array.extracted.spice: build/tiq_array.gds layout/tiq_array_fingers.py
+	signoff extract signoff/tiq_array.toml tiq_array
+	$(PYTHON) layout/tiq_array_fingers.py build/extracted/tiq_array.spice $@
 
 layout-png: build/tiq_array.gds
 	$(PYTHON_EXE) layout/tiq_array_png.py $< docs/tiq_array_layout.png

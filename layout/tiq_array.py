@@ -16,7 +16,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAY = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
-       "v2": (29, 0), "m3": (30, 0), "nwell": (31, 0)}
+       "v2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0), "nsdblock": (7, 21)}
 TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 GMAX = 16            # gates in one row of a series stack
 ROWGAP = 0.50        # between the rows of a folded stack
@@ -182,6 +182,18 @@ def tie_all(cell, strips, pad, y0, y1, rail_y):
         sq(cell, "v1", cx, rail_y, VIA)
 
 
+def no_devices(cell):
+    """A dummy's stacks as bare poly over bare active: no implant (pSD off, nSD:block on), no contacts
+    in the active (nSDB.e), so the extraction finds no transistor; metal, poly and active stay drawn."""
+    cell.flatten(True)
+    act = db.Region(cell.shapes(ly.layer(*LAY["act"]))).merged()
+    cont = cell.shapes(ly.layer(*LAY["cont"]))
+    for s in [s for s in cont.each() if not db.Region(s.polygon).inside(act).is_empty()]:
+        cont.erase(s)
+    cell.shapes(ly.layer(*LAY["psd"])).clear()
+    cell.shapes(ly.layer(*LAY["nsdblock"])).insert(act.sized(200).sized(300).sized(-300))  # no notch (nSDB.b)
+
+
 def main(out):
     table = sizes(os.path.join(ROOT, "cells/tiq_array.spice"))
     ks = sorted(table)
@@ -231,6 +243,7 @@ def main(out):
         if dummy:
             tie_all(cell, ns, npad, RAIL_N[0] + 0.3, NBAR[1] + 0.1, sum(RAIL_N) / 2)
             tie_all(cell, ps, ppad, PBAR[0] - 0.1, RAIL_P[1] - 0.3, sum(RAIL_P) / 2)
+            no_devices(cell)
             continue
         # first inverter: inner nodes, A up/down to the A bar, VSS down, VREG up, serpentine turns
         for s in ns + ps:

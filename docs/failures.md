@@ -69,6 +69,21 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
 - **Metal2 notch (M2.b, 1 place)** where a dummy's Metal2 plate half covered a VSS rail via
   stack's landing. Fix: the rail stacks leave the dummies' columns; the dummies' plates reach their
   rails through Via1s of their own.
+- **The extracted array simulated 779 transistors against the schematic's 455**, and the wake
+  bench at tt took 4 min 49 s on it against 3 min 13 s on the schematic (15:32 and 15:39). Cause:
+  Magic extracts every gate as a transistor, a gate of a multi-finger PCell too (a probe: one
+  sg13_lv_nmos PCell, ng=2, gave two transistors in `signoff extract`, 16:10), so the units' 264
+  extra fingers stay; and the two dummy comparators' 60 shorted gates were kept as transistors.
+  Drawing each unit as one multi-finger PCell would change nothing. Fix: (1) the dummies keep
+  their poly, active and metal but get no implant (no pSD, nSD:block over their active) and no
+  contact in the active, which Magic's rules for nfet and pfet then do not take as transistors
+  (719 left); (2) `layout/tiq_array_fingers.py` merges each unit's parallel fingers in Magic's
+  netlist into one device with ng, as the schematic writes it (455), and `signoff/tiq5.toml`
+  reads that netlist through its `extracted` key.
+- **nSD:block rules on the dummies**: no contact may lie under nSD:block (nSDB.e, met on the probe
+  cell), and the block over a folded stack's rows left a 0.1 um notch (nSDB.b, 2 places, in
+  `signoff run signoff/tiq_array.toml --only drc,lvs,pex`, 16:12). Fix: the dummies' contacts in
+  the active are removed; the block is the active grown by 0.2 um and closed by 0.3 um.
 
 ## Level shifters (level_shifters)
 
