@@ -53,14 +53,19 @@ Own rows: logic testbench 0 failures of 2164 checks; settling after a rising ful
 
 The TIQ array is drawn (`layout/tiq_array.py`, `make layout`; picture `docs/tiq_array_layout.png`):
 31 comparators and a dummy at each end, one orientation, at a pitch of 11.55 um; 381.15 x 17.00 um
-(6480 um2). `signoff run signoff/tiq_array.toml` (2026-12-24 15:44, 3 min 5 s) ends SIGNOFF PASS:
-the kit's DRC deck finds nothing, LVS matches (455 devices, 65 ports), the C-only extraction holds
-528.6 fF of wiring (182 fF of it on VH), the array bench on the extraction gives a narrowest code of
-4.928 mV at tt (4.917 mV on the schematic), and the planted layout fault is caught (LU.b). With the
-array's `layout` key in `signoff/tiq5.toml` every converter bench simulates the extracted array:
-its 31 thresholds at tt lie within 0.05 mV of the schematic's (`signoff sim signoff/tiq5.toml array
---corner tt`, 15:26 and, without the key, 15:29), and the wake bench at tt took 4 min 49 s against
-3 min 13 s on the schematic (15:32 and 15:39). The whole sign-off has not been run with the layout.
+(6480 um2). The dummies keep their poly, active and metal but have no implant and no contact in the
+active, so the extraction finds no transistor in them. `signoff run signoff/tiq_array.toml`
+(2026-12-24 16:24, 2 min 45 s) ends SIGNOFF PASS: the kit's DRC deck finds nothing, LVS matches
+(455 devices, 65 ports), the C-only extraction holds 532.1 fF of wiring, the array bench on the
+extraction gives a narrowest code of 4.928 mV at tt, and the planted layout fault is caught (LU.b).
+Magic extracts every finger as a transistor (719 in the array); `make layout` merges each unit's
+fingers into one device with ng (`layout/tiq_array_fingers.py`, 455 devices, as the schematic), and
+`signoff/tiq5.toml` reads that netlist (its `extracted` key) in every converter bench. Its 31 thresholds
+at tt lie within 0.052 mV of the schematic's (`signoff sim signoff/tiq5.toml array --corner tt`,
+with and without the keys, 16:32-16:34), and the wake
+bench at tt took 2 min 32 s on it against 2 min 28 s on the schematic, run side by side
+(`signoff sim signoff/tiq5.toml wake --corner tt`, 16:28-16:31; 4 min 5 s with the former 779
+transistors, 16:19-16:23). The whole sign-off has not been run with the layout.
 
 ## Set-up and use
 
@@ -96,7 +101,7 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 | `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors |
 | `tiq5/` | Python: the trim procedure (`trim.py`), the ngspice runner, the converter's deck and plants, the transfer analysis, the RTL-encoder decoder |
 | `benches/` | the benches: `trimmed`, `ramp`, `steps` (commands); `loop`, `power`, `powerdown`, `wake`, `settle`, `array` (decks); `logic` |
-| `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`, `make layout` writes `build/tiq_array.gds`), and its picture (`tiq_array_png.py`, `docs/tiq_array_layout.png`) |
+| `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`, `make layout` writes `build/tiq_array.gds`), its extraction with each unit's fingers as one device (`tiq_array_fingers.py`, `build/tiq_array.extracted.spice`), and its picture (`tiq_array_png.py`, `docs/tiq_array_layout.png`) |
 | `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, the four planted trim bugs and the planted layout fault (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`tiq5.toml`, the converter; `tiq_array.toml`, the drawn array alone: DRC, LVS, extraction, one row), the locked limits' copy, the pending list |
 | `docs/` | `results.md` (the sign-off run's figures), `review.md` (the review table), `failures.md` (design failures, causes, fixes) |

@@ -21,4 +21,4 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | R2-2 level-shifter hysteresis for falling inputs | row hysteresis (static sweeps both ways) | not measured in the converter (static transfer not built); block bench: at most 0.025 mV (transient), 0.1 mV (DC, ss_cold) |
 | R2-3 binary code and serial word registered separately | logic RTL: the five Gray bits are the one capture register, CODE and DOUT both derive from it (rtl/tiq5_logic.sv); logic bench case 1 (serial word = CODE); row ramp serial_matches | fixed in the RTL; logic bench 0 failures; serial_matches: see the sign-off run |
 | R2-4 missing-code rows could pass on codes the encoder never gives | tiq5/encoder.py decodes every sampled state with the RTL encoder (tb/tiq5_encode_vectors.sv); tests/test_transfer.py with swapped T16/T17 and a double bubble | fixed in the analysis (pytest passes); the swapped pair is one bubble that this encoder corrects (codes 15, 16, 17); a double bubble loses code 16, which counting would hide |
-| Layout: N+ active more than 20 um from a substrate tie (latch-up, the kit's LU.b) | fault `substrate_tie_at_ends` in `signoff/tiq_array.toml` (tests/faults/tie_at_ends.patch: the VSS tie cut to two 2 um taps at the ends), caught by drc | caught: LU.b at 65 places (`signoff run signoff/tiq_array.toml`, 2026-12-24 15:26-15:29); the clean layout passes DRC, LVS and extraction in the same run |
+| Layout: N+ active more than 20 um from a substrate tie (latch-up, the kit's LU.b) | fault `substrate_tie_at_ends` in `signoff/tiq_array.toml` (tests/faults/tie_at_ends.patch: the VSS tie cut to two 2 um taps at the ends), caught by drc | caught: LU.b at 65 places (`signoff run signoff/tiq_array.toml`, 2026-12-24 16:24-16:27); the clean layout passes DRC, LVS and extraction in the same run |
