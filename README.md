@@ -55,17 +55,17 @@ The TIQ array is drawn (`layout/tiq_array.py`, `make layout`; picture `docs/tiq_
 31 comparators and a dummy at each end, one orientation, at a pitch of 11.55 um; 381.15 x 17.00 um
 (6480 um2). The dummies keep their poly, active and metal but have no implant and no contact in the
 active, so the extraction finds no transistor in them. `signoff run signoff/tiq_array.toml`
-(2026-12-24 16:24, 2 min 45 s) ends SIGNOFF PASS: the kit's DRC deck finds nothing, LVS matches
-(455 devices, 65 ports), the C-only extraction holds 532.1 fF of wiring, the array bench on the
+(2026-12-24 16:24, 2 min 45 s) ends SIGNOFF PASS: the kit's DRC deck finds nothing, LVS matches (455
+devices, 65 ports), the C-only extraction holds 532.1 fF of wiring, the array bench on the
 extraction gives a narrowest code of 4.928 mV at tt, and the planted layout fault is caught (LU.b).
 Magic extracts every finger as a transistor (719 in the array); `make layout` merges each unit's
 fingers into one device with ng (`layout/tiq_array_fingers.py`, 455 devices, as the schematic), and
-`signoff/tiq5.toml` reads that netlist (its `extracted` key) in every converter bench. Its 31 thresholds
-at tt lie within 0.052 mV of the schematic's (`signoff sim signoff/tiq5.toml array --corner tt`,
-with and without the keys, 16:32-16:34), and the wake
-bench at tt took 2 min 32 s on it against 2 min 28 s on the schematic, run side by side
-(`signoff sim signoff/tiq5.toml wake --corner tt`, 16:28-16:31; 4 min 5 s with the former 779
-transistors, 16:19-16:23). The whole sign-off has not been run with the layout.
+`signoff/tiq5.toml` reads that netlist (its `extracted` key) in every converter bench. Its 31
+thresholds at tt lie within 0.052 mV of the schematic's (`signoff sim signoff/tiq5.toml array
+--corner tt`, with and without the keys, 16:32-16:34), and the wake bench at tt took 2 min 32 s on
+it against 2 min 28 s on the schematic, run side by side (`signoff sim signoff/tiq5.toml wake
+--corner tt`, 16:28-16:31; 4 min 5 s with the former 779 transistors, 16:19-16:23). The whole
+sign-off has not been run with the layout.
 
 ## Set-up and use
 
