@@ -105,6 +105,36 @@ blocks now).
   (s 0.21); 56 and 27 mV that no L_p reaches between the groups. Kept as the own rows
   topology_gap_upper, topology_gap_lower, topology_sensitivity (pending).
 
+### Layout of the array (layout/tiq_array.py)
+
+Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.toml --only drc,lvs`
+(2026-12-24, 15:20-15:24), since fixed (that run's DRC is clean, LVS matches).
+- **Metal1 area (M1.d, 62 places)**: the second inverter's drains, a 0.16 x 0.26 um contact column
+  with a 0.21 x 0.29 um via landing, hold 0.06 um2 of Metal1 (rule 0.09). Fix: a 0.32 um square of
+  Metal1 under each drain via.
+- **Metal2 space (M2.b, 13 places)** in the mirrored NMOS stacks with most inner nodes (k = 20:
+  seven tracks at 0.43 um): the vias' own Metal2 landings (0.26 um tall) came within 0.20 um of the
+  next track. Fix: a via on a track lands on the track alone (0.2 um wide: the 0.005 um side
+  enclosure of Via1; the 0.05 um end enclosure lies along the track).
+- **Metal2 notch (M2.b, 1 place)** where a dummy's Metal2 plate half covered a VSS rail via
+  stack's landing. Fix: the rail stacks leave the dummies' columns; the dummies' plates reach their
+  rails through Via1s of their own.
+- **The extracted array simulated 779 transistors against the schematic's 455**, and the wake
+  bench at tt took 4 min 49 s on it against 3 min 13 s on the schematic (15:32 and 15:39). Cause:
+  Magic extracts every gate as a transistor, a gate of a multi-finger PCell too (a probe: one
+  sg13_lv_nmos PCell, ng=2, gave two transistors in `signoff extract`, 16:10), so the units' 264
+  extra fingers stay; and the two dummy comparators' 60 shorted gates were kept as transistors.
+  Drawing each unit as one multi-finger PCell would change nothing. Fix: (1) the dummies keep
+  their poly, active and metal but get no implant (no pSD, nSD:block over their active) and no
+  contact in the active, which Magic's rules for nfet and pfet then do not take as transistors
+  (719 left); (2) `layout/tiq_array_fingers.py` merges each unit's parallel fingers in Magic's
+  netlist into one device with ng, as the schematic writes it (455), and `signoff/tiq5.toml`
+  reads that netlist through its `extracted` key.
+- **nSD:block rules on the dummies**: no contact may lie under nSD:block (nSDB.e, met on the probe
+  cell), and the block over a folded stack's rows left a 0.1 um notch (nSDB.b, 2 places, in
+  `signoff run signoff/tiq_array.toml --only drc,lvs,pex`, 16:12). Fix: the dummies' contacts in
+  the active are removed; the block is the active grown by 0.2 um and closed by 0.3 um.
+
 ## Level shifters (level_shifters)
 
 - **Hysteresis on a falling input** (the second review's case 2). A alone had to pull N2 down
