@@ -32,7 +32,7 @@ def main():
             sys.exit(f"error: expected one ramp run at tt, found {len(found)}")
         folder = found[0]
         made_by = "`make sim` (signoff sim signoff/tiq5.toml ramp --corner tt)"
-    conv = [(float(r["vin_mv"]), int(r["code"]))
+    conv = [(float(r["vh_mv"]), int(r["code"]))
             for r in csv.DictReader(open(os.path.join(folder, "conversions.csv")))]
     t = {}
     for k in range(1, 32):
@@ -56,9 +56,9 @@ def plot(conv, path, made_by):
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     ax.step([v for v, _ in conv], [c for _, c in conv], where="post", lw=1.2, label="ramp, after trim")
     ax.plot([360 + LSB * k for k in range(32)], list(range(32)), ":", color="grey", label="ideal transitions")
-    ax.set_xlabel("input at the end of track (mV)")
+    ax.set_xlabel("held input at the end of track (mV)")
     ax.set_ylabel("code")
-    ax.set_xlim(340, 580)
+    ax.set_xlim(300, 620)
     ax.set_title("tiq5 transfer, tt, 27 C, 1.2 V: sampled ramp, 4 conversions a LSB")
     ax.grid(alpha=0.3)
     ax.legend(loc="upper left")

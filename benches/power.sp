@@ -27,7 +27,7 @@ CL4 code4 0 5f
 CLD dout 0 5f
 CLS sync 0 5f
 VPD pd 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
-VIN vsrc 0 pwl(0 0.36 1.5u 0.36 1.501u 0.56 2.500u 0.56 2.501u 0.36 3.500u 0.36 3.501u 0.56 4.500u 0.56 4.501u 0.36 5.500u 0.36 5.501u 0.56 6.500u 0.56 6.501u 0.36 7.500u 0.36 7.501u 0.56 8.500u 0.56 8.501u 0.36 9.500u 0.36 9.501u 0.56 10.500u 0.56 10.501u 0.36 11.500u 0.36)
+VIN vsrc 0 pwl(0 0.36 1.5u 0.36 1.505u 0.56 2.500u 0.56 2.505u 0.36 3.500u 0.36 3.505u 0.56 4.500u 0.56 4.505u 0.36 5.500u 0.36 5.505u 0.56 6.500u 0.56 6.505u 0.36 7.500u 0.36 7.505u 0.56 8.500u 0.56 8.505u 0.36 9.500u 0.36 9.505u 0.56 10.500u 0.56 10.505u 0.36 11.500u 0.36)
 .option method=gear reltol=1e-4
 .control
 save vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v(vdd)

@@ -1,22 +1,13 @@
 #!/usr/bin/env python3
-"""Bench `ramp` (command): one part trimmed, then a slow sampled ramp through the whole circuit.
-
-1. Trim at 27 C and 1.2 V, as the trimmed bench does (`--trim-only` runs this step alone and
-   prints trim_code). It runs in a process of its own: the logic's co-simulation runs once a
-   process, and the ramp needs it again. The ramp bench has no mismatch samples, so the second
-   process simulates the very same devices (the corner's models, no random draw).
-2. At the row's supply and temperature, with the chosen TRIM: the input ramps 340 -> 580 mV
-   (every transition of the specification's range with 3 LSB to spare at each end) through
-   10 kOhm at 4 conversions per LSB (154 conversions), the logic as RTL through d_cosim.
-   Every word is read as a tester would: SYNC marks bit 0, DOUT gives bits 0..4, LSB first; the
-   parallel CODE is read in the same frame.
-Prints codes_in_order (1 if the codes never fall and every code 0..31 comes), serial_matches (1
-if every serial word equals CODE), conversions, and the ramp's transitions T1, T16 and T31 (the
-input at the end of track of the first conversion that gives code k or more; the ramp moves
-1.56 mV a conversion). Writes conversions.csv in the run folder.
-The comparison with the static transfer waits for it (not built yet, signoff/pending).
-"""
-import bisect
+# ==================================================================================================
+# benches/ramp.py -- bench `ramp` (command): one part trimmed, then a slow sampled ramp 300 -> 620
+# mV through the whole circuit at four conversions an LSB; codes in order, serial word = CODE.
+# ==================================================================================================
+# The analog core runs as transistors with TRK from a frame pulse of the logic's timing (through
+# the kit's standard-cell drivers); the state of T[31:1] at each capture edge is then clocked
+# through the logic's RTL at 8 MHz (tb/tiq5_logic_replay.sv), which gives each frame's CODE and
+# serial word and checks that its TRK keeps the frame pulse's timing. The logic is not in the
+# ngspice run itself: its clock edges made a conversion about three times as slow there.
 import os
 import re
 import subprocess
@@ -24,92 +15,79 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tiq5 import deck, part, plant, transfer  # noqa: E402
-from tiq5.ngspice import Session, SpiceError  # noqa: E402
+from tiq5 import deck, part, transfer  # noqa: E402
+from tiq5.deck import FRAME_NS, TRACK_NS  # noqa: E402
+from tiq5.ngspice import SpiceError  # noqa: E402
 from tiq5.part import say  # noqa: E402
-LO_MV, HI_MV = 340.0, 580.0
+
+LO_MV, HI_MV = 300.0, 620.0
 PER_LSB = 4
-START_US = 3.0
+STDV = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+REPLAY = ["tb/tiq5_logic_replay.sv", "rtl/tiq5_encoder.sv", "rtl/tiq5_gray2bin.sv",
+          "rtl/tiq5_logic.sv", f"{STDV}/sg13g2_stdcell.v", f"{STDV}/sg13g2_udp.v"]
+
+
+def replay(states, workdir):
+    """Each frame's (code, word) from the logic's RTL fed with the captured states."""
+    fin = os.path.join(workdir, "captured_states.txt")
+    with open(fin, "w") as f:
+        for st in states:
+            f.write("".join(str(b) for b in reversed(st)) + "\n")
+    vvp = os.path.join(workdir, "replay.vvp")
+    run = subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "tiq5_logic_replay"]
+                         + [os.path.join(deck.ROOT, s) if not s.startswith("/") else s
+                            for s in REPLAY], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise SystemExit("error: the replay bench does not compile: " + run.stderr[-2000:])
+    run = subprocess.run(["vvp", "-n", vvp, f"+in={fin}"], capture_output=True, text=True)
+    out = run.stdout
+    m_trk, m_frames = re.search(r"^trk_errors = (\d+)$", out, re.M), re.search(r"^frames = (\d+)$", out, re.M)
+    if run.returncode != 0 or not m_trk or not m_frames:
+        raise SystemExit("error: the replay bench did not finish: " + out[-2000:] + run.stderr[-2000:])
+    frames = {int(a): (int(b), int(c)) for a, b, c in
+              re.findall(r"^frame (\d+) code (\d+) word (\d+)$", out, re.M)}
+    return frames, int(m_trk.group(1))
 
 
 def main():
     env = deck.Env()
-    if "--trim-only" in sys.argv:
-        part.trimmed(env, "trim")
-        return
-    run = subprocess.run([sys.executable, os.path.abspath(__file__), "--trim-only"],
-                         capture_output=True, text=True)
-    sys.stdout.write("".join(l + "\n" for l in run.stdout.splitlines() if " = " in l))
-    m = re.search(r"^trim_code = (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or not m:
-        sys.stderr.write(run.stdout + run.stderr)
-        raise SystemExit("error: the trim step failed")
-    trim_code = int(m.group(1))
-
+    core, result = part.trimmed(env, "ramp")
     n_conv = int(round((HI_MV - LO_MV) / transfer.LSB_MV * PER_LSB))
-    t1 = START_US + n_conv
-    stop_us = t1 + 3.0
-    span = (HI_MV - LO_MV) / 1e3
-    pwl = f"pwl(0 0 {START_US}u 0 {t1}u {span} {stop_us}u {span})"
-    s = Session(os.path.join(env.dir, "ngspice.log"))
-    s.init_kit()
-    text = deck.converter(env.header_text, env.netlist, env.dir, mode=0, vin_mv=LO_MV,
-                          trim=trim_code, pd=1, ramp=pwl)
-    path = os.path.join(env.dir, "ramp.cir")
-    with open(path, "w") as f:
-        f.write(text)
-    s.load(path)
-    tr = plant.Transient(s, ["v(sync01)", "v(dout01)"] + [f"v(c{i}01)" for i in range(5)])
-    tr.run_to(plant.LogicPlant.PD_RELEASE)
-    s.cmd("alter VPD dc=0")
-    tr.run_to(stop_us * 1e-6)
-
-    tv = s.vec("time")
-    sync = s.vec("v(sync01)")
-    rises = [tv[i] for i in range(1, len(tv)) if sync[i - 1] < 0.5 <= sync[i]]
-    clk = deck.CLK_NS * 1e-9
-    convs = []          # (input mV at the end of track, CODE, serial word or None)
-    for ts in rises:
-        if ts + 5 * clk > tv[-1]:
-            break
-        bits = [tr.sample("v(dout01)", ts + (b + 0.5) * clk) for b in range(5)]
-        cbits = [tr.sample(f"v(c{i}01)", ts + 4 * clk) for i in range(5)]
-        if any(0.2 < x < 0.8 for x in bits + cbits):
-            word = None
-        else:
-            word = sum(1 << b for b in range(5) if bits[b] > 0.5)
-        code = sum(1 << i for i in range(5) if cbits[i] > 0.5)
-        t_sample = ts - (deck.FRAME_NS - deck.TRACK_NS) * 1e-9
-        convs.append((vin_at(t_sample * 1e6, pwl_points(START_US, t1)), code, word))
-    if len(convs) < n_conv:
-        raise SpiceError(f"{len(convs)} conversions where {n_conv} were due")
-    codes = [c for _, c, _ in convs]
+    rate = transfer.LSB_MV / PER_LSB / (FRAME_NS * 1e-3)        # mV/us: 1.5625
+    core.start(env.vdd, env.temp, result.code, saves=["v(xcore.vh)"] + [f"v({t})" for t in deck.T])
+    core.set_vin(LO_MV)
+    core.frames()
+    core.convert(LO_MV)                     # one conversion at the start of the ramp
+    core.s.cmd(f"alter IRAMP dc={rate * 1e-6:.6g}")
+    states, inputs = [], []
+    for _ in range(n_conv):
+        core.frame += 1
+        t_end = core.frame * FRAME_NS * 1e-9
+        core.tr.run_to(t_end)
+        states.append(core.states(t_end - 2e-9))
+        inputs.append(core.tr.sample("v(xcore.vh)", t_end - (FRAME_NS - TRACK_NS) * 1e-9) * 1e3)
+    frames, trk_errors = replay(states, env.dir)
+    codes = [frames.get(n, (None, None))[0] for n in range(n_conv)]
+    words = [frames.get(n, (None, None))[1] for n in range(n_conv)]
+    if None in codes:
+        raise SpiceError(f"the logic gave {len(frames)} captures where {n_conv} were due")
     in_order = all(b >= a for a, b in zip(codes, codes[1:])) and set(codes) == set(range(32))
-    matches = all(w == c for _, c, w in convs)
-    say("conversions", len(convs))
+    matches = sum(1 for c, w in zip(codes, words) if w == c)
+    say("conversions", n_conv)
     say("codes_in_order", int(in_order))
-    say("serial_matches", int(matches))
+    say("serial_matches", int(matches == n_conv and trk_errors == 0))
+    say("words_matching", matches)
+    say("trk_errors", trk_errors)
     say("codes_seen", len(set(codes)))
     say("code_falls", sum(1 for a, b in zip(codes, codes[1:]) if b < a))
-
-    ramp_t = transfer.transitions([(v, c) for v, c, _ in convs])
+    ramp_t = transfer.transitions(list(zip(inputs, codes)))
     for k in (1, 16, 31):
         if ramp_t[k] is not None:
             say(f"t{k}_mv", f"{ramp_t[k]:.2f}")
     with open(os.path.join(env.dir, "conversions.csv"), "w") as f:
-        f.write("vin_mv,code,serial\n")
-        for v, c, w in convs:
-            f.write(f"{v:.3f},{c},{'' if w is None else w}\n")
-
-
-def pwl_points(t0_us, t1_us):
-    return [(0.0, LO_MV), (t0_us, LO_MV), (t1_us, HI_MV), (1e9, HI_MV)]
-
-
-def vin_at(t_us, pts):
-    i = bisect.bisect_right([p[0] for p in pts], t_us) - 1
-    (ta, va), (tb, vb) = pts[i], pts[i + 1]
-    return va + (vb - va) * (t_us - ta) / (tb - ta)
+        f.write("vh_mv,code,serial\n")
+        for v, c, w in zip(inputs, codes, words):
+            f.write(f"{v:.3f},{c},{w}\n")
 
 
 if __name__ == "__main__":

@@ -26,8 +26,43 @@ ALOGIC [clk_d pd_d t31_d t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tiq5_logic_cosim.vvp"]
 AOUT [trk_d trkb_d c4_d c3_d c2_d c1_d c0_d dout_d sync_d] [trk01 trkb01 c401 c301 c201 c101 c001 dout01 sync01] tolevels
 .model tolevels dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10
-BTRK trk 0 v = v(trk01) * v(vdd)
-BTRKB trkb 0 v = v(trkb01) * v(vdd)
+* TRKB is a flip-flop's Q in the logic and TRK its sg13g2_inv_1: the kit's standard-cell drivers
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BTRKBI trkbi 0 v = v(trkb01) * v(vdd)
+XDTRKB trkb trkbi vdd 0 sg13g2_buf_1
+XDTRK trk trkb vdd 0 sg13g2_inv_1
+* each T_k drives a standard-cell input of the logic
+XL1 tl1 t1 vdd 0 sg13g2_inv_1
+XL2 tl2 t2 vdd 0 sg13g2_inv_1
+XL3 tl3 t3 vdd 0 sg13g2_inv_1
+XL4 tl4 t4 vdd 0 sg13g2_inv_1
+XL5 tl5 t5 vdd 0 sg13g2_inv_1
+XL6 tl6 t6 vdd 0 sg13g2_inv_1
+XL7 tl7 t7 vdd 0 sg13g2_inv_1
+XL8 tl8 t8 vdd 0 sg13g2_inv_1
+XL9 tl9 t9 vdd 0 sg13g2_inv_1
+XL10 tl10 t10 vdd 0 sg13g2_inv_1
+XL11 tl11 t11 vdd 0 sg13g2_inv_1
+XL12 tl12 t12 vdd 0 sg13g2_inv_1
+XL13 tl13 t13 vdd 0 sg13g2_inv_1
+XL14 tl14 t14 vdd 0 sg13g2_inv_1
+XL15 tl15 t15 vdd 0 sg13g2_inv_1
+XL16 tl16 t16 vdd 0 sg13g2_inv_1
+XL17 tl17 t17 vdd 0 sg13g2_inv_1
+XL18 tl18 t18 vdd 0 sg13g2_inv_1
+XL19 tl19 t19 vdd 0 sg13g2_inv_1
+XL20 tl20 t20 vdd 0 sg13g2_inv_1
+XL21 tl21 t21 vdd 0 sg13g2_inv_1
+XL22 tl22 t22 vdd 0 sg13g2_inv_1
+XL23 tl23 t23 vdd 0 sg13g2_inv_1
+XL24 tl24 t24 vdd 0 sg13g2_inv_1
+XL25 tl25 t25 vdd 0 sg13g2_inv_1
+XL26 tl26 t26 vdd 0 sg13g2_inv_1
+XL27 tl27 t27 vdd 0 sg13g2_inv_1
+XL28 tl28 t28 vdd 0 sg13g2_inv_1
+XL29 tl29 t29 vdd 0 sg13g2_inv_1
+XL30 tl30 t30 vdd 0 sg13g2_inv_1
+XL31 tl31 t31 vdd 0 sg13g2_inv_1
 BCODE code 0 v = v(c001) + 2*v(c101) + 4*v(c201) + 8*v(c301) + 16*v(c401)
 .option method=gear reltol=1e-4
 .control

@@ -1,62 +1,113 @@
 #!/usr/bin/env python3
-"""Bench `trimmed` (command): one part trimmed, then its mid-scale offset at the row's point.
-
-1. Trim at 27 C and 1.2 V (the sign-off header with its .temp and vdd lines changed, the rest
-   kept): the whole converter with its logic (RTL through d_cosim), codes read from SYNC/DOUT by
-   the trim procedure (tiq5/trim.py) with the input held at 460 mV.
-2. Offset before trim (at the 27 C, 1.2 V point only): T16 at TRIM 16, sampled as in conversion.
-3. At the row's supply and temperature, with the chosen TRIM: T16 by bisection in the same
-   sampled mode (frame timing of the logic, code captured at the end of hold, decoded by the
-   logic's RTL encoder), one conversion a step after a first one at 300 mV.
-All steps run in one ngspice session, so the part is the same throughout.
-Prints trim_code, trim_in_reach, trim_reads, offset_before_lsb (27 C, 1.2 V), offset_lsb.
-
-Not built yet (see signoff/pending): the static transfer (DNL, missing codes, T1, T31, widths,
-the mismatch samples' missing codes). A DC sweep of the whole converter falls back to gmin
-stepping at every point here (30-45 s a point, docs/failures.md), so a run of a mismatch sample,
-which is judged on missing codes alone, stops with an error instead of printing a figure. The
-offset at -40 and 85 C is not measured yet either (run time): those runs stop with an error too.
-"""
+# ==================================================================================================
+# benches/trimmed.py -- bench `trimmed` (command): one part trimmed at 27 C and 1.2 V, then its
+# static transfer and its sampled mid-scale offset at the row's supply and temperature.
+# ==================================================================================================
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tiq5 import deck, part, plant, trim  # noqa: E402
+from tiq5 import deck, part, plant, transfer, trim  # noqa: E402
+from tiq5.ngspice import SpiceError  # noqa: E402
 from tiq5.part import TRIM_TEMP, TRIM_VDD, say  # noqa: E402
 
-WINDOW_MV = (428.0, 492.0)   # +-5 LSB about 460 mV: 8 steps give 0.25 mV (0.04 LSB)
-STEPS = 8
-WIDE_MV, WIDE_STEPS = (300.0, 620.0), 11
+BRACKET_MV = 2.0        # sampled T16 searched within +-2 mV of the static one first
+BEFORE_MV = 8.0         # the untrimmed T16 within +-8 mV of its estimate from the pick
+STEPS = 7               # 4 mV / 2^7: 0.03 mV
+WIDE_STEPS = 12
+HYSTERESIS_VDD = (1.08, 1.32)
 
 
-def t16(sp):
-    """T16 by bisection in the narrow window; if it lands on an edge of that window, T16 lies
-    outside it and the search runs again over the whole 300-620 mV."""
-    lo, hi = WINDOW_MV
+def t16_sampled(sp, guess, half=None):
+    """T16 by bisection in sampled mode within +-half of a guess (to 0.03 mV); if it lands on
+    an edge of that bracket, the search runs again over the whole 300-620 mV."""
+    half = half or BRACKET_MV
+    lo, hi = guess - half, guess + half
+    steps = STEPS + max(0, round(math.log2(half / BRACKET_MV)))
     sp.set_input(300.0)
-    t = trim.t16_sampled(sp, lo, hi, None, STEPS, read=lambda p: p.code)
-    if t - lo < 0.5 or hi - t < 0.5:
-        t = trim.t16_sampled(sp, WIDE_MV[0], WIDE_MV[1], None, WIDE_STEPS, read=lambda p: p.code)
+    t = trim.t16_sampled(sp, lo, hi, None, steps, read=lambda p: p.code)
+    if t - lo < 0.1 or hi - t < 0.1:
+        t = trim.t16_sampled(sp, 300.0, 620.0, None, WIDE_STEPS, read=lambda p: p.code)
     return t
+
+
+def static_transfer(core, both):
+    """The rising sweep (and the falling one if both); prints the transfer's figures and
+    returns T16 (the mean of both directions where both ran)."""
+    ramp = plant.StaticRamp(core, both=both)
+    sweeps = [transfer.summary(ramp.up[0])]
+    if both:
+        sweeps.append(transfer.summary(ramp.down[0]))
+    missing = sorted(set().union(*(x["missing"] for x in sweeps)))
+    say("dnl_abs_lsb", f"{max(x['dnl_abs_lsb'] for x in sweeps):.4f}")
+    say("missing_codes", len(missing))
+    say("no_missing", int(not missing))
+    for key in ("t1_mv", "t16_mv", "t31_mv"):
+        vals = [x[key] for x in sweeps if x[key] is not None]
+        if len(vals) == len(sweeps):
+            say(key, f"{sum(vals) / len(vals):.3f}")
+    say("narrowest_mv", f"{min(x['narrowest_mv'] for x in sweeps):.3f}")
+    crossings = [ramp.up[1]] + ([ramp.down[1]] if both else [])
+    say("extra_crossings", sum(max(0, len(c[k]) - 1) for c in crossings for k in range(1, 32)))
+    if both:
+        gap = [max(r) - min(d) for r, d in ((ramp.up[1][k], ramp.down[1][k])
+                                             for k in range(1, 32)) if r and d]
+        if len(gap) == 31:
+            # rising less falling: hysteresis plus the comparators' lag both ways (an upper bound)
+            say("hysteresis_static_lsb", f"{max(gap) / transfer.LSB_MV:.4f}")
+    with open(os.path.join(core.workdir, "static.csv"), "w") as f:
+        f.write("k,rising_mv,falling_mv\n")
+        for k in range(1, 32):
+            r = ramp.up[1][k]
+            d = ramp.down[1][k] if both else []
+            f.write(f"{k},{r[0] if r else ''},{d[0] if d else ''}\n")
+    t16 = [x["t16_mv"] for x in sweeps]
+    return None if None in t16 else sum(t16) / len(t16)
+
+
+def ramp_with_fallback(core, env, code, both):
+    """The static transfer with gear; where its transient stops ('timestep too small' at a
+    latch flip), once more from a new transient with backward Euler."""
+    saves = ["v(xcore.vh)"] + [f"v({t})" for t in deck.T]
+    try:
+        core.start(env.vdd, env.temp, code, saves=saves)
+        t16 = static_transfer(core, both)
+        say("ramp_backward_euler", 0)
+        return t16
+    except SpiceError as e:
+        sys.stderr.write(f"gear ramp stopped: {e}; again with backward Euler\n")
+    core.start(env.vdd, env.temp, code, quasi_static=True, saves=saves)
+    t16 = static_transfer(core, both)
+    say("ramp_backward_euler", 1)
+    return t16
 
 
 def main():
     env = deck.Env()
-    if "_mismatch" in env.header_text:
-        sys.exit("error: missing codes of a mismatch sample need the static transfer, which is not "
-                 "built yet (signoff/pending): no figure")
-    if env.temp != TRIM_TEMP:
-        sys.exit("error: the offset at -40 and 85 C is not measured yet (a run costs a trim and a "
-                 "bisection, over the sign-off's time budget; signoff/pending), and the static "
-                 "transfer is not built: no figure")
-    s, result = part.trimmed(env, "trimmed")
-    say("trim_reads", len(result.reads))
-    if (env.temp, env.vdd) == (TRIM_TEMP, TRIM_VDD):
-        before = plant.SampledPlant(s, trim.UNTRIMMED, TRIM_VDD, TRIM_TEMP, env.dir)
-        say("offset_before_lsb", f"{trim.offset_lsb(t16(before)):.4f}")
-    sp = plant.SampledPlant(s, result.code, env.vdd, env.temp, env.dir)
-    say("offset_lsb", f"{trim.offset_lsb(t16(sp)):.4f}")
+    if env.mismatch or env.temp != TRIM_TEMP:
+        # a run costs 8 to 12 minutes of computing (trim, both halves of the static transfer,
+        # the sampled bisection); the 40 mismatch samples and the 30 runs at -40 and 85 C do not
+        # fit the 40 minutes of CI yet (signoff/pending): they stop here with no figure
+        sys.exit("error: not run: the 40 mismatch samples and the -40/85 C points do not fit the "
+                 "CI's time yet (signoff/pending)")
+    core, result = part.trimmed(env, "trimmed")
+    if (env.temp, env.vdd) == (TRIM_TEMP, TRIM_VDD) and not env.mismatch:
+        # untrimmed T16 about s x 6.45 mV a TRIM step above the pick's (s 0.50-0.56)
+        core.set_trim(trim.UNTRIMMED)
+        guess = trim.MID_MV + 0.53 * 6.45 * (trim.UNTRIMMED - result.code)
+        t = t16_sampled(plant.SampledPlant(core), guess, BEFORE_MV)
+        say("offset_before_lsb", f"{trim.offset_lsb(t):.4f}")
+    # both directions where the hysteresis row is judged (27 C, 1.08 and 1.32 V); rising alone
+    # elsewhere (its transitions lag by the comparators' delay: docs/failures.md)
+    both = env.temp == TRIM_TEMP and env.vdd in HYSTERESIS_VDD
+    t16 = ramp_with_fallback(core, env, result.code, both=both)
+    if t16 is None:
+        raise SystemExit("error: the static transfer has no T16: no offset figure")
+    t16s = t16_sampled(plant.SampledPlant(core), t16)
+    say("offset_lsb", f"{trim.offset_lsb(t16s):.4f}")
+    say("sampled_shift_mv", f"{t16s - t16:.3f}")
 
 
 if __name__ == "__main__":

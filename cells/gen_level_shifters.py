@@ -1,70 +1,53 @@
 #!/usr/bin/env python3
-"""Writes level_shifters.spice: 31 separate ls_cell instances, one shared footer,
-one PD inverter. Run: python3 cells/gen_level_shifters.py > cells/level_shifters.spice"""
+# ==================================================================================================
+# gen_level_shifters.py -- writes cells/level_shifters.spice: 31 DCVSL level shifters, one shared
+# power-down footer, one PD inverter.        python3 cells/gen_level_shifters.py
+# ==================================================================================================
 N = 31
-cell = """\
-* ls_cell -- one DCVSL level shifter VREG-domain A/B -> VDD-domain T, footed at F.
-* Input above trip: A low, B high -> N1 low -> T high.
-* T is taken from N1, the node B pulls down. Around the trip A is still well above VT
-* (A has only one inverter's gain), so the A stack holds N2 low against the weak P2 in
-* BOTH directions at the moment B switches: P1 is then on either way and T flips where
-* the B pull-down overcomes P1, whatever the history -> no hysteresis. Needs: the A stack
-* beats P2 at the A level where B switches (A ~ 0.3-0.45 V over corners and VREG).
-* Cost: while A is not yet near 0 (input within a few LSB above the trip) the A stack
-* conducts through P2 (tail current, see ls_check.sp / report).
+CELL = """\
+* ls_cell -- one DCVSL level shifter, A/B (VREG domain) -> T (VDD domain), footed at F.
+* Input above the trip: A low, B high -> N1 low -> T high. Every node is a drain or a gate of a
+* device sized below (no series node inside the cell), every length within the kit's PSP range.
 .subckt ls_cell A B T F PDB VDD VSS
-* B pull-down: 0.8u/0.5u, 0.4 um^2 (~5 fF on the 2nd inverter output); L=0.5u for lower
-*  VT (VT falls with L): at B=0.72 V ss/-40C it sinks ~36 uA vs ~0.4 uA from P1
-XMB  N1 B  F  VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=1 as=0.23p ad=0.23p ps=2.2u pd=2.2u
-* A pull-down: two 0.8u/0.5u in series (0.8 um^2 on A, ~8 fF). Long enough for a low VT:
-*  at ss/-40C with VREG 0.72 V, B switches while A is only ~0.35 V, and the stack must
-*  still beat P2 there (two 0.8u/0.2u left 0.7 mV of hysteresis). The stack (vs one
-*  device) halves the drive but cuts the DIBL/subthreshold current at A's "low" level.
-*  Junction areas given (0.8u x 0.29u diffusions): the stack's middle node XA otherwise
-*  has no capacitance and ngspice stopped with 'timestep too small' at ss, -40 C
-XMA1 N2 A  XA VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=1 as=0.23p ad=0.23p ps=2.2u pd=2.2u
-XMA2 XA A  F  VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=1 as=0.23p ad=0.23p ps=2.2u pd=2.2u
-* P1, pull-up of N1 = limiter XP1L (0.15u/20u, gate at VSS: always on, ~0.4 uA at
-*  ss/-40C/1.32 V, so B wins at B ~ 0.3-0.45 V) above a small switch XP1S (0.15u/0.3u,
-*  gate N2). The long device's 3 um^2 of gate sits on P1M/VSS, not on N2 or N1, so the
-*  latch nodes stay light (first cut had the 20u devices gated by the latch nodes:
-*  ~60 fF on N1 and 100-130 ns delay). Switch L=0.3u: off-leak ~0.2 nA at ff, 85 C.
-XP1L P1M VSS VDD VDD sg13_lv_pmos w=0.15u l=20u  ng=1 m=1
-XP1S N1  N2  P1M VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
-* P2, pull-up of N2 = limiter (two 0.15u/20u in series, gates at VSS, ~0.2 uA at
-*  ss/-40C/1.32 V: weaker than the A stack at A ~ 0.35 V, so N2 goes low before B falls
-*  on a falling input; one 0.15u/10u left 0.35 mV hysteresis at sf, 0.72 V) above a
-*  small switch XP2S (0.15u/0.3u, gate N1)
-XP2L1 P2A VSS VDD VDD sg13_lv_pmos w=0.15u l=20u  ng=1 m=1
-XP2L2 P2M VSS P2A VDD sg13_lv_pmos w=0.15u l=20u  ng=1 m=1
-XP2S  N2  N1  P2M VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
-* power-down pull-ups (on when PD=1, PDB=0): hold N1 and N2 at VDD -> T=0, P1/P2 off;
-*  minimum size, they only fight leakage (the footer is off)
+* B pull-down of N1; L 0.5u for a lower VT: sinks tens of uA at B = VREG/2 against P1
+XMB  N1 B  F   VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1 m=1
+* A pull-down of N2; L 1u: low VT to beat P2 at A = VREG/2 on a falling input (no hysteresis)
+XMA  N2 A  F   VSS sg13_lv_nmos w=0.8u  l=1u    ng=1 m=1
+* P1, cross-coupled pull-up of N1: long and narrow, loses to XMB at B = VREG/2 at ss, 1.32 V
+XP1  N1 N2 VDD VDD sg13_lv_pmos w=0.15u l=4u    ng=1 m=1
+* P2, cross-coupled pull-up of N2: weaker than P1, so XMA pulls N2 low before B decides
+XP2  N2 N1 VDD VDD sg13_lv_pmos w=0.15u l=6u    ng=1 m=1
+* power-down pull-ups (PDB = 0): latch nodes to VDD, T = 0; minimum size, they fight leakage only
 XPU1 N1 PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XPU2 N2 PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* output inverter T = not N1: minimum size (drives logic); short L keeps the PMOS
-*  off-leak in power-down at ~0.7 nA (ff, 85C)
+* output inverter T = not N1: minimum size, drives one standard-cell input
 XON  T  N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XOP  T  N1 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1
 .ends ls_cell
 """
-ports = " ".join([f"A{k}" for k in range(1, N+1)]) + " " + \
-        " ".join([f"B{k}" for k in range(1, N+1)]) + " PD " + \
-        " ".join([f"T{k}" for k in range(1, N+1)]) + " VDD VSS"
-out = []
-out.append("* level_shifters -- tiq5: 31 DCVSL level shifters VREG (0.72-0.92 V) -> VDD (1.08-1.32 V)")
-out.append("* IHP SG13G2 sg13_lv devices, judged in the converter benches (trimmed, steps, powerdown). GENERATED by cells/gen_level_shifters.py (do not edit by hand).")
-out.append("* PD=1: PDB=0 turns the shared footer off (no pull-down path to VSS, so the low-VT")
-out.append("* long-L pull-downs cannot leak) and pulls every latch node to VDD -> every T=0.")
-out.append(cell)
-out.append(".subckt level_shifters " + ports)
-out.append("* PD inverter -> PDB: drives the footer gate and 62 PD pull-up gates (~20 fF)")
-out.append("XPDN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1")
-out.append("XPDP PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1")
-out.append("* shared footer: short L = high VT = low off-leak (~2 nA/um at ff, 85 C); 2u keeps the")
-out.append("*  drop under a few mV with one cell switching (few uA peak)")
-out.append("XFT  F PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1")
-for k in range(1, N+1):
-    out.append(f"XC{k} A{k} B{k} T{k} F PDB VDD VSS ls_cell")
-out.append(".ends level_shifters")
-print("\n".join(out))
+
+
+def main():
+    ports = (" ".join(f"A{k}" for k in range(1, N + 1)) + " " +
+             " ".join(f"B{k}" for k in range(1, N + 1)) + " PD " +
+             " ".join(f"T{k}" for k in range(1, N + 1)) + " VDD VSS")
+    out = [
+        "* level_shifters -- tiq5: 31 DCVSL level shifters VREG (0.72-0.92 V) -> VDD (1.08-1.32 V),",
+        "* IHP SG13G2 sg13_lv MOS. GENERATED by cells/gen_level_shifters.py: edit that, not this file.",
+        "* PD = 1: PDB = 0 turns the shared footer off and pulls every latch node to VDD -> every T = 0.",
+        CELL,
+        ".subckt level_shifters " + ports,
+        "* PD inverter -> PDB: drives the footer gate and 62 pull-up gates (about 20 fF)",
+        "XPDN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
+        "XPDP PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",
+        "* shared footer: short L = high VT = low off-leak in power-down; 2u keeps the drop to a few",
+        "*  mV with one cell switching",
+        "XFT  F PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+    ]
+    out += [f"XC{k} A{k} B{k} T{k} F PDB VDD VSS ls_cell" for k in range(1, N + 1)]
+    out.append(".ends level_shifters")
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()

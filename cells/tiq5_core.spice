@@ -37,4 +37,72 @@ XLS A1 A2 A3 A4 A5 A6 A7 A8 A9 A10
 + VDD_LS VSS level_shifters
 XREG VREF FB VREG PD VDD_REG VSS regulator
 XLAD VREG FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD_LAD VSS trim_ladder
+* Estimated wire loads between the blocks (until the core is drawn; the array's own wiring,
+* its VH strap among it, comes from its extraction): 0.2 fF/um for a minimum Metal2/Metal3 line
+* over the substrate (plate and fringe), 0.4 fF/um for a 2 um wide Metal3 strap.
+CWVH VH VSS 20f ; VH from the switch to the array's strap: 100 um of Metal3
+CWVREG VREG VSS 60f ; VREG from the pass device to the array and the ladder: 150 um of wide Metal3
+CWFB FB VSS 10f ; FB from the ladder's mux to the OTA: 50 um of Metal2
+CWA1 A1 VSS 8f
+CWA2 A2 VSS 8f
+CWA3 A3 VSS 8f
+CWA4 A4 VSS 8f
+CWA5 A5 VSS 8f
+CWA6 A6 VSS 8f
+CWA7 A7 VSS 8f
+CWA8 A8 VSS 8f
+CWA9 A9 VSS 8f
+CWA10 A10 VSS 8f
+CWA11 A11 VSS 8f
+CWA12 A12 VSS 8f
+CWA13 A13 VSS 8f
+CWA14 A14 VSS 8f
+CWA15 A15 VSS 8f
+CWA16 A16 VSS 8f
+CWA17 A17 VSS 8f
+CWA18 A18 VSS 8f
+CWA19 A19 VSS 8f
+CWA20 A20 VSS 8f
+CWA21 A21 VSS 8f
+CWA22 A22 VSS 8f
+CWA23 A23 VSS 8f
+CWA24 A24 VSS 8f
+CWA25 A25 VSS 8f
+CWA26 A26 VSS 8f
+CWA27 A27 VSS 8f
+CWA28 A28 VSS 8f
+CWA29 A29 VSS 8f
+CWA30 A30 VSS 8f
+CWA31 A31 VSS 8f ; A_k: 40 um of Metal2 from the array's column to its shifter
+CWB1 B1 VSS 8f
+CWB2 B2 VSS 8f
+CWB3 B3 VSS 8f
+CWB4 B4 VSS 8f
+CWB5 B5 VSS 8f
+CWB6 B6 VSS 8f
+CWB7 B7 VSS 8f
+CWB8 B8 VSS 8f
+CWB9 B9 VSS 8f
+CWB10 B10 VSS 8f
+CWB11 B11 VSS 8f
+CWB12 B12 VSS 8f
+CWB13 B13 VSS 8f
+CWB14 B14 VSS 8f
+CWB15 B15 VSS 8f
+CWB16 B16 VSS 8f
+CWB17 B17 VSS 8f
+CWB18 B18 VSS 8f
+CWB19 B19 VSS 8f
+CWB20 B20 VSS 8f
+CWB21 B21 VSS 8f
+CWB22 B22 VSS 8f
+CWB23 B23 VSS 8f
+CWB24 B24 VSS 8f
+CWB25 B25 VSS 8f
+CWB26 B26 VSS 8f
+CWB27 B27 VSS 8f
+CWB28 B28 VSS 8f
+CWB29 B29 VSS 8f
+CWB30 B30 VSS 8f
+CWB31 B31 VSS 8f ; B_k: the same
 .ends tiq5_core

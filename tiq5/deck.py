@@ -1,23 +1,23 @@
-"""The decks that the command benches (trimmed, ramp, steps) load into one ngspice session.
-
-The whole converter: the analog core (cells/tiq5_core.spice over the sign-off's cell netlist) and
-the logic's RTL through d_cosim (Icarus). A mode parameter selects where the core's TRK comes from:
-    mode 0  the logic (d_cosim): conversion as the product does it;
-    mode 1  a frame pulse with the logic's timing (track 0-750 ns, hold 750-1000 ns of each
-            microsecond), for sampled measurements after a `reset`, which the d_cosim instance
-            does not survive (Icarus runs once a process);
-    mode 2  TRK held at 1, for the static (DC) transfer.
-All VDD-level inputs (CLK, PD, TRIM, TRK) are 0/1 sources scaled by v(vdd), so that one
-`alterparam vdd` moves them with the supply.
-"""
+# ==================================================================================================
+# tiq5/deck.py -- the decks that the command benches load into one ngspice session: the analog
+# core alone (static and sampled plants) and the whole converter with the logic's RTL (d_cosim).
+# ==================================================================================================
 import os
 import re
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 T = [f"t{k}" for k in range(1, 32)]
 FRAME_NS = 1000.0
 CLK_NS = 125.0
 TRACK_NS = 750.0
+# Integration: gear with reltol 1e-4 for sampled runs (edges every frame); backward Euler
+# (maxord 1) for the quasi-static ramps, whose latch flips gear-2 does not always get past.
+OPTIONS = ".option method=gear reltol=1e-4"
+QUASI_STATIC = "option maxord=1"
+SAMPLED = "option maxord=2"
+
 
 
 class Env:
@@ -37,9 +37,11 @@ class Env:
         self.seed = e.get("SIGNOFF_SEED", "")
         with open(self.header) as f:
             self.header_text = f.read()
-        with open(self.netlist) as f:       # read: its cells are what is simulated
-            self.netlist_text = f.read()
         os.chdir(self.dir)                  # d_cosim finds the logic by a relative name
+
+    @property
+    def mismatch(self):
+        return "_mismatch" in self.header_text
 
 
 def header_at(text, temp, vdd):
@@ -73,34 +75,67 @@ def vvp_path(run_dir):
     return "tiq5_logic_cosim.vvp"
 
 
-def converter(header, netlist, run_dir, mode=0, vin_mv=460.0, trim=16, pd=1, ramp=None):
-    """The deck text. The input is VIN (DC, swept by the static transfer) in series with VRAMP
-    (0 V, or the waveform `ramp` that adds to it, e.g. a PWL starting at 0)."""
-    bits = [(trim >> i) & 1 for i in range(5)]
+def _common(header, netlist, vin_mv, trim, pd):
+    """Supplies, input, PD and TRIM (0/1 sources scaled by v(vdd), so that `alterparam vdd`
+    moves them with the supply), the core, its TRK/TRKB drivers and the T loads. The input is
+    VIN (DC) in series with a ramp: the integral of IRAMP on CRAMP (1 nF), so that altering IRAMP
+    starts, reverses or stops a ramp wherever the transient is (1 uA = 1 mV/us)."""
     lines = [
-        "* tiq5 converter bench: core + logic RTL (d_cosim)",
         header.rstrip("\n"),
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'cells', 'tiq5_core.spice')}",
-        f".param mode={mode}",
+        f".include {STDCELLS}",
         "VDD vdd 0 dc {vdd}",
         "VREF vref 0 dc {vref}",
         f"VIN vsrc0 0 dc {vin_mv / 1000.0:.6f}",
-        f"VRAMP vsrc vsrc0 {ramp or 'dc 0'}",
+        "IRAMP 0 rampw dc 0",
+        "CRAMP rampw 0 1n",
+        "RRAMP rampw 0 1e15",                     # a DC path for the integrator's node
+        "BRAMP vsrc vsrc0 v = v(rampw)",
         "RSRC vsrc vin 10k",                      # the sensor's source resistance
-        f"VCLK clk01 0 pulse(0 1 0 1n 1n {CLK_NS / 2 - 1}n {CLK_NS}n)",
-        "BCLK clk 0 v = v(clk01) * v(vdd)",
         f"VPD pd01 0 dc {pd}",
         "BPD pd 0 v = v(pd01) * v(vdd)",
     ]
-    for i, b in enumerate(bits):
-        lines.append(f"VTRIM{i} trim{i}01 0 dc {b}")
+    for i in range(5):
+        lines.append(f"VTRIM{i} trim{i}01 0 dc {(trim >> i) & 1}")
         lines.append(f"BTRIM{i} trim{i} 0 v = v(trim{i}01) * v(vdd)")
     lines += [
-        f"VTRKP trkp01 0 pulse(1 0 {TRACK_NS}n 1n 1n {FRAME_NS - TRACK_NS - 2}n {FRAME_NS}n)",
-        "BTRK trk 0 v = v(vdd) * ({mode} < 0.5 ? v(trkl01) : ({mode} < 1.5 ? v(trkp01) : 1))",
-        "BTRKB trkb 0 v = v(vdd) - v(trk)",
+        # TRKB is a flip-flop's Q in the logic and TRK its sg13g2_inv_1: the switch sees the
+        # kit's standard-cell drivers (TRKB from a sg13g2_buf_1 output stage), not ideal edges.
+        "XDTRKB trkb trkbi vdd 0 sg13g2_buf_1",
+        "XDTRK trk trkb vdd 0 sg13g2_inv_1",
         "XCORE vdd 0 vin vref pd trk trkb trim0 trim1 trim2 trim3 trim4 " + " ".join(T) + " tiq5_core",
+    ]
+    # each T_k drives a standard-cell input of the logic (one sg13g2_inv_1 gate)
+    lines += [f"XL{k} tl{k} t{k} vdd 0 sg13g2_inv_1" for k in range(1, 32)]
+    return lines
+
+
+def core(header, netlist, vin_mv=460.0, trim=16, pd=1):
+    """The analog core without the logic. VMODE selects TRK: 1 held (track), 0 a frame pulse
+    with the logic's timing (track 0-750 ns, hold 750-1000 ns of every microsecond)."""
+    lines = ["* tiq5 core bench: the analog core, TRK held or from a frame pulse"]
+    lines += _common(header, netlist, vin_mv, trim, pd)
+    lines += [
+        "VMODE mode01 0 dc 1",
+        f"VTRKP trkp01 0 pulse(1 0 {TRACK_NS}n 1n 1n {FRAME_NS - TRACK_NS - 2}n {FRAME_NS}n)",
+        "BTRKBI trkbi 0 v = v(vdd) * (v(mode01) > 0.5 ? 0 : 1 - v(trkp01))",
+        OPTIONS,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def converter(header, netlist, run_dir, vin_mv=460.0, trim=16, pd=1):
+    """The whole converter: the core and the logic's RTL through d_cosim (Icarus), CLK at 8 MHz.
+    VMODE 0: TRK from the logic; 1: TRK held (after the co-simulation has ended)."""
+    lines = ["* tiq5 converter bench: core + logic RTL (d_cosim)"]
+    lines += _common(header, netlist, vin_mv, trim, pd)
+    lines += [
+        f"VCLK clk01 0 pulse(0 1 0 1n 1n {CLK_NS / 2 - 1}n {CLK_NS}n)",
+        "BCLK clk 0 v = v(clk01) * v(vdd)",
+        "VMODE mode01 0 dc 0",
+        "BTRKBI trkbi 0 v = v(vdd) * (v(mode01) > 0.5 ? 0 : v(trkbl01))",
     ]
     vvp = vvp_path(run_dir)
     ins = ["clk", "pd"] + [f"t{k}" for k in range(31, 0, -1)]
@@ -114,7 +149,7 @@ def converter(header, netlist, run_dir, mode=0, vin_mv=460.0, trim=16, pd=1, ram
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f"AOUT [{' '.join(douts)}] [{' '.join(n + '01' for n in outs)}] tolevels",
         ".model tolevels dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10",
-        ".option method=gear reltol=1e-4",
+        OPTIONS,
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -1,4 +1,7 @@
-"""One part in one ngspice session: its deck loaded at 27 C and 1.2 V, and trimmed."""
+# ==================================================================================================
+# tiq5/part.py -- one part in one ngspice session: the core deck loaded at 27 C and 1.2 V (the
+# sign-off header's models and seed kept: the same part), and trimmed.
+# ==================================================================================================
 import os
 
 from . import deck, plant, trim
@@ -11,19 +14,43 @@ def say(name, value):
     print(f"{name} = {value}", flush=True)
 
 
-def trimmed(env, name):
-    """Loads the converter deck with the sign-off header at the trim's temperature and supply
-    (the rest of the header kept: the same part) and runs the trim procedure through the logic.
-    Returns the session and the trim result; prints trim_code and trim_in_reach."""
+def session(env, name, text_of):
+    """A session with the deck text_of(header at 27 C, 1.2 V) loaded; the deck is kept in the
+    run folder as NAME.cir and the session's log as NAME.log."""
     s = Session(os.path.join(env.dir, f"{name}.log"))
     s.init_kit()
-    text = deck.converter(deck.header_at(env.header_text, TRIM_TEMP, TRIM_VDD), env.netlist,
-                          env.dir, mode=0, trim=trim.UNTRIMMED, pd=1)
     path = os.path.join(env.dir, f"{name}.cir")
     with open(path, "w") as f:
-        f.write(text)
+        f.write(text_of(deck.header_at(env.header_text, TRIM_TEMP, TRIM_VDD)))
     s.load(path)
-    result = trim.search(plant.LogicPlant(s, TRIM_VDD))
+    return s
+
+
+def trimmed(env, name):
+    """The core deck in a new session at 27 C and 1.2 V, trimmed by the trim procedure on the
+    static plant (TRK held, the comparator states at 460 mV decoded by the RTL encoder); then
+    the pick is confirmed on the sampled plant (design review DR13): the code at 460 mV must be
+    15 or less at the chosen TRIM and 16 or more one step below. Where it is not, the sampled
+    plant (conversions as the product makes them) repeats the search and its pick is applied.
+    Prints trim_code, trim_static_code, trim_in_reach and trim_static (1: the static pick
+    stood). Returns (core, result), the core still running at 27 C and 1.2 V."""
+    s = session(env, name, lambda h: deck.core(h, env.netlist, trim=trim.UNTRIMMED))
+    core = plant.Core(s, env.dir).start(TRIM_VDD, TRIM_TEMP, trim.UNTRIMMED)
+    result = trim.search(plant.StaticPlant(core))
+    static_pick, confirmed = result.code, True
+    if result.in_reach:
+        core.set_trim(result.code)
+        at_pick = core.convert(trim.MID_MV)
+        core.set_trim(result.code - 1)
+        core.convert(trim.MID_MV)           # the rail moves in this frame
+        below = core.convert(trim.MID_MV)
+        confirmed = at_pick <= 15 and below >= 16
+        if not confirmed:
+            core.set_trim(trim.UNTRIMMED)
+            result = trim.search(plant.SampledPlant(core))
+        core.set_trim(result.code)
     say("trim_code", result.code)
+    say("trim_static_code", static_pick)
     say("trim_in_reach", int(result.in_reach))
-    return s, result
+    say("trim_static", int(confirmed))
+    return core, result

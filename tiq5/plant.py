@@ -1,24 +1,19 @@
-"""The converter in simulation, as the trim procedure and the measurements see it.
-
-One ngspice session holds one part (its corner and mismatch draw). Its deck (tiq5/deck.py) is
-loaded once; then:
-  - LogicPlant: one long transient in mode 0 (logic through d_cosim), paused between steps. TRIM
-    and the input are DC sources changed with `alter` while paused; words are read from SYNC and
-    DOUT, as a tester reads the part. It implements the trim procedure's plant interface.
-  - SampledPlant: after the logic's transient (a `reset` ends d_cosim), mode 1: TRK from a frame
-    pulse with the logic's timing, and the code of a conversion is read at its capture instant
-    (the end of hold) from T[31:1], decoded by the logic's RTL encoder.
-"""
+# ==================================================================================================
+# tiq5/plant.py -- the converter in simulation, as the trim procedure and the measurements see it:
+# one part (corner and mismatch draw) in one ngspice session, its deck loaded once.
+# ==================================================================================================
 import bisect
 import sys
 import time
 
-from . import encoder
+from . import deck, encoder
 from .deck import CLK_NS, FRAME_NS, T
 from .ngspice import SpiceError
 
 US = 1e-6
 NS = 1e-9
+PD_RELEASE = 0.3 * US           # PD falls between two CLK edges
+WAKE = 2.0 * US                 # the rail settles and the switch tracks before the first use
 
 
 class Transient:
@@ -57,17 +52,209 @@ class Transient:
         return self.s.vec(name)[i]
 
 
-class LogicPlant:
-    """The trim procedure's plant: the whole converter with its logic, at 27 C and 1.2 V."""
+class Core:
+    """The core deck's session as one continuous transient at one supply and temperature: TRK
+    held or framed (VMODE), TRIM, the input and its ramp changed with `alter` while paused.
+    start() begins a new transient (after `reset`) in power-down, whose operating point
+    converges at once, and wakes it at PD_RELEASE; the rail is settled by WAKE."""
 
-    PD_RELEASE = 0.3 * US          # PD falls between two CLK edges
-
-    def __init__(self, session, vdd):
+    def __init__(self, session, workdir):
         self.s = session
+        self.workdir = workdir
+        self.tr = None
+
+    def start(self, vdd, temp, trim, quasi_static=False, saves=None):
+        s = self.s
+        s.cmd(f"alterparam vdd={vdd}")
+        s.cmd("reset")
+        s.cmd(f"option temp={temp}")
+        s.cmd(deck.QUASI_STATIC if quasi_static else deck.SAMPLED)
         self.vdd = vdd
-        self.tr = Transient(session, ["v(sync01)", "v(dout01)", "v(c01)", "v(c11)",
-                                      "v(c21)", "v(c31)", "v(c41)"])
-        self.tr.run_to(self.PD_RELEASE)
+        self.set_trim(trim)
+        s.cmd("alter VMODE dc=1")
+        s.cmd("alter IRAMP dc=0")
+        s.cmd("alter VPD dc=1")
+        self.tr = Transient(s, saves or [f"v({t})" for t in T],
+                            tmax_ns=200.0 if quasi_static else 25.0)
+        self.tr.run_to(PD_RELEASE)
+        s.cmd("alter VPD dc=0")
+        self.tr.run_to(WAKE)
+        self.held = True
+        return self
+
+    def set_trim(self, code):
+        for i in range(5):
+            self.s.cmd(f"alter VTRIM{i} dc={(code >> i) & 1}")
+        self.trim = code
+
+    def set_vin(self, mv):
+        self.s.cmd(f"alter VIN dc={mv / 1000.0:.6f}")
+
+    def run(self, dt):
+        self.tr.run_to(self.tr.now + dt)
+
+    def states(self, t):
+        return [1 if self.tr.sample(f"v({n})", t) > 0.5 * self.vdd else 0 for n in T]
+
+    def decode(self, state):
+        return encoder.decode([state], self.workdir)[0]
+
+    def hold_track(self):
+        """TRK held at 1 from now on."""
+        self.s.cmd("alter VMODE dc=1")
+        self.held = True
+
+    def frames(self):
+        """TRK from the frame pulse from the next frame on."""
+        if self.held:
+            self.s.cmd("alter VMODE dc=0")
+            self.held = False
+            self.frame = int(self.tr.now / (FRAME_NS * NS)) + 1
+            self.tr.run_to(self.frame * FRAME_NS * NS)
+
+    def convert(self, mv):
+        """One conversion of mv in the next frame: its code is the state of T[31:1] at the end
+        of its hold (the logic's capture edge), decoded by the logic's RTL encoder."""
+        self.frames()
+        self.set_vin(mv)
+        self.frame += 1
+        self.tr.run_to(self.frame * FRAME_NS * NS)
+        return self.decode(self.states(self.frame * FRAME_NS * NS - 2 * NS))
+
+
+def word(code):
+    return "".join("1" if (code >> b) & 1 else "0" for b in range(5))
+
+
+class StaticPlant:
+    """The trim procedure's plant with the switch held in track (TRK = 1): the comparator states
+    at the input, decoded by the logic's RTL encoder, stand in for the serial words. A static
+    plant gives the same code in every word; each change of TRIM or input is followed by
+    SETTLE of simulated time before the states are read."""
+
+    SETTLE = 1.0 * US
+
+    def __init__(self, core):
+        self.c = core
+        self.code = None
+
+    def set_trim(self, code):
+        self.c.set_trim(code)
+        self.code = None
+
+    def set_input(self, mv, approach=None):
+        self.c.hold_track()
+        if approach is not None:
+            self.c.set_vin(300.0 if approach == "up" else 620.0)
+            self.c.run(self.SETTLE)
+        self.c.set_vin(mv)
+        self.code = None
+
+    def read_words(self, n):
+        if self.code is None:
+            self.c.run(self.SETTLE)
+            self.code = self.c.decode(self.c.states(self.c.tr.now))
+        return [word(self.code)] * n
+
+
+class SampledPlant:
+    """Sampled conversions of the core, TRK from a frame pulse with the logic's timing through
+    the kit's standard-cell drivers. set_input converts at once (the code is then self.code);
+    read_words converts the input last set once a word."""
+
+    def __init__(self, core):
+        self.c = core
+        self.mv = None
+        self.code = None
+
+    def set_trim(self, code):
+        self.c.set_trim(code)
+
+    def set_input(self, mv, approach=None):
+        if approach is not None:
+            self.c.convert(300.0 if approach == "up" else 620.0)
+        self.mv = mv
+        self.code = self.c.convert(mv)
+
+    def read_words(self, n):
+        return [word(self.c.convert(self.mv)) for _ in range(n)]
+
+
+class StaticRamp:
+    """The static transfer: TRK held, the input ramped 300 -> 620 mV (and back to 300 mV if both)
+    through 10 kOhm at RATE mV/us, the latches' flips resolved in time. Each comparator's rising
+    and falling transition is the held input VH where its T_k crosses VDD/2; the codes of the
+    sweep come from the states between those crossings, decoded by the logic's RTL encoder."""
+
+    LO, HI = 300.0, 620.0
+    RATE = 2.0                  # mV/us
+    PAUSE = 2.0 * US            # at each end
+
+    def __init__(self, core, rate=None, both=True):
+        rate = rate or self.RATE
+        c, s = core, core.s
+        c.hold_track()
+        c.set_vin(self.LO)
+        c.run(self.PAUSE)
+        t_lo = c.tr.now
+        span_s = (self.HI - self.LO) / rate * US
+        s.cmd(f"alter IRAMP dc={rate * 1e-6:.6g}")
+        c.run(span_s)
+        s.cmd("alter IRAMP dc=0")
+        c.run(self.PAUSE)
+        t_hi = c.tr.now
+        if both:
+            s.cmd(f"alter IRAMP dc={-rate * 1e-6:.6g}")
+            c.run(span_s)
+            s.cmd("alter IRAMP dc=0")
+            c.run(self.PAUSE)
+        tv = s.vec("time")
+        vh = s.vec("v(xcore.vh)")
+        waves = [s.vec(f"v({t})") for t in T]
+        i0, i1 = bisect.bisect_left(tv, t_lo), bisect.bisect_left(tv, t_hi)
+        self.vdd, self.workdir = c.vdd, c.workdir
+        self.up = self._sweep(tv, vh, waves, i0, i1)
+        self.down = self._sweep(tv, vh, waves, i1, len(tv) - 1) if both else None
+
+    def _sweep(self, tv, vh, waves, i0, i1):
+        """(sweep, crossings): sweep is [(VH mV, code)] at the start and at every crossing;
+        crossings[k] is the list of VH (mV) at which T_k crossed VDD/2 in this half."""
+        half = 0.5 * self.vdd
+        state = [1 if w[i0] > half else 0 for w in waves]
+        events = []
+        for k, w in enumerate(waves):
+            for i in range(i0 + 1, i1 + 1):
+                a, b = w[i - 1], w[i]
+                if (a - half) * (b - half) < 0:
+                    f = (half - a) / (b - a)
+                    t = tv[i - 1] + f * (tv[i] - tv[i - 1])
+                    v = vh[i - 1] + f * (vh[i] - vh[i - 1])
+                    events.append((t, k, 1 if b > half else 0, v * 1e3))
+        events.sort()
+        # each crossing gives two points at its input, the state before and after it, so that
+        # a transition reads as that input in both directions (tiq5/transfer.py)
+        states, inputs = [list(state)], [vh[i0] * 1e3]
+        crossings = {k: [] for k in range(1, 32)}
+        for t, k, level, v in events:
+            states.append(list(state))
+            state[k] = level
+            states.append(list(state))
+            inputs += [v, v]
+            crossings[k + 1].append(v)
+        codes = encoder.decode(states, self.workdir)
+        return list(zip(inputs, codes)), crossings
+
+
+class LogicPlant:
+    """The trim procedure's plant through the logic: the whole converter with its RTL (d_cosim),
+    one long transient, paused between steps; TRIM and the input are changed with `alter`, and
+    words are read from SYNC and DOUT as a tester reads the part. It must be the session's first
+    transient: Icarus runs once a process."""
+
+    def __init__(self, session):
+        self.s = session
+        self.tr = Transient(session, ["v(sync01)", "v(dout01)"])
+        self.tr.run_to(PD_RELEASE)
         self.s.cmd("alter VPD dc=0")
         self.trim = None
 
@@ -103,46 +290,3 @@ class LogicPlant:
             v = self.tr.sample("v(dout01)", t_sync + (b + 0.5) * CLK_NS * NS)
             w += "1" if v > 0.8 else "0" if v < 0.2 else "?"
         return w
-
-
-class SampledPlant:
-    """Sampled conversions without the logic (mode 1), at the row's supply and temperature."""
-
-    def __init__(self, session, trim, vdd, temp, workdir=None):
-        self.s = session
-        self.workdir = workdir
-        self.s.cosim_over = True        # the reset below ends d_cosim; mode 1 does not use it
-        self.s.cmd("alterparam mode=1")
-        self.s.cmd(f"alterparam vdd={vdd}")
-        self.s.cmd("reset")
-        self.s.cmd(f"option temp={temp}")
-        for i in range(5):
-            self.s.cmd(f"alter VTRIM{i} dc={(trim >> i) & 1}")
-        # Start in power-down, as the part does: the operating point of the powered-down circuit
-        # converges at once, where the running one falls back to gmin stepping and can fail.
-        self.s.cmd("alter VPD dc=1")
-        self.tr = Transient(session, [f"v({t})" for t in T])
-        self.vdd = vdd
-        self.tr.run_to(LogicPlant.PD_RELEASE)
-        self.s.cmd("alter VPD dc=0")
-        self.tr.run_to(2 * FRAME_NS * NS)      # the rail wakes and the switch settles
-        self.frame = 2
-
-    def set_input(self, mv, approach=None):
-        """The plant interface's set_input: converts at once; the code is then self.code."""
-        self.code = self.convert(mv, approach)
-
-    def convert(self, mv, approach=None):
-        """The code of one conversion of mv, after one conversion at the bottom ('up') or the
-        top ('down') of the window if approach is given."""
-        if approach is not None:
-            far = 300.0 if approach == "up" else 620.0
-            self.s.cmd(f"alter VIN dc={far / 1000.0:.6f}")
-            self.frame += 1
-            self.tr.run_to(self.frame * FRAME_NS * NS)
-        self.s.cmd(f"alter VIN dc={mv / 1000.0:.6f}")
-        self.frame += 1
-        t_cap = self.frame * FRAME_NS * NS - 2 * NS
-        self.tr.run_to(self.frame * FRAME_NS * NS)
-        state = [1 if self.tr.sample(f"v({t})", t_cap) > 0.5 * self.vdd else 0 for t in T]
-        return encoder.decode([state], self.workdir)[0]

@@ -153,6 +153,43 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
 - **0.7 mV hysteresis at ss_cold, VREG 0.72 V,** once the A stack used L = 0.2 um: its VT is too
   high at -40 C to beat P2 at A of about 0.35 V. Fix: the A stack at L = 0.5 um (lower VT in this kit).
 
+- **The core stopped with 'timestep too small' at the first shifter flip** (issue: a core that
+  simulates). A quasi-static ramp of tiq5_core alone (TRK held, TRIM 16, no logic, 300 -> 620 ->
+  300 mV at 1 mV/us, gear, reltol 1e-4, time step up to 200 ns) stopped at 78.7 us at tt (after
+  16 s of computing) and at 69.3 us at ss_cold, each at the first comparator flip, the message
+  naming node vin. Scratch runs of 2026-12-24 (one ngspice each, not kept in the project):
+  without the level shifters the same ramp ran through (tt, 330 us in 14 s); with 10 fF on every
+  node of the first cut's shifters it still stopped (tt, 104 us), and with 10 fF on every node of
+  shifters and array it ran at tt but stopped at ss_cold (101 us); 1 or 2 fF on every node changed
+  nothing; a time step of at most 20 ns got through at tt (173 s for 330 us) but not at ss_cold
+  (69 us). The gate current of the kit's PSP model takes part: with it switched off in a copy of
+  the model cards (never used by the project) the ramp ran through at tt. Cause in the design:
+  the first cut's pull-ups were series stacks of 20 um limiters (outside the model's 0.13-10 um
+  range) and small switches, whose middle nodes carry almost no charge of their own. Fix: a plain
+  DCVSL (cells/gen_level_shifters.py): one B and one A pull-down, cross-coupled PMOS of 0.15/4 um
+  and 0.15/6 um, the power-down pull-ups and the output inverter, eight devices a cell (was 12),
+  no series node, every length within the model's range. Checked by DC up/down sweeps of one
+  comparator with its shifter at k = 1, 16, 24, 31, at ss -40 C (1.08 and 1.32 V, VREG 0.72 and
+  0.92 V), tt, ff 85 C, sf and fs: hysteresis at most 0.1 mV (the sweep's step). The converter's
+  sampled runs went from 66 s to 43 s for 2.4 us of the settle deck at tt (the 372 shifter devices
+  are now 248).
+- **The plain DCVSL still stopped some quasi-static ramps with gear** (scratch runs of the whole
+  core, 2026-12-24): tt stopped at 437 us (falling half), ss_cold at 75 us; a variant with weaker
+  PMOS (0.15/8 and 0.15/10 um) ran through both, which shows how marginal gear-2 is at a latch's
+  flip here. Backward Euler (gear with maxord 1) ran the same ramps through: tt 650 us in 257 s,
+  ss_cold in 345 s at 1 mV/us and 355 s at 2 mV/us. Fix in the benches: the static transfer runs
+  with gear and, where its transient stops, once more from a new transient with backward Euler
+  (benches/trimmed.py prints ramp_backward_euler); sampled runs keep gear (backward Euler made
+  the settle deck four times slower: 165 s against 43 s for 2.4 us). No shunt or gmin option.
+- **The static transfer's rising and falling thresholds are apart by the comparators' lag**
+  (scratch ramps of the core at ss_cold, first-cut array, backward Euler). Rising less falling:
+  1.0 to 6.6 mV (k = 1 to 31) at 1 mV/us, 1.6 to 10.0 mV at 2 mV/us. It grows with the rate, so
+  it is the comparators' lag (the top codes run on about 13 nA at ss_cold), not hysteresis,
+  which the DC sweeps of one comparator and shifter put at 0.1 mV or less. The mean of the rising
+  and the falling threshold moved by 0.09 mV at most (k = 31) when the rate was halved. The
+  trimmed bench therefore takes T16 (for the offset's bracket) as that mean where both halves
+  ran; its hysteresis figure is rising less falling, an upper bound that holds the lag as well.
+
 ## Regulator and trim ladder (regulator, trim_ladder)
 
 - **A ladder of units in series alone needed more than 1000 units** for steps within 1%. First fix:

@@ -27,3 +27,18 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | DR12 top codes too slow at ss_cold; input capacitance over the settling budget | row first_code_after_step (steps bench, ss_cold); bench `array` row array_input_cap; settle rows | open: trip current of k = 31 at ss, -40 C unchanged (about 13 nA at 0.82 V); input capacitance 6.3 pF at tt, 7.7 pF at ff_hot (budget 4.3 pF) |
 | fault array_swapped_16_17 (planted: comparators 16 and 17 with each other's sizes) | [[fault]] on row array_code_order (array bench, every corner) | caught: with the patch the row fails at all five corners (6 transitions out of order; `signoff run signoff/tiq5.toml --only faults`, 2026-12-24 16:12, its faulty part); without it 0 at all five (array bench, 15:55-16:23); signoff's verdict on the fault was not waited for (its clean pass runs every row, stopped) |
 | Layout: N+ active more than 20 um from a substrate tie (latch-up, the kit's LU.b) | fault `substrate_tie_at_ends` in `signoff/tiq_array.toml` (tests/faults/tie_at_ends.patch: the VSS tie cut to two 2 um taps at the ends), caught by drc | caught: LU.b at 65 places (`signoff run signoff/tiq_array.toml`, 2026-12-24 16:24-16:27); the clean layout passes DRC, LVS and extraction in the same run |
+| Review of the first cut: the core stopped at every latch flip ('timestep too small'; DC sweep on gmin stepping) | a quasi-static ramp of tiq5_core alone (scratch runs, docs/failures.md, level shifters); bench `trimmed` (its static transfer runs the whole core, figure ramp_backward_euler) | fixed in the circuit: plain DCVSL shifters, no series node, every length in the model's range (0.1 mV hysteresis at most in DC sweeps of one comparator and shifter); the ramps ran through at tt and ss_cold with backward Euler (257 s, 345 s), with gear at tt (2026-12-24 scratch runs); gear that stops is followed by backward Euler |
+| Review of the first cut: the specified comparator out of reach | bench `topology` (rows topology_gap_upper, topology_gap_lower, topology_sensitivity); pending key array-topology | analysed: 56.4 and 26.7 mV of thresholds that no L_p reaches, s 0.21-0.60 (topology bench, tt, 15:36); the per-k stacks stay |
+| Review of the first cut: TRK and TRKB from ideal sources with 0.1 ns edges | every converter bench: TRKB from a sg13g2_buf_1 output stage, TRK from the sg13g2_inv_1 that the synthesised netlist uses (tiq5/deck.py, benches/settle.sp, benches/wake.sp; power and powerdown run the synthesised cells); each T_k drives a sg13g2_inv_1 input | fixed in the benches |
+| Review of the first cut: no wire loads between the blocks | cells/tiq5_core.spice: VH 20 fF, VREG 60 fF, FB 10 fF, each A_k and B_k 8 fF, with their basis; the array's own wiring from its extraction (signoff/tiq_array.toml) | estimated, until the core is drawn |
+| Review of the first cut: settle_down 0.98 mV at tt | bench `settle` (row settle_down) | open: see the sign-off run and signoff/pending |
+| Review of the first cut: first code after a step at ss_cold | bench `steps` (row first_code_after_step) at every corner | tt met (0 of 6, `signoff sim ... steps --corner tt`, 16:45); ss_cold: see the sign-off run |
+| Review of the first cut: code 20 at 2.4 mV at ss_cold | bench `array` row array_narrowest (ss_cold) | improved, open: 4.47 mV (revision 2 of the sizes) |
+| Review of the first cut: C_H plus the array over 9 pF | bench `array` row array_input_cap | open: the array's input 3.9-7.7 pF over corners with revision 2 (limit 4.3 pF) |
+| Review of the first cut: ladder under its 15 uA minimum at TRIM 0; PM 57.6 deg at ss_cold | bench `loop` figures pm_light_deg (TRIM 0, input at either end), pm_heavy_deg; row phase_margin | margin 68.4 deg or more at every corner after the regulator's change (loop bench, 15:52-15:58); the ladder still draws 12.1 uA at ss_cold, TRIM 0 (pending key ladder-min-load) |
+| Review of the first cut: the ramp dropped words without SYNC silently | bench `ramp`: every one of the 205 frames due must give a word equal to its CODE (figures words_matching, trk_errors) | fixed in the bench |
+| Review of the first cut: wake took VREG's first crossing and one input | bench `wake`: the last exit from the 2 mV band, inputs 0.41, 0.46, 0.545 V | fixed in the bench; ss_cold 2.2 us at 0.46 V (stretch row, missed) |
+| Review of the first cut: budgets missed but not judged | own rows hysteresis (27 C), line_regulation, dropout, pd_logic_share, array rows of DR9-DR12 | rows in place; hysteresis at -40 and 85 C not run (run time, signoff/pending) |
+| DR13 static-plant trim | bench `trimcheck` (row static_plant_pick at tt and ss_cold: serial and static picks equal); every trim checks its static pick with two sampled conversions at 460 mV (figure trim_static; sampled_shift_mv printed) | tt: both picked 16 (trimcheck, 16:41); ss_cold: see the sign-off run |
+| fault regulator_rz_shorted (planted: R_z shorted) | [[fault]] on row phase_margin (loop bench) | caught at all five corners: 41.5-54.4 deg (faults run of 16:06) |
+| fault logic_msb_first (planted: serial word MSB first) | [[fault]] on row logic_failures (logic bench) | caught: 822 failures of 2164 checks (16:17) |
