@@ -18,6 +18,7 @@ BEFORE_MV = 8.0         # the untrimmed T16 within +-8 mV of its estimate from t
 STEPS = 7               # 4 mV / 2^7: 0.03 mV
 WIDE_STEPS = 12
 HYSTERESIS_VDD = (1.08, 1.32)
+RUN_VDD = (1.08, 1.2)   # the points run at 27 C: the main figure's supply and the nominal one
 
 
 def t16_sampled(sp, guess, half=None):
@@ -86,12 +87,12 @@ def ramp_with_fallback(core, env, code, both):
 
 def main():
     env = deck.Env()
-    if env.mismatch or env.temp != TRIM_TEMP:
-        # a run costs 8 to 12 minutes of computing (trim, both halves of the static transfer,
-        # the sampled bisection); the 40 mismatch samples and the 30 runs at -40 and 85 C do not
-        # fit the 40 minutes of CI yet (signoff/pending): they stop here with no figure
-        sys.exit("error: not run: the 40 mismatch samples and the -40/85 C points do not fit the "
-                 "CI's time yet (signoff/pending)")
+    if env.mismatch or env.temp != TRIM_TEMP or env.vdd not in RUN_VDD:
+        # a run costs 8 to 14 minutes of computing (trim, the static transfer, the sampled
+        # bisection): the 40 mismatch samples and the points at 1.32 V, -40 and 85 C do not fit
+        # the 40 minutes of CI yet (signoff/pending); they stop here with no figure
+        sys.exit("error: not run: the mismatch samples and the points at 1.32 V, -40 and 85 C do "
+                 "not fit the CI's time yet (signoff/pending)")
     core, result = part.trimmed(env, "trimmed")
     if (env.temp, env.vdd) == (TRIM_TEMP, TRIM_VDD) and not env.mismatch:
         # untrimmed T16 about s x 6.45 mV a TRIM step above the pick's (s 0.50-0.56)

@@ -26,6 +26,18 @@ blocks now).
   4.7 pF; open (signoff/pending). Next: faster comparator decisions (see the array), or a lower
   source impedance seen by VH early in the track phase.
 
+- **With TRK and TRKB from standard-cell drivers the settle bench read the pedestal** (settle
+  bench, tt, `signoff sim ... settle --corner tt --schematic`, 2026-12-24 16:33): 2.35 mV after
+  the rising step and 1.95 mV after the falling one (the first-cut array gave 2.51 and 1.92 mV in
+  the same run, so it is not the array). TRKB now comes from a sg13g2_buf_1 and TRK from the
+  sg13g2_inv_1 that it drives, one gate delay later, where the first cut's ideal sources moved
+  both at once: the bench read VH as TRK crossed 0.6 V, after the PMOS half had opened and while
+  the NMOS half was injecting its charge. Fix in the bench: VH is read as TRKB reaches 0.1 V,
+  just before the switch begins to open (settling alone). Then 0.626 mV rising (limit 0.625 mV)
+  and 0.595 mV falling (16:55). The rising step settles slower than before (0.16 mV in the first
+  cut) because revision 2 of the array raised its input capacitance (6.3 pF at tt against
+  5.8 pF); the pedestal of the staggered edges is common to all codes and lands in the trim.
+
 ## TIQ array (tiq_array)
 
 - **The specification's plain topology did not reach the thresholds** (block bench, tt): one NMOS
