@@ -18,8 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAY = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
        "v2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0), "nsdblock": (7, 21)}
 TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
-GMAX = 16            # gates in one row of a series stack
-ROWGAP = 0.50        # between the rows of a folded stack
+ROWGAP = 0.50        # between the folds of a stack
+FGAP = 0.30          # between the finger rows of a fold
 TRACK = 0.42         # M2 track pitch over a strip
 VIA, CNT = 0.19, 0.16
 
@@ -37,11 +37,13 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def sq(cell, layer, cx, cy, size):
+    cx, cy = g(cx), g(cy)
     box(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
 def via1(cell, cx, cy, m2=True):
     """Via1 with its Metal1 (0.01 side, 0.05 end) and Metal2 landing."""
+    cx, cy = g(cx), g(cy)
     sq(cell, "v1", cx, cy, VIA)
     box(cell, "m1", cx - 0.105, cy - 0.145, cx + 0.105, cy + 0.145)
     if m2:
@@ -89,6 +91,11 @@ def sizes(path):
     return out
 
 
+def finger(w):
+    """A finger's width on the 5 nm grid, on 10 nm under 0.3 um (the PCell's contacts need it)."""
+    return g(w) if w >= 0.3 else round(w, 2)
+
+
 def pcell(kind, **par):
     return ly.create_cell(kind, "SG13_dev", {k: v for k, v in par.items()})
 
@@ -99,13 +106,9 @@ def parts(cell, layer):
     return sorted((p.bbox().to_dtype(ly.dbu) for p in region.each()), key=lambda b: (b.left, b.bottom))
 
 
-def rows_of(n, f):
-    """A stack of n series units, f fingers each: [(offset in gate pitches, node of each region)].
-    Fingers: mirrored copies in one row. One finger: a chain folded into rows, serpentine."""
-    if f > 1:
-        return [(0, [(r % n if (r // n) % 2 == 0 else n - r % n) if r < f * n else (0 if f % 2 == 0 else n)
-                     for r in range(f * n + 1)])]
-    count = math.ceil(n / GMAX)
+def fold(n, gmax):
+    """A chain of n gates folded into rows of at most gmax, serpentine: [(offset in gate pitches, nodes)]."""
+    count = math.ceil(n / gmax)
     sizes_, left = [], n
     for i in range(count):
         sizes_.append(math.ceil(left / (count - i)))
@@ -121,11 +124,35 @@ def rows_of(n, f):
     return rows
 
 
+def tracks_fit(count, wf):
+    """Metal2 tracks for `count` inner nodes over a finger of width wf."""
+    return count == 0 or (count == 1 and wf >= 0.5) or (count > 1 and (wf - 0.5) / (count - 1) >= TRACK - 1e-9)
+
+
+def rows_of(n, wf, l, f, gmax, lmax=None):
+    """A stack of n series units, f fingers each: [(offset in gate pitches, group, node of each region)].
+    In one row, as mirrored copies of the chain, if that row is no longer than lmax and the inner
+    nodes' Metal2 tracks fit the finger width; otherwise the chain folded (fold) and each fold
+    drawn f times, one finger a row, the rows' columns joined in Metal1 (no tracks)."""
+    if lmax is not None and f > 1 and f * n * (l + 0.38) + 0.30 <= lmax + 1e-9 and tracks_fit(n - 1, wf):
+        return [(0, 0, [(r % n if (r // n) % 2 == 0 else n - r % n) if r < f * n else (0 if f % 2 == 0 else n)
+                         for r in range(f * n + 1)])]
+    return [(off, i, nodes) for i, (off, nodes) in enumerate(fold(n, gmax)) for _ in range(f)]
+
+
+def levels(rows, wf):
+    """Distance of each row from the stack's edge: FGAP between fingers, ROWGAP between folds."""
+    out = [0.0]
+    for a, b in zip(rows, rows[1:]):
+        out.append(out[-1] + wf + (FGAP if a[1] == b[1] else ROWGAP))
+    return out
+
+
 class Strip:
     """One row of a stack: a PCell of `gates` series gates placed at (x, y) (active's lower left)."""
 
     def __init__(self, cell, kind, gates, wf, l, x, y):
-        self.pc = pcell(kind, w=f"{gates * wf:.3f}u", l=f"{l:.2f}u", ng=str(gates))
+        self.pc = pcell(kind, w=f"{gates * wf:.3f}u", l=f"{l:.3f}u", ng=str(gates))
         cell.insert(db.DCellInstArray(self.pc.cell_index(), db.DTrans(g(x), g(y))))
         move = lambda b: b.moved(db.DVector(g(x), g(y)))  # noqa: E731
         self.cols = [move(b) for b in parts(self.pc, "m1")]
@@ -134,16 +161,29 @@ class Strip:
         assert len(self.cols) == gates + 1 and len(self.gates) == gates, "unexpected PCell geometry"
 
 
-def stack(cell, kind, n, wf, l, f, x, y_edge, down):
-    """Rows of a stack from y_edge: downwards (NMOS, first row on top) or upwards (PMOS, one row)."""
-    pitch = l + 0.38
+def stack(cell, kind, n, wf, l, f, gmax, lmax, x, y_edge, down):
+    """Rows of a stack from y_edge, the first row holding node A: downwards for the NMOS (A = node 0,
+    VSS = n), upwards for the PMOS (nodes counted from VREG, A = n)."""
+    rows = rows_of(n, wf, l, f, gmax, lmax)
     out = []
-    for i, (off, nodes) in enumerate(rows_of(n, f)):
-        y = y_edge - (i + 1) * wf - i * ROWGAP if down else y_edge + i * (wf + ROWGAP)
-        s = Strip(cell, kind, len(nodes) - 1, wf, l, x + off * pitch, y)
-        s.nodes = nodes
+    for (off, _, nodes), dy in zip(rows, levels(rows, wf)):
+        y = y_edge - dy - wf if down else y_edge + dy
+        s = Strip(cell, kind, len(nodes) - 1, wf, l, x + off * (l + 0.38), y)
+        s.nodes = nodes if down else [n - j for j in nodes]
         out.append(s)
     return out
+
+
+def join_rows(cell, strips):
+    """Metal1 from row to row where a column holds the same node in both (fingers, serpentine turns)."""
+    for a, b in zip(strips, strips[1:]):
+        joined = 0
+        for ca, na in zip(a.cols, a.nodes):
+            for cb, nb in zip(b.cols, b.nodes):
+                if abs(ca.left - cb.left) < 1e-6 and na == nb:
+                    box(cell, "m1", ca.left, min(a.top, b.top), ca.right, max(a.bottom, b.bottom))
+                    joined += 1
+        assert joined, "rows of a stack not joined"
 
 
 def gate_bar(cell, strips, x_pad, y0, y1):
@@ -198,22 +238,30 @@ def main(out):
     table = sizes(os.path.join(ROOT, "cells/tiq_array.spice"))
     ks = sorted(table)
     assert ks == list(range(1, 32)), "the netlist must hold tiq_cmp1..31"
-    units = {k: {kind: (n, g(round(w / ng, 2)), l, ng) for kind, (n, w, l, ng) in table[k].items()} for k in ks}
+    units = {k: {kind: (n, finger(w / ng), l, ng) for kind, (n, w, l, ng) in table[k].items()} for k in ks}
+    stacks = [u[kind] for u in units.values() for kind in "np"]
 
-    def length(n, wf, l, f):
-        return max((len(nodes) - 1 + off) * (l + 0.38) + 0.30 for off, nodes in rows_of(n, f))
+    def length(n, wf, l, f, gmax, lmax=None):
+        return max((len(nodes) - 1 + off) * (l + 0.38) + 0.30 for off, _, nodes in rows_of(n, wf, l, f, gmax, lmax))
 
-    def height(n, wf, l, f):
-        rows = len(rows_of(n, f))
-        return rows * wf + (rows - 1) * ROWGAP
+    def height(n, wf, l, f, gmax, lmax):
+        rows = rows_of(n, wf, l, f, gmax, lmax)
+        return levels(rows, wf)[-1] + wf
 
-    smax = max(length(*u[kind]) for u in units.values() for kind in "np")
-    hn = max(height(*u["n"]) for u in units.values())
-    hp = max(height(*u["p"]) for u in units.values())
-    # Columns: strips from X0, the VH pad left of them, the second inverter at XI.
+    def plan(gmax):
+        """Area, pitch and stack heights with folds of at most gmax gates; a stack's fingers go in one
+        row where that row is no longer than the longest fold."""
+        lmax = max(length(*u, gmax) for u in stacks)
+        p = g(math.ceil((X0 + max(length(*u, gmax, lmax) for u in stacks) + 0.70 + 0.87 + 0.50) / 0.05) * 0.05)
+        hn = max(height(*u["n"], gmax, lmax) for u in units.values())
+        hp = max(height(*u["p"], gmax, lmax) for u in units.values())
+        return p * (hn + hp + 6.4), gmax, lmax, p, hn, hp
+
+    # Columns: strips from X0, the VH pad left of them, the second inverter at XI; the folds that
+    # give the least area.
     X0, PAD = 1.0, 0.40
-    XI = g(X0 + smax + 0.70)
-    P = g(math.ceil((XI + 0.87 + 0.50) / 0.05) * 0.05)
+    _, gmax, lmax, P, hn, hp = min(plan(gmax) for gmax in range(2, 41))
+    XI = g(P - 0.87 - 0.50)
     # Levels, bottom up.
     RAIL_N = (0.0, 1.2)
     YN = g(1.8 + hn)                          # top of the NMOS rows
@@ -234,18 +282,20 @@ def main(out):
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(g(i * P), 0)))
         nn, wn, ln, fn = units[k]["n"]
         np_, wp, lp, fp = units[k]["p"]
-        ns = stack(cell, "nmos", nn, wn, ln, fn, X0, YN, True)
-        ps = stack(cell, "pmos", np_, wp, lp, fp, X0, YP, False)
+        ns = stack(cell, "nmos", nn, wn, ln, fn, gmax, lmax, X0, YN, True)
+        ps = stack(cell, "pmos", np_, wp, lp, fp, gmax, lmax, X0, YP, False)
         xpad = X0 - PAD
         gate_bar(cell, ns, xpad, *NBAR)
         gate_bar(cell, ps, xpad, *PBAR)
         npad, ppad = (xpad, sum(NBAR) / 2), (xpad, sum(PBAR) / 2)
+        join_rows(cell, ns)
+        join_rows(cell, ps)
         if dummy:
             tie_all(cell, ns, npad, RAIL_N[0] + 0.3, NBAR[1] + 0.1, sum(RAIL_N) / 2)
             tie_all(cell, ps, ppad, PBAR[0] - 0.1, RAIL_P[1] - 0.3, sum(RAIL_P) / 2)
             no_devices(cell)
             continue
-        # first inverter: inner nodes, A up/down to the A bar, VSS down, VREG up, serpentine turns
+        # first inverter: inner nodes, A up/down to the A bar, VSS down, VREG up
         for s in ns + ps:
             internal_tracks(cell, s, nn if s in ns else np_)
         a_cols = [c for c, node in zip(ns[0].cols, ns[0].nodes) if node == 0]
@@ -256,14 +306,8 @@ def main(out):
             box(cell, "m1", c.left, ABAR[0], c.right, c.bottom)
         for c in [c for c, node in zip(ns[-1].cols, ns[-1].nodes) if node == nn]:
             box(cell, "m1", c.left, RAIL_N[1] - 0.2, c.right, c.bottom)
-        for c in [c for c, node in zip(ps[0].cols, ps[0].nodes) if node == 0]:
+        for c in [c for c, node in zip(ps[-1].cols, ps[-1].nodes) if node == 0]:
             box(cell, "m1", c.left, c.top, c.right, RAIL_P[0] + 0.2)
-        for upper, lower in zip(ns, ns[1:]):
-            shared = max(upper.nodes)
-            cu = upper.cols[upper.nodes.index(shared)]
-            cl = lower.cols[lower.nodes.index(shared)]
-            assert abs(cu.left - cl.left) < 1e-6, "serpentine turn off its column"
-            box(cell, "m1", cu.left, cl.top, cu.right, cu.bottom)
         # VH: both gate bars to one Metal2 line, onto the Metal3 strap
         via1(cell, *npad)
         via1(cell, *ppad)
@@ -319,7 +363,7 @@ def main(out):
         top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(name, db.DTrans(g(x), g(y))))
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     ly.write(out)
-    print(f"tiq_array: {W:.2f} x {H:.2f} um = {W * H:.0f} um2, pitch {P:.2f} um, {out}")
+    print(f"tiq_array: {W:.2f} x {H:.2f} um = {W * H:.0f} um2, pitch {P:.2f} um, folds of at most {gmax} gates, {out}")
 
 
 if __name__ == "__main__":
