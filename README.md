@@ -60,21 +60,26 @@ temperature tracking by code, T16 drift and input capacitance open; the specific
 as worded (bench `topology`) leaves thresholds no L_p reaches; the first code after a full-scale
 step (first_code_after_step) is open, see `signoff/pending`.
 
-The TIQ array is drawn (`layout/tiq_array.py`, `make layout`; picture `docs/tiq_array_layout.png`):
-31 comparators and a dummy at each end, one orientation, at a pitch of 11.55 um; 381.15 x 17.00 um
-(6480 um2). The dummies keep their poly, active and metal but have no implant and no contact in the
-active, so the extraction finds no transistor in them. `signoff run signoff/tiq_array.toml`
-(2026-12-24 16:24, 2 min 45 s) ends SIGNOFF PASS: the kit's DRC deck finds nothing, LVS matches (455
-devices, 65 ports), the C-only extraction holds 532.1 fF of wiring, the array bench on the
-extraction gives a narrowest code of 4.928 mV at tt, and the planted layout fault is caught (LU.b).
-Magic extracts every finger as a transistor (719 in the array); `make layout` merges each unit's
-fingers into one device with ng (`layout/tiq_array_fingers.py`, 455 devices, as the schematic), and
-`signoff/tiq5.toml` reads that netlist (its `extracted` key) in every converter bench. Its 31
-thresholds at tt lie within 0.052 mV of the schematic's (`signoff sim signoff/tiq5.toml array
---corner tt`, with and without the keys, 16:32-16:34), and the wake bench at tt took 2 min 32 s on
-it against 2 min 28 s on the schematic, run side by side (`signoff sim signoff/tiq5.toml wake
---corner tt`, 16:28-16:31; 4 min 5 s with the former 779 transistors, 16:19-16:23). The whole
-sign-off has not been run with the layout.
+The TIQ array is drawn (`layout/tiq_array.py`, `make layout`; picture `docs/tiq_array_layout.png`)
+from revision 2 of its sizes: 31 comparators and a dummy at each end, one orientation, at a pitch
+of 10.00 um; 330.00 x 26.45 um (8729 um2). Each PMOS stack's four fingers lie in one row as
+mirrored copies with a Metal2 track for each inner node; each NMOS stack is folded into rows of
+at most 13 gates (chosen by the script for the least area) and each fold drawn four times, one
+finger a row, its columns joined in Metal1. The dummies keep their poly, active and metal but have
+no implant and no contact in the active, so the extraction finds no transistor in them. `signoff
+run signoff/tiq_array.toml` (2026-12-24 16:52-16:58, 5 min 58 s) ends SIGNOFF PASS: the kit's DRC
+deck finds nothing, LVS matches, the C-only extraction holds 585.8 fF of wiring, the array bench on
+the extraction gives a narrowest code of 5.479 mV at tt, and the planted layout fault is caught
+(LU.b). Magic extracts every finger as a transistor (1634 in the array); `make layout` merges each
+unit's fingers into one device with ng (`layout/tiq_array_fingers.py`, 455 devices, as the
+schematic), and `signoff/tiq5.toml` reads that netlist (its `extracted` key) in every converter
+bench. Its 31 thresholds at tt lie within 0.16 mV of the schematic's (code 29; the 5 nm grid of a
+finger's width moves W by up to 0.24%), its input capacitance is 4.96 pF against the schematic's
+6.29 pF (`signoff sim signoff/tiq5.toml array --corner tt`, with the keys 16:52-16:54 and with
+`--schematic` 16:58-16:59): Magic's netlist sets the kit's pre_layout=0, which takes the gates'
+overlap and fringe allowance out of the model; the same extracted netlist with pre_layout=1 gave
+6.58 pF (a scratch ngspice run of that deck, 17:01-17:03). The wake bench and the whole sign-off have
+not been run on this drawing.
 
 ## Set-up and use
 

@@ -134,6 +134,19 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   cell), and the block over a folded stack's rows left a 0.1 um notch (nSDB.b, 2 places, in
   `signoff run signoff/tiq_array.toml --only drc,lvs,pex`, 16:12). Fix: the dummies' contacts in
   the active are removed; the block is the active grown by 0.2 um and closed by 0.3 um.
+- **Revision 2's four fingers on every device did not fit the drawing** (`make layout`,
+  2026-12-24 16:39: "too many tracks for the finger width"). Cause: a stack's fingers were drawn as
+  mirrored copies of its chain in one row, which needs a Metal2 track for each inner node over the
+  finger's width: k = 31 has 38 inner nodes over 0.385 um fingers (and 156 gates in the row). Fix:
+  where the tracks do not fit or the row would be longer than the longest fold, the chain is folded
+  and each fold drawn once for each finger, one finger a row, the rows' columns joined in Metal1
+  (no tracks); the fold length is chosen for the least area (13 gates; 8729 um2, pitch 10.00 um).
+- **Via1 width (V1.a, 56 places), Via1 end enclosure (V1.c1, 14) and Metal1 area (M1.d, 168)** in
+  the right dummy (`signoff run signoff/tiq_array.toml`, 16:44-16:49). Cause: a 0.385 um finger puts
+  a row's centre on a 2.5 nm point, and a via square snapped edge by edge came out 0.185 or 0.195 um;
+  the dummies' rows were not joined, which left 0.16 x 0.385 um Metal1 columns. Fix: a via's centre
+  is snapped to the 5 nm grid first; the dummies' rows are joined as the comparators' are (DRC clean
+  in `--only drc,lvs,pex`, 16:50).
 
 ## Level shifters (level_shifters)
 
