@@ -73,7 +73,11 @@ pending:
 
 test: deps logic layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider
-	rc=0; signoff run signoff/tiq_array.toml || rc=1; signoff run signoff/tiq5.toml || rc=1; $(MAKE) -s pending; exit $$rc
+	@# the drawn array's sign-off runs beside the converter's (it uses one core); its report follows
+	mkdir -p build; signoff run signoff/tiq_array.toml > build/tiq_array.signoff.log 2>&1 & arr=$$!; \
+	rc=0; signoff run signoff/tiq5.toml || rc=1; wait $$arr || rc=1; \
+	echo "--- signoff run signoff/tiq_array.toml ---"; cat build/tiq_array.signoff.log; \
+	$(MAKE) -s pending; exit $$rc
 
 clean:
 	rm -rf build

@@ -71,7 +71,7 @@ def static_transfer(core, both):
 def ramp_with_fallback(core, env, code, both):
     """The static transfer with gear; where its transient stops ('timestep too small' at a
     latch flip), once more from a new transient with backward Euler."""
-    saves = ["v(xcore.vh)"] + [f"v({t})" for t in deck.T]
+    saves = ["v(xcore.vh)", "v(rampw)"] + [f"v({t})" for t in deck.T]
     try:
         core.start(env.vdd, env.temp, code, saves=saves)
         t16 = static_transfer(core, both)

@@ -70,6 +70,7 @@ class Core:
         s.cmd(f"option temp={temp}")
         s.cmd(deck.QUASI_STATIC if quasi_static else deck.SAMPLED)
         self.vdd = vdd
+        self.ramp_left_mv = 0.0
         self.set_trim(trim)
         s.cmd("alter VMODE dc=1")
         s.cmd("alter IRAMP dc=0")
@@ -88,7 +89,8 @@ class Core:
         self.trim = code
 
     def set_vin(self, mv):
-        self.s.cmd(f"alter VIN dc={mv / 1000.0:.6f}")
+        """The input source's value: VIN less what a ramp has left on its integrator."""
+        self.s.cmd(f"alter VIN dc={(mv - self.ramp_left_mv) / 1000.0:.6f}")
 
     def run(self, dt):
         self.tr.run_to(self.tr.now + dt)
@@ -206,8 +208,14 @@ class StaticRamp:
         if both:
             s.cmd(f"alter IRAMP dc={-rate * 1e-6:.6g}")
             c.run(span_s)
-            s.cmd("alter IRAMP dc=0")
-            c.run(self.PAUSE)
+        else:                   # back to the bottom at 50 times the rate, not measured
+            s.cmd(f"alter IRAMP dc={-50 * rate * 1e-6:.6g}")
+            c.run(span_s / 50)
+        s.cmd("alter IRAMP dc=0")
+        c.run(self.PAUSE)
+        # a transient stops at its first point past the time asked: what the ramp left on its
+        # integrator is read back, and later inputs are set net of it
+        c.ramp_left_mv = s.vec("v(rampw)")[-1] * 1e3
         tv = s.vec("time")
         vh = s.vec("v(xcore.vh)")
         waves = [s.vec(f"v({t})") for t in T]
