@@ -340,3 +340,18 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   (signoff/pending); next: input edges of a few ns, as a sensor's output has.
 - **The array bench's rows had no reason for not using VDD** (CI run of 07:45: "the deck of bench
   array never uses {vdd}"): the array alone runs on VREG from the bench. Fix: the rows say so.
+- **CPU time of the converter's runs, before and after the core that simulates.** Before (first
+  cut): the trimmed bench at tt did not finish within its 10 minutes with a trim through the logic
+  and a bisection alone (no static transfer); the ramp bench at tt did not finish within its 30
+  minutes in the CI run of commit 5299048, and at ss_cold it stopped with 'timestep too small'
+  36 us into the ramp (sign-off run of 2026-12-24 06:47). After (the CI run of 2026-12-24 17:05 on
+  commit 3cbce52, eight runs at a time on 8 cores): a trimmed run at 27 C (static trim, sampled
+  check, static transfer, sampled bisection) took 11.5 min at tt and 12.2 min at ss_cold at
+  1.08 V (both halves of the ramp), 9.4 and 16.0 min at 1.2 V (rising half, and at 1.2 V the
+  offset before trim as well); the ramp bench (static trim, 205 sampled conversions) took about
+  5 s of computing a conversion there (tt and ss_cold: see the CI run); in a quieter run the ramp
+  at tt took 13.5 min (`signoff sim ... ramp --corner tt`, 16:36-16:50).
+- **The offsets at 1.2 V read -25.59 LSB** (CI run of 17:05): after the rising-only static ramp the
+  input's integrator stayed at the top, so every sampled conversion saw 320 mV more and the
+  bisection ran to 300 mV. Fix: the ramp returns to the bottom, the integrator's value is read
+  back, and later inputs are set net of it (tt, 27 C, 1.2 V then gave 0.41 LSB, 17:28-17:39).
