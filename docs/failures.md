@@ -355,3 +355,10 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   input's integrator stayed at the top, so every sampled conversion saw 320 mV more and the
   bisection ran to 300 mV. Fix: the ramp returns to the bottom, the integrator's value is read
   back, and later inputs are set net of it (tt, 27 C, 1.2 V then gave 0.41 LSB, 17:28-17:39).
+- **The power deck stopped again with 'timestep too small'** 3.94 us into its 11.5 us at tt (CI run
+  of 2026-12-24 17:05), with input steps of 5 ns (the review asked for edges of a few ns) and the
+  new level shifters; the measures over the part it ran (52.9 uA, 63.5 uW) void with the run.
+  Open (signoff/pending): the deck runs the logic as the kit's standard-cell transistors, which
+  none of the benches that now run through do; next: the same fallback to backward Euler as the
+  static transfer, which a plain deck cannot make, so a command bench.
+
