@@ -20,7 +20,49 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-24 17:05 (`.ci/run` on a clean clone of commit 3cbce52, corners
+tt, ss_cold, ff_hot, sf, fs, the array extracted), unless another run is named; the offsets at
+1.2 V of that run were void (a fault of the bench, fixed since: docs/failures.md). The CI run of
+the final commit is named in the closing note of this work. Rows not met or not run are in
+`signoff/pending` with their reasons; the trimmed bench runs at 27 C, 1.08 and 1.2 V only, so
+far (CI time).
+
+| row | limit | figure |
+|---|---|---|
+| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met where run: 1.08 V 0.07 (fs) to 0.46 LSB (ss_cold); 1.2 V 0.41 LSB at tt (`signoff sim ... trimmed --corner tt --at vdd=1.2`, 17:28); 1.32 V not run. Trim codes tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23; offset before trim tt +0.40, ss_cold +0.41, ff_hot +0.86, sf +4.74, fs -3.90 LSB |
+| mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not run (CI time) |
+| DNL (dnl) | ±0.8 LSB | met where run (27 C, 1.08 and 1.2 V): 0.06 (tt) to 0.20 LSB (ss_cold); narrowest code 5.53-6.38 mV |
+| missing codes (missing_codes) | 0 | none at 27 C, 1.08 and 1.2 V, all five corners; T1 359-375 mV, T31 552-569 mV |
+| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not run (CI time); `make array-mc`: sigma(T_k) 0.72-1.10 mV (array alone) |
+| phase margin (phase_margin) | ≥ 55 deg | met: 68.3 to 77.6 deg over the five corners |
+| supply power, tt (supply_power) | ≤ 500 uW | not measured: the power deck stops at 3.94 us ('timestep too small'); 63.5 uW over the part it ran |
+| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.74 uA (logic 1.50, regulator 0.09, ladder mux 0.10, level shifters 0.05) |
+| ramp codes in order (ramp_in_order) | 1 | met at all five corners (205 conversions, 300-620 mV) |
+| serial word = parallel code (serial_matches) | 1 | met at all five corners: 205 of 205 words, TRK's timing kept |
+| model agreement (model_agreement) | ≤ 0.25 LSB | not built |
+| INL, stretch (inl) | ±0.5 LSB | not built |
+| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V) |
+
+Own rows of the same run: logic testbench 0 failures; trim picks alike through the serial words
+and on the static plant at tt and ss_cold (16 and 16); settling after a rising full-scale step
+0.74-0.77 mV at four corners (limit 0.625 mV, missed; 0.30 at ss_cold), after a falling one
+0.47-0.60 mV (met); first code after a full-scale step wrong in 4 of 6 cases at ss_cold and 1 at
+fs; the array alone (extracted): s16 0.511-0.553 (met), narrowest code 4.44 mV at ss_cold
+(missed; 4.83-5.48 elsewhere), rail and temperature tracking by code and T16 drift missed, input
+capacitance 3.1-6.0 pF (missed at four corners); line regulation 0.39-1.31 mV and dropout
+0.17-2.75 mV (limit 0.5 mV, missed at four corners); the logic's share of the power-down current
+1.50 uA (plan 0.6 uA, missed); the static transfer's rising-less-falling gap 0.22-1.00 LSB, which
+holds the comparators' lag (row hysteresis, missed). The drawn array alone (`signoff run
+signoff/tiq_array.toml` in the same run): SIGNOFF PASS, DRC clean, LVS 455 devices and 65 ports,
+330.0 x 26.45 um at a pitch of 10 um, the planted substrate-tie fault caught. That CI run took
+about 65 minutes before its faults, against the 40 minutes allowed (signoff/pending, ci-time).
+
+![the TIQ array, both ends](docs/tiq_array_layout.png)
+![transfer at tt](docs/transfer_tt.png)
+
+The transfer plot is the ramp bench's run at tt (`benches/make_sim.py` on the run of
+`signoff sim signoff/tiq5.toml ramp --corner tt`, 2026-12-24 16:36, before the wire loads were
+added).
 
 ## Set-up and use
 
