@@ -1,24 +1,23 @@
 # Review table
 
-Each fault found in the plan, the check in this project that shows it fixed, and its status at
-this first cut. DR1-DR8 are the design review of the plan (tiq5 design review of the plan); R2-1
-to R2-4 are the cases of its second review (a person's reading of the plan and the
+Each fault found in the plan, the check in this project that shows it fixed, and its status.
+DR1-DR8 are the design review of the plan (tiq5 design review of the plan); R2-1 to R2-4 are the cases of its second review (a person's reading of the plan and the
 specification). Figures name the run that made them: "sign-off run" is `make test` (`signoff run
 signoff/tiq5.toml`, its report in build/signoff/tiq5/report.json); "block bench" is a block's
 first-cut deck run alone while it was designed (not kept in the project; see docs/failures.md).
 
-| fault | check that shows it | status at this first cut |
+| fault | check that shows it | status |
 |---|---|---|
 | DR1 compensated comparators track rail, skew and temperature differently | bench `array` (rows array_narrowest, array_sensitivity, array_sens_ratio_low/high, array_code_order); bench `topology` (rows topology_gap_upper/lower, topology_sensitivity); row dnl | open: dT_k/dVREG 0.876-1.225 of T16's at tt, 0.90-1.33 at ff_hot (array bench after revision 2; budget 0.9-1.1); the specified comparator leaves 56 and 27 mV gaps and s 0.21 with two diodes (topology bench, tt); dnl not measured (static transfer not built) |
 | DR2 trim reach and trim step | trim_ladder steps (generator, cells/gen_trim_ladder.py); bench `trimmed` figures trim_code, offset_before_lsb; row offset_27c | ladder steps 6.42-6.49 mV at tt, ss_cold, ff_hot (scratch run, docs/failures.md); offset_27c: see the sign-off run |
 | DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin; figures pm_light_deg at TRIM 0 with the input at either end, pm_heavy_deg at the largest array current), array as load, TRIM 0/31, input 300-620 mV; fault regulator_rz_shorted (R_z shorted: 41.5 deg at ss_cold); bench `line` (rows line_regulation, dropout) | phase_margin met: 68.4 (ss_cold) to 77.4 deg (ff_hot), lightest load 69.1-79.8 deg (`signoff sim ... loop`, five corners, 2026-12-24 15:52-15:58); the load-step run is not built; line_regulation and dropout missed (signoff/pending) |
-| DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | see the sign-off run |
-| DR5 mismatch yield ignored the systematic shrink | bench `array` row array_narrowest (ss_cold); `make array-mc`; bench `trimmed` at ss_cold, row mismatch_yield | open: narrowest code of the array alone 4.47 mV at ss_cold (was 2.40; limit 4.5); mismatch_yield not measured (static transfer not built) |
-| DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | not measured: the static transfer is not built (signoff/pending) |
+| DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | pd_current met: 1.74 uA at ff_hot, logic 1.50 uA (own row pd_logic_share, plan 0.6 uA: missed) (CI run of 2026-12-24 17:05) |
+| DR5 mismatch yield ignored the systematic shrink | bench `array` row array_narrowest (ss_cold); `make array-mc`; bench `trimmed` at ss_cold, row mismatch_yield | narrowest code of the converter 5.53-6.38 mV at 27 C (CI run of 2026-12-24 17:05); array alone 4.44 mV at ss_cold, -40 C (missed); mismatch_yield not run (CI time) |
+| DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | measured at 27 C only: T1 359-375 mV, T31 552-569 mV, no missing code at 1.08 and 1.2 V (CI run of 2026-12-24 17:05); -40 and 85 C not run (CI time, signoff/pending) |
 | DR7 stale words after wake carry SYNC | logic bench case 4/5 (row logic_failures); trim tests test_stale_first_word_is_dropped; bench `wake` | logic: SYNC only on words captured since wake (logic bench: 0 failures); trim drops the first word and needs two equal words (pytest); wake bench (three wakes, inputs 0.41/0.46/0.545 V; VREG's last exit from its 2 mV band): tt 1.2 us, VREG 0.449 us; ss_cold 2.2 us (0.46 V: held input 0.73 mV high in frame 0), VREG 0.455 us (`signoff sim ... wake`, 2026-12-24 16:17 tt and 16:06 ss_cold); open at ss_cold |
-| DR8 settling budget left out the switch and the capacitor corner | bench `settle` with TRK from the logic (rows settle_up, settle_down) | see the sign-off run (0.39 mV both ways at tt in an early `signoff sim ... settle --corner tt`) |
+| DR8 settling budget left out the switch and the capacitor corner | bench `settle` with TRK from the logic (rows settle_up, settle_down) | rising step 0.74-0.77 mV at four corners (missed), 0.30 at ss_cold; falling 0.47-0.60 mV (met) (CI run of 2026-12-24 17:05, read before the switch opens) |
 | R2-1 low-threshold comparators too slow for the hold phase | bench `steps` (row first_code_after_step): after full-scale steps, first sampled code = settled code | see the sign-off run; block bench at ss_cold: k = 26-31 did not decide within 800 ns |
-| R2-2 level-shifter hysteresis for falling inputs | row hysteresis (static sweeps both ways) | not measured in the converter (static transfer not built); block bench: at most 0.025 mV (transient), 0.1 mV (DC, ss_cold) |
+| R2-2 level-shifter hysteresis for falling inputs | row hysteresis (static sweeps both ways) | the row's figure (rising less falling of the static ramp) holds the comparators' lag: 0.22-1.00 LSB at 27 C, 1.08 V (CI run of 2026-12-24 17:05), missed; true hysteresis at most 0.1 mV in DC up/down sweeps of one comparator and shifter (docs/failures.md) |
 | R2-3 binary code and serial word registered separately | logic RTL: the five Gray bits are the one capture register, CODE and DOUT both derive from it (rtl/tiq5_logic.sv); logic bench case 1 (serial word = CODE); row ramp serial_matches | fixed in the RTL; logic bench 0 failures; serial_matches: see the sign-off run |
 | R2-4 missing-code rows could pass on codes the encoder never gives | tiq5/encoder.py decodes every sampled state with the RTL encoder (tb/tiq5_encode_vectors.sv); tests/test_transfer.py with swapped T16/T17 and a double bubble | fixed in the analysis (pytest passes); the swapped pair is one bubble that this encoder corrects (codes 15, 16, 17); a double bubble loses code 16, which counting would hide |
 | DR9 per-instance length error: sigma(T) above 1.0 mV on single-unit PMOS codes | `make array-mc` (200 samples, ss, -40 C, VREG 0.82 V): sigma(T_k) per code | open: see signoff/pending key array-sigma |
@@ -31,14 +30,14 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | Review of the first cut: the specified comparator out of reach | bench `topology` (rows topology_gap_upper, topology_gap_lower, topology_sensitivity); pending key array-topology | analysed: 56.4 and 26.7 mV of thresholds that no L_p reaches, s 0.21-0.60 (topology bench, tt, 15:36); the per-k stacks stay |
 | Review of the first cut: TRK and TRKB from ideal sources with 0.1 ns edges | every converter bench: TRKB from a sg13g2_buf_1 output stage, TRK from the sg13g2_inv_1 that the synthesised netlist uses (tiq5/deck.py, benches/settle.sp, benches/wake.sp; power and powerdown run the synthesised cells); each T_k drives a sg13g2_inv_1 input | fixed in the benches |
 | Review of the first cut: no wire loads between the blocks | cells/tiq5_core.spice: VH 20 fF, VREG 60 fF, FB 10 fF, each A_k and B_k 8 fF, with their basis; the array's own wiring from its extraction (signoff/tiq_array.toml) | estimated, until the core is drawn |
-| Review of the first cut: settle_down 0.98 mV at tt | bench `settle` (row settle_down) | open: see the sign-off run and signoff/pending |
-| Review of the first cut: first code after a step at ss_cold | bench `steps` (row first_code_after_step) at every corner | tt met (0 of 6, `signoff sim ... steps --corner tt`, 16:45); ss_cold: see the sign-off run |
+| Review of the first cut: settle_down 0.98 mV at tt | bench `settle` (row settle_down) | met: 0.47-0.60 mV at every corner (CI run of 2026-12-24 17:05); the rising step now misses (row settle_up) |
+| Review of the first cut: first code after a step at ss_cold | bench `steps` (row first_code_after_step) at every corner | missed at ss_cold (4 of 6) and fs (1 of 6); met at tt, ff_hot, sf (CI run of 2026-12-24 17:05) |
 | Review of the first cut: code 20 at 2.4 mV at ss_cold | bench `array` row array_narrowest (ss_cold) | improved, open: 4.47 mV (revision 2 of the sizes) |
 | Review of the first cut: C_H plus the array over 9 pF | bench `array` row array_input_cap | open: the array's input 3.9-7.7 pF over corners with revision 2 (limit 4.3 pF) |
 | Review of the first cut: ladder under its 15 uA minimum at TRIM 0; PM 57.6 deg at ss_cold | bench `loop` figures pm_light_deg (TRIM 0, input at either end), pm_heavy_deg; row phase_margin | margin 68.4 deg or more at every corner after the regulator's change (loop bench, 15:52-15:58); the ladder still draws 12.1 uA at ss_cold, TRIM 0 (pending key ladder-min-load) |
 | Review of the first cut: the ramp dropped words without SYNC silently | bench `ramp`: every one of the 205 frames due must give a word equal to its CODE (figures words_matching, trk_errors) | fixed in the bench |
 | Review of the first cut: wake took VREG's first crossing and one input | bench `wake`: the last exit from the 2 mV band, inputs 0.41, 0.46, 0.545 V | fixed in the bench; ss_cold 2.2 us at 0.46 V (stretch row, missed) |
 | Review of the first cut: budgets missed but not judged | own rows hysteresis (27 C), line_regulation, dropout, pd_logic_share, array rows of DR9-DR12 | rows in place; hysteresis at -40 and 85 C not run (run time, signoff/pending) |
-| DR13 static-plant trim | bench `trimcheck` (row static_plant_pick at tt and ss_cold: serial and static picks equal); every trim checks its static pick with two sampled conversions at 460 mV (figure trim_static; sampled_shift_mv printed) | tt: both picked 16 (trimcheck, 16:41); ss_cold: see the sign-off run |
+| DR13 static-plant trim | bench `trimcheck` (row static_plant_pick at tt and ss_cold: serial and static picks equal); every trim checks its static pick with two sampled conversions at 460 mV (figure trim_static; sampled_shift_mv printed) | both picks equal at tt and ss_cold (16 and 16), every static pick confirmed by its sampled check; sampled less static T16 -0.45 to +0.02 mV (CI run of 2026-12-24 17:05) |
 | fault regulator_rz_shorted (planted: R_z shorted) | [[fault]] on row phase_margin (loop bench) | caught at all five corners: 41.5-54.4 deg (faults run of 16:06) |
 | fault logic_msb_first (planted: serial word MSB first) | [[fault]] on row logic_failures (logic bench) | caught: 822 failures of 2164 checks (16:17) |
