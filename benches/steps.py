@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Bench `steps` (command): is the first conversion after a full-scale step already right?
-
-The second review's case 1: comparators with the lowest thresholds run on little current and may
-not decide within the 250 ns hold, so that a conversion after a large step keeps old states.
-1. Trim at 27 C and 1.2 V (as the trimmed bench does), in this session.
-2. At the row's supply and temperature, sampled as in conversion (frame timing of the logic, the
-   code captured at the end of hold and decoded by the logic's RTL encoder): for each test code,
-   one conversion at the far end of the window, then three at the code's ideal mid-point
-   (360 + 6.25 k + 3.125 mV, half an LSB from both ideal transitions). Low codes come after a
-   falling step from 620 mV (the low comparators must all flip back), high codes after a rising
-   step from 300 mV. The first code must equal the settled one (the second and third, which
-   must agree with each other).
-The reference is the settled sampled code. Prints checks, mismatches, unsettled (second and
-third disagree) and the worst code error. Writes steps.csv in the run folder.
-"""
+# ==================================================================================================
+# benches/steps.py -- bench `steps` (command): is the first conversion after a full-scale step
+# already right? (the second review's case 1; design review DR12)
+# ==================================================================================================
+# The second review's case 1: comparators with the lowest thresholds run on little current and may
+# not decide within the 250 ns hold, so that a conversion after a large step keeps old states.
+# 1. Trim at 27 C and 1.2 V (as the trimmed bench does), in this session.
+# 2. At the row's supply and temperature, sampled as in conversion (frame timing of the logic, the
+#    code captured at the end of hold and decoded by the logic's RTL encoder): for each test code,
+#    one conversion at the far end of the window, then three at the code's ideal mid-point
+#    (360 + 6.25 k + 3.125 mV, half an LSB from both ideal transitions). Low codes come after a
+#    falling step from 620 mV (the low comparators must all flip back), high codes after a rising
+#    step from 300 mV. The first code must equal the settled one (the second and third, which
+#    must agree with each other).
+# The reference is the settled sampled code. Prints checks, mismatches, unsettled (second and
+# third disagree) and the worst code error. Writes steps.csv in the run folder.
 import os
 import sys
 
