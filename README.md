@@ -22,14 +22,15 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 
 Figures from the CI run of 2026-12-24 17:05 (`.ci/run` on a clean clone of commit 3cbce52, corners
 tt, ss_cold, ff_hot, sf, fs, the array extracted), unless another run is named; the offsets at
-1.2 V of that run were void (a fault of the bench, fixed since: docs/failures.md). The CI run of
+1.2 V of that run were void (a fault of the bench, fixed since: docs/failures.md) and come from
+the CI run of 18:14. The CI run of
 the final commit is named in the closing note of this work. Rows not met or not run are in
 `signoff/pending` with their reasons; the trimmed bench runs at 27 C, 1.08 and 1.2 V only, so
 far (CI time).
 
 | row | limit | figure |
 |---|---|---|
-| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met where run: 1.08 V 0.07 (fs) to 0.46 LSB (ss_cold); 1.2 V 0.41 LSB at tt (`signoff sim ... trimmed --corner tt --at vdd=1.2`, 17:28); 1.32 V not run. Trim codes tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23; offset before trim tt +0.40, ss_cold +0.41, ff_hot +0.86, sf +4.74, fs -3.90 LSB |
+| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met where run: 1.08 V 0.07 (fs) to 0.46 LSB (ss_cold); 1.2 V 0.06 (fs) to 0.41 LSB (tt, ss_cold) (CI run of 18:14 on commit fd583c3, same circuits); 1.32 V not run. Trim codes tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23; offset before trim tt +0.40, ss_cold +0.41, ff_hot +0.86, sf +4.74, fs -3.90 LSB |
 | mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not run (CI time) |
 | DNL (dnl) | ±0.8 LSB | met where run (27 C, 1.08 and 1.2 V): 0.06 (tt) to 0.20 LSB (ss_cold); narrowest code 5.53-6.38 mV |
 | missing codes (missing_codes) | 0 | none at 27 C, 1.08 and 1.2 V, all five corners; T1 359-375 mV, T31 552-569 mV |
