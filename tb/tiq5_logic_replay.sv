@@ -65,8 +65,8 @@ module tiq5_logic_replay;
     low_cycles = 0;
   end
 
-  // each capture: CODE half a cycle after the capture edge; the word: DOUT in cycles 0-4 after
-  // SYNC, read at each falling CLK edge
+  // each word: DOUT in cycles 1-5 of the frame after its capture, the first with SYNC, read at
+  // each falling CLK edge; CODE (the same capture) after its last bit
   int captured = 0;
   logic [4:0] w;
   always @(posedge sync) begin

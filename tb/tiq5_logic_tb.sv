@@ -5,7 +5,11 @@
 //   3. TRK/TRKB over the frame: track in cycles 0-5, hold in 6-7, complementary;
 //   4. PD raised mid-frame with CLK running: outputs reset at once and stay reset; after wake
 //      no SYNC before the first word captured since wake, which carries the new input;
-//   5. the first capture after wake is the tenth CLK rising edge after PD falls.
+//   5. the first capture after wake is the tenth CLK rising edge after PD falls, its SYNC the
+//      eleventh;
+//   6. at every falling CLK edge: SYNC high in cycle 1 alone (words captured since wake), DOUT
+//      low in cycles 6, 7 and 0 (the word is in cycles 1-5);
+//   7. DOUT and SYNC change only at a rising CLK edge or when PD rises, once at most.
 `timescale 1ns / 1ps
 module tiq5_logic_tb;
   logic        clk = 1'b0;
@@ -68,10 +72,38 @@ module tiq5_logic_tb;
   // Rising edges counted since PD fell, and the edge of the first capture.
   int edges_since_wake = 0;
   int first_capture_edge = -1;
+  int first_sync_edge = -1;
   always @(posedge clk) begin
     if (!pd) edges_since_wake++;
     #1;
     if (!pd && first_capture_edge < 0 && dut.valid_q) first_capture_edge = edges_since_wake;
+    if (!pd && first_sync_edge < 0 && sync) first_sync_edge = edges_since_wake;
+  end
+
+  // Case 6: the word's place in the frame, at every falling edge out of power-down.
+  always @(negedge clk) begin
+    if (!pd) begin
+      check(sync === (dut.valid_q && dut.cnt_q == 3'd1),
+            $sformatf("SYNC %b in cycle %0d (valid %b)", sync, dut.cnt_q, dut.valid_q));
+      if (dut.cnt_q >= 3'd6 || dut.cnt_q == 3'd0)
+        check(dout === 1'b0, $sformatf("DOUT %b in cycle %0d", dout, dut.cnt_q));
+    end
+  end
+
+  // Case 7: DOUT and SYNC are flip-flop outputs: they move at a rising CLK edge (or at PD's
+  // asynchronous reset), once at most a time step.
+  realtime t_rise = -1.0, t_pd = -1.0, t_dout = -1.0, t_sync = -1.0;
+  always @(posedge clk) t_rise = $realtime;
+  always @(posedge pd) t_pd = $realtime;
+  always @(dout) begin
+    check(($realtime == 0 || $realtime == t_rise || $realtime == t_pd) && $realtime != t_dout,
+          $sformatf("DOUT moved to %b at %0.1f ns, between CLK edges or twice", dout, $realtime));
+    t_dout = $realtime;
+  end
+  always @(sync) begin
+    check(($realtime == 0 || $realtime == t_rise || $realtime == t_pd) && $realtime != t_sync,
+          $sformatf("SYNC moved to %b at %0.1f ns, between CLK edges or twice", sync, $realtime));
+    t_sync = $realtime;
   end
 
   initial begin
@@ -89,6 +121,11 @@ module tiq5_logic_tb;
     check(first_capture_edge == 10, $sformatf("first capture on edge %0d, not 10",
                                               first_capture_edge));
     check(code == 5'd7, $sformatf("first word after wake: CODE %0d, not 7", code));
+    wait (first_sync_edge >= 0);
+    check(first_sync_edge == 11, $sformatf("first SYNC on edge %0d, not 11", first_sync_edge));
+    enter_cycle(6);
+    check(rx_words == 1 && rx_last == 5'd7,
+          $sformatf("first serial word after wake: %0d words, last %0d", rx_words, rx_last));
 
     // ---- Case 3: TRK over two frames, cycle by cycle (cycle = cnt during that cycle).
     repeat (16) begin
@@ -104,8 +141,8 @@ module tiq5_logic_tb;
       t = therm(n);
       enter_cycle(0);   // the capture edge has passed
       check(code == n[4:0], $sformatf("level %0d: CODE %0d", n, code));
-      // the serial word of this capture arrives in cycles 0-4
-      enter_cycle(5);
+      // the serial word of this capture arrives in cycles 1-5
+      enter_cycle(6);
       check(rx_last == n[4:0], $sformatf("level %0d: serial word %0d", n, rx_last));
     end
 
@@ -147,14 +184,19 @@ module tiq5_logic_tb;
       t = therm(25);
       #40 pd = 1'b0;
       first_capture_edge = -1;
+      first_sync_edge = -1;
       edges_since_wake = 0;
       while (!dut.valid_q) begin
         @(negedge clk);
         check(!sync || dut.valid_q, "SYNC before the first capture since wake");
       end
-      enter_cycle(5);
-      check(rx_last == 5'd25, $sformatf("first word after the second wake: %0d, not 25",
-                                        rx_last));
+      enter_cycle(6);
+      check(rx_words == words_before + 1 && rx_last == 5'd25,
+            $sformatf("second wake: %0d words, the last %0d, not one word 25",
+                      rx_words - words_before, rx_last));
+      check(first_capture_edge == 10 && first_sync_edge == 11,
+            $sformatf("second wake: capture on edge %0d, SYNC on edge %0d, not 10 and 11",
+                      first_capture_edge, first_sync_edge));
     end
 
     $display("checks = %0d", checks);
