@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------------------------
+# post_cts.tcl: port budgets against the built tree, then the flow's timing repair (POST_CTS_TCL)
+# ------------------------------------------------------------------------------------------------
+set ::clock_tree_built 1
+source $::env(TIQ5_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
