@@ -15,14 +15,13 @@ from tiq5.part import TRIM_TEMP, TRIM_VDD, say  # noqa: E402
 
 BRACKET_MV = 2.0        # sampled T16 searched within +-2 mV of the static one first
 BEFORE_MV = 8.0         # the untrimmed T16 within +-8 mV of its estimate from the pick
-STEPS = 7               # 4 mV / 2^7: 0.03 mV
+STEPS = 6               # 4 mV / 2^6: 0.06 mV (0.01 LSB)
 WIDE_STEPS = 12
 HYSTERESIS_VDD = (1.08, 1.32)
-RUN_VDD = (1.08, 1.2)   # the points run at 27 C: the main figure's supply and the nominal one
 
 
 def t16_sampled(sp, guess, half=None):
-    """T16 by bisection in sampled mode within +-half of a guess (to 0.03 mV); if it lands on
+    """T16 by bisection in sampled mode within +-half of a guess (to 0.06 mV); if it lands on
     an edge of that bracket, the search runs again over the whole 300-620 mV."""
     half = half or BRACKET_MV
     lo, hi = guess - half, guess + half
@@ -34,13 +33,11 @@ def t16_sampled(sp, guess, half=None):
     return t
 
 
-def static_transfer(core, both):
-    """The rising sweep (and the falling one if both); prints the transfer's figures and
+def static_transfer(halves, workdir):
+    """Prints the transfer's figures from its rising half (and falling one where it ran) and
     returns T16 (the mean of both directions where both ran)."""
-    ramp = plant.StaticRamp(core, both=both)
-    sweeps = [transfer.summary(ramp.up[0])]
-    if both:
-        sweeps.append(transfer.summary(ramp.down[0]))
+    up, down = halves
+    sweeps = [transfer.summary(up[0])] + ([transfer.summary(down[0])] if down else [])
     missing = sorted(set().union(*(x["missing"] for x in sweeps)))
     say("dnl_abs_lsb", f"{max(x['dnl_abs_lsb'] for x in sweeps):.4f}")
     say("missing_codes", len(missing))
@@ -50,49 +47,53 @@ def static_transfer(core, both):
         if len(vals) == len(sweeps):
             say(key, f"{sum(vals) / len(vals):.3f}")
     say("narrowest_mv", f"{min(x['narrowest_mv'] for x in sweeps):.3f}")
-    crossings = [ramp.up[1]] + ([ramp.down[1]] if both else [])
+    crossings = [up[1]] + ([down[1]] if down else [])
     say("extra_crossings", sum(max(0, len(c[k]) - 1) for c in crossings for k in range(1, 32)))
-    if both:
-        gap = [max(r) - min(d) for r, d in ((ramp.up[1][k], ramp.down[1][k])
-                                             for k in range(1, 32)) if r and d]
+    if down:
+        gap = [max(r) - min(d) for r, d in ((up[1][k], down[1][k]) for k in range(1, 32)) if r and d]
         if len(gap) == 31:
-            # rising less falling: hysteresis plus the comparators' lag both ways (an upper bound)
             say("hysteresis_static_lsb", f"{max(gap) / transfer.LSB_MV:.4f}")
-    with open(os.path.join(core.workdir, "static.csv"), "w") as f:
+    with open(os.path.join(workdir, "static.csv"), "w") as f:
         f.write("k,rising_mv,falling_mv\n")
         for k in range(1, 32):
-            r = ramp.up[1][k]
-            d = ramp.down[1][k] if both else []
+            r = up[1][k]
+            d = down[1][k] if down else []
             f.write(f"{k},{r[0] if r else ''},{d[0] if d else ''}\n")
     t16 = [x["t16_mv"] for x in sweeps]
     return None if None in t16 else sum(t16) / len(t16)
 
 
-def ramp_with_fallback(core, env, code, both):
-    """The static transfer with gear; where its transient stops ('timestep too small' at a
-    latch flip), once more from a new transient with backward Euler."""
-    saves = ["v(xcore.vh)", "v(rampw)"] + [f"v({t})" for t in deck.T]
+def transfer_with_fallback(core, env, code, both):
+    """The static transfer by DC sweeps; where a sweep stops, a quasi-static ramp from a new
+    transient (gear, then backward Euler where gear stops at a latch flip). Prints
+    static_method: 0 DC sweep, 1 ramp with gear, 2 ramp with backward Euler."""
     try:
-        core.start(env.vdd, env.temp, code, saves=saves)
-        t16 = static_transfer(core, both)
-        say("ramp_backward_euler", 0)
-        return t16
-    except SpiceError as e:
-        sys.stderr.write(f"gear ramp stopped: {e}; again with backward Euler\n")
-    core.start(env.vdd, env.temp, code, quasi_static=True, saves=saves)
-    t16 = static_transfer(core, both)
-    say("ramp_backward_euler", 1)
-    return t16
+        dc = plant.StaticDC(core, env.vdd, env.temp, code, both=both)
+        say("static_method", 0)
+        return static_transfer((dc.up, dc.down), core.workdir)
+    except SpiceError:
+        # ngspice's words stay in the session's log; static_method says which path ran
+        sys.stderr.write("the DC sweep stopped: a quasi-static ramp in its place\n")
+    saves = ["v(xcore.vh)", "v(rampw)"] + [f"v({t})" for t in deck.T]
+    for method, quasi_static in ((1, False), (2, True)):
+        try:
+            core.start(env.vdd, env.temp, code, quasi_static=quasi_static, saves=saves)
+            ramp = plant.StaticRamp(core, both=both)
+            say("static_method", method)
+            return static_transfer((ramp.up, ramp.down), core.workdir)
+        except SpiceError:
+            if quasi_static:
+                raise
+            sys.stderr.write("the ramp with gear stopped: again with backward Euler\n")
 
 
 def main():
     env = deck.Env()
-    if env.mismatch or env.temp != TRIM_TEMP or env.vdd not in RUN_VDD:
-        # a run costs 8 to 14 minutes of computing (trim, the static transfer, the sampled
-        # bisection): the 40 mismatch samples and the points at 1.32 V, -40 and 85 C do not fit
-        # the 40 minutes of CI yet (signoff/pending); they stop here with no figure
-        sys.exit("error: not run: the mismatch samples and the points at 1.32 V, -40 and 85 C do "
-                 "not fit the CI's time yet (signoff/pending)")
+    if (env.mismatch or env.temp != TRIM_TEMP) and os.environ.get("TIQ5_ALL_POINTS") != "1":
+        # CI runs the 27 C points (15 runs of 4 to 9 minutes); the -40 and 85 C points and the
+        # 40 mismatch samples (70 more runs) do not fit its time: `make trimmed-all` runs them
+        sys.exit("error: not run in CI: the -40 and 85 C points and the mismatch samples run by "
+                 "`make trimmed-all` (signoff/pending)")
     core, result = part.trimmed(env, "trimmed")
     if (env.temp, env.vdd) == (TRIM_TEMP, TRIM_VDD) and not env.mismatch:
         # untrimmed T16 about s x 6.45 mV a TRIM step above the pick's (s 0.50-0.56)
@@ -100,12 +101,15 @@ def main():
         guess = trim.MID_MV + 0.53 * 6.45 * (trim.UNTRIMMED - result.code)
         t = t16_sampled(plant.SampledPlant(core), guess, BEFORE_MV)
         say("offset_before_lsb", f"{trim.offset_lsb(t):.4f}")
-    # both directions where the hysteresis row is judged (27 C, 1.08 and 1.32 V); rising alone
-    # elsewhere (its transitions lag by the comparators' delay: docs/failures.md)
-    both = env.temp == TRIM_TEMP and env.vdd in HYSTERESIS_VDD
-    t16 = ramp_with_fallback(core, env, result.code, both=both)
+    # both directions where the hysteresis row is judged (27 C, 1.08 and 1.32 V; a falling DC
+    # sweep costs three rising ones: docs/failures.md); rising alone elsewhere
+    both = env.temp == TRIM_TEMP and env.vdd in HYSTERESIS_VDD and not env.mismatch
+    t16 = transfer_with_fallback(core, env, result.code, both=both)
+    if env.mismatch:
+        return              # a sample is judged on its missing codes alone (mismatch_yield)
     if t16 is None:
         raise SystemExit("error: the static transfer has no T16: no offset figure")
+    core.start(env.vdd, env.temp, result.code, awake=True)
     t16s = t16_sampled(plant.SampledPlant(core), t16)
     say("offset_lsb", f"{trim.offset_lsb(t16s):.4f}")
     say("sampled_shift_mv", f"{t16s - t16:.3f}")

@@ -78,3 +78,13 @@ def test_missing_transition_counts_as_full_dnl():
     assert s["missing"] == [31]
     assert s["t31_mv"] is None
     assert s["dnl_abs_lsb"] == 1.0
+
+
+def test_endpoint_inl():
+    t = {k: transfer.ideal_mv(k) + 3.0 for k in range(1, 32)}      # offset alone: no INL
+    assert max(abs(x) for x in transfer.inl_endpoint(t).values()) < 1e-9
+    t[16] += transfer.LSB_MV                                         # T16 one LSB high
+    inl = transfer.inl_endpoint(t)
+    assert abs(inl[16] - 1.0) < 1e-9 and abs(inl[15]) < 1e-9
+    t = {k: 1.1 * transfer.ideal_mv(k) for k in range(1, 32)}       # gain alone: no INL
+    assert max(abs(x) for x in transfer.inl_endpoint(t).values()) < 1e-9

@@ -35,9 +35,9 @@ def trimmed(env, name):
     Prints trim_code, trim_static_code, trim_in_reach and trim_static (1: the static pick
     stood). Returns (core, result), the core still running at 27 C and 1.2 V."""
     s = session(env, name, lambda h: deck.core(h, env.netlist, trim=trim.UNTRIMMED))
-    core = plant.Core(s, env.dir).start(TRIM_VDD, TRIM_TEMP, trim.UNTRIMMED)
+    core = plant.Core(s, env.dir).start(TRIM_VDD, TRIM_TEMP, trim.UNTRIMMED, awake=True)
     result = trim.search(plant.StaticPlant(core))
-    static_pick, confirmed = result.code, True
+    static_pick, static_reads, confirmed, checks = result.code, result.reads, True, []
     if result.in_reach:
         core.set_trim(result.code)
         at_pick = core.convert(trim.MID_MV)
@@ -45,10 +45,16 @@ def trimmed(env, name):
         core.convert(trim.MID_MV)           # the rail moves in this frame
         below = core.convert(trim.MID_MV)
         confirmed = at_pick <= 15 and below >= 16
+        checks = [(result.code, at_pick), (result.code - 1, below)]
         if not confirmed:
             core.set_trim(trim.UNTRIMMED)
             result = trim.search(plant.SampledPlant(core))
         core.set_trim(result.code)
+    with open(os.path.join(env.dir, "trim_reads.csv"), "w") as f:
+        f.write("plant,trim,code\n")
+        f.writelines(f"static,{t},{c}\n" for t, c in static_reads)
+        f.writelines(f"check,{t},{c}\n" for t, c in checks)
+        f.writelines(f"sampled,{t},{c}\n" for t, c in result.reads if not confirmed)
     say("trim_code", result.code)
     say("trim_static_code", static_pick)
     say("trim_in_reach", int(result.in_reach))

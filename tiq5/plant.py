@@ -14,6 +14,7 @@ US = 1e-6
 NS = 1e-9
 PD_RELEASE = 0.3 * US           # PD falls between two CLK edges
 WAKE = 2.0 * US                 # the rail settles and the switch tracks before the first use
+AWAKE = 1.0 * US                # from an operating point: the drivers' and the source's edges pass
 
 
 class Transient:
@@ -63,25 +64,51 @@ class Core:
         self.workdir = workdir
         self.tr = None
 
-    def start(self, vdd, temp, trim, quasi_static=False, saves=None):
+    def _set_point(self, vdd, temp, trim):
         s = self.s
         s.cmd(f"alterparam vdd={vdd}")
         s.cmd("reset")
         s.cmd(f"option temp={temp}")
-        s.cmd(deck.QUASI_STATIC if quasi_static else deck.SAMPLED)
         self.vdd = vdd
         self.ramp_left_mv = 0.0
         self.set_trim(trim)
         s.cmd("alter VMODE dc=1")
         s.cmd("alter IRAMP dc=0")
-        s.cmd("alter VPD dc=1")
+
+    def start(self, vdd, temp, trim, quasi_static=False, saves=None, awake=False):
+        """awake: the transient starts from the operating point with PD low and TRK held (the
+        part converting, its rail settled) in place of a wake from power-down; where that
+        operating point does not converge, from power-down as without it."""
+        s = self.s
+        self._set_point(vdd, temp, trim)
+        s.cmd(deck.QUASI_STATIC if quasi_static else deck.SAMPLED)
+        s.cmd(f"alter VPD dc={0 if awake else 1}")
         self.tr = Transient(s, saves or [f"v({t})" for t in T],
                             tmax_ns=200.0 if quasi_static else 25.0)
-        self.tr.run_to(PD_RELEASE)
+        try:
+            self.tr.run_to(PD_RELEASE)
+        except SpiceError:
+            if not awake:
+                raise
+            # ngspice's words stay in the session's log
+            sys.stderr.write("no operating point with PD low: the transient starts in power-down\n")
+            return self.start(vdd, temp, trim, quasi_static, saves, awake=False)
         s.cmd("alter VPD dc=0")
-        self.tr.run_to(WAKE)
+        self.tr.run_to(AWAKE if awake else WAKE)
         self.held = True
         return self
+
+    def dc_sweep(self, vdd, temp, trim, lo_mv, hi_mv, step_mv):
+        """A DC sweep of the input source from lo_mv to hi_mv (either way), PD low and TRK held:
+        in DC the 10 kOhm carries no current, so VH follows the source. Ends any transient."""
+        s = self.s
+        self._set_point(vdd, temp, trim)
+        s.cmd("alter VPD dc=0")
+        self.tr = None
+        s.cmd("save v(xcore.vh) " + " ".join(f"v({t})" for t in T))
+        sign = 1 if hi_mv > lo_mv else -1
+        s.cmd(f"dc vin {lo_mv / 1e3:.6f} {hi_mv / 1e3:.6f} {sign * step_mv / 1e3:.6g}")
+        return s.vec("v(xcore.vh)"), [s.vec(f"v({t})") for t in T]
 
     def set_trim(self, code):
         for i in range(5):
@@ -225,32 +252,57 @@ class StaticRamp:
         self.down = self._sweep(tv, vh, waves, i1, len(tv) - 1) if both else None
 
     def _sweep(self, tv, vh, waves, i0, i1):
-        """(sweep, crossings): sweep is [(VH mV, code)] at the start and at every crossing;
-        crossings[k] is the list of VH (mV) at which T_k crossed VDD/2 in this half."""
-        half = 0.5 * self.vdd
-        state = [1 if w[i0] > half else 0 for w in waves]
-        events = []
-        for k, w in enumerate(waves):
-            for i in range(i0 + 1, i1 + 1):
-                a, b = w[i - 1], w[i]
-                if (a - half) * (b - half) < 0:
-                    f = (half - a) / (b - a)
-                    t = tv[i - 1] + f * (tv[i] - tv[i - 1])
-                    v = vh[i - 1] + f * (vh[i] - vh[i - 1])
-                    events.append((t, k, 1 if b > half else 0, v * 1e3))
-        events.sort()
-        # each crossing gives two points at its input, the state before and after it, so that
-        # a transition reads as that input in both directions (tiq5/transfer.py)
-        states, inputs = [list(state)], [vh[i0] * 1e3]
-        crossings = {k: [] for k in range(1, 32)}
-        for t, k, level, v in events:
-            states.append(list(state))
-            state[k] = level
-            states.append(list(state))
-            inputs += [v, v]
-            crossings[k + 1].append(v)
-        codes = encoder.decode(states, self.workdir)
-        return list(zip(inputs, codes)), crossings
+        return sweep(tv, vh, waves, i0, i1, self.vdd, self.workdir)
+
+
+class StaticDC:
+    """The static transfer by DC sweeps (the plan's method): TRK held, PD low, the input source
+    swept 300 -> 620 mV in 0.1 mV steps (and back if both), every analog block present; each
+    comparator's transition is the VH at which its T_k crosses VDD/2, interpolated in its step;
+    codes between crossings through the logic's RTL encoder. A DC sweep holds no lag: rising
+    less falling is the comparators' and shifters' own hysteresis."""
+
+    LO, HI, STEP = 300.0, 620.0, 0.1
+
+    def __init__(self, core, vdd, temp, trim, both=True):
+        self.vdd, self.workdir = vdd, core.workdir
+        vh, waves = core.dc_sweep(vdd, temp, trim, self.LO, self.HI, self.STEP)
+        idx = list(range(len(vh)))
+        self.up = sweep(idx, vh, waves, 0, len(vh) - 1, vdd, self.workdir)
+        self.down = None
+        if both:
+            vh, waves = core.dc_sweep(vdd, temp, trim, self.HI, self.LO, self.STEP)
+            self.down = sweep(idx, vh, waves, 0, len(vh) - 1, vdd, self.workdir)
+
+
+def sweep(tv, vh, waves, i0, i1, vdd, workdir):
+    """One half of a static transfer, from its waves indexed by tv (time or step), between
+    points i0 and i1: (sweep, crossings): sweep is [(VH mV, code)] at the start and at every crossing;
+    crossings[k] is the list of VH (mV) at which T_k crossed VDD/2 in this half."""
+    half = 0.5 * vdd
+    state = [1 if w[i0] > half else 0 for w in waves]
+    events = []
+    for k, w in enumerate(waves):
+        for i in range(i0 + 1, i1 + 1):
+            a, b = w[i - 1], w[i]
+            if (a - half) * (b - half) < 0:
+                f = (half - a) / (b - a)
+                t = tv[i - 1] + f * (tv[i] - tv[i - 1])
+                v = vh[i - 1] + f * (vh[i] - vh[i - 1])
+                events.append((t, k, 1 if b > half else 0, v * 1e3))
+    events.sort()
+    # each crossing gives two points at its input, the state before and after it, so that
+    # a transition reads as that input in both directions (tiq5/transfer.py)
+    states, inputs = [list(state)], [vh[i0] * 1e3]
+    crossings = {k: [] for k in range(1, 32)}
+    for t, k, level, v in events:
+        states.append(list(state))
+        state[k] = level
+        states.append(list(state))
+        inputs += [v, v]
+        crossings[k + 1].append(v)
+    codes = encoder.decode(states, workdir)
+    return list(zip(inputs, codes)), crossings
 
 
 class LogicPlant:

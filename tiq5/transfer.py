@@ -70,3 +70,10 @@ def summary(sweep):
         "t16_mv": t[16],
         "t31_mv": t[31],
     }
+
+
+def inl_endpoint(t):
+    """Endpoint-fit INL of transitions 1..31 (in LSB = 6.25 mV): each transition's distance from
+    the straight line through T1 and T31."""
+    step = (t[CODES - 1] - t[1]) / (CODES - 2)
+    return {k: (t[k] - (t[1] + (k - 1) * step)) / LSB_MV for k in range(1, CODES)}
