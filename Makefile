@@ -3,6 +3,11 @@
 #               and a PNG of the transfer (docs/transfer_tt.png)
 #   make test   the tests: pytest, the sign-off runs (the drawn array, the converter), the pending list
 #   make array-mc  mismatch of the TIQ array alone (200 samples, ss, -40 C): sigma(T_k) per code
+#   make trimmed-all  the trimmed bench at every point and mismatch sample (CI runs the 27 C points)
+#   make flow   the logic through the kit's OpenROAD flow (ihp-sg13g2) to a routed layout in
+#               build/orfs; slack at slow and fast, router's violations, cells (build/orfs/figures.txt)
+#   make model  the real-number model of the analog core with the logic's RTL (Icarus), for bench
+#               `model` (build/model/tiq5_model_tb.vvp)
 #   make layout the TIQ array's GDS (build/tiq_array.gds) and its extraction with fingers as devices
 #               (build/tiq_array.extracted.spice); layout-png redraws docs/tiq_array_layout.png
 PYTHON  ?= python3
@@ -14,8 +19,8 @@ LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 B        = build/logic
 RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
 
-.PHONY: all deps logic layout layout-png sim test pytest logic-bench signoff pending clean array-mc
-all: logic
+.PHONY: all deps logic model flow layout layout-png sim test pytest logic-bench signoff pending clean array-mc trimmed-all
+all: logic model
 
 logic: $(B)/tiq5_logic_cosim.vvp $(B)/tiq5_logic.spice
 
@@ -26,11 +31,24 @@ $(B)/tiq5_logic_cosim.vvp: rtl/tiq5_logic_cosim.sv $(RTL)
 	  $(STDV)/sg13g2_stdcell.v $(STDV)/sg13g2_udp.v 2>&1 | { grep -v '^.*sorry:' || true; }
 	test -s $@
 
+# The real-number model of the analog core and its testbench, with the logic's RTL and the kit's
+# cell models (bench `model` runs it).
+model: build/model/tiq5_model_tb.vvp
+build/model/tiq5_model_tb.vvp: tb/tiq5_model_tb.sv rtl/tiq5_model.sv $(RTL)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ -s tiq5_model_tb tb/tiq5_model_tb.sv rtl/tiq5_model.sv $(RTL) \
+	  $(STDV)/sg13g2_stdcell.v $(STDV)/sg13g2_udp.v 2>&1 | { grep -v '^.*sorry:' || true; }
+	test -s $@
+
 # The synthesised logic as the kit's standard-cell transistors (generated, never committed).
 $(B)/tiq5_logic.spice: flow/synth.tcl flow/netlist_spice.py $(RTL)
 	mkdir -p $(B)
 	TMPDIR=/tmp LIB=$(LIB) OUT=$(B) yosys -q -c flow/synth.tcl > $(B)/synth.log 2>&1 || { tail -20 $(B)/synth.log; exit 1; }
 	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@
+
+# The logic placed and routed by the kit's OpenROAD flow (generated, never committed).
+flow:
+	sh flow/orfs.sh build/orfs
 
 # The TIQ array drawn by klayout.db with the kit's PCells (generated, never committed).
 layout: build/tiq_array.gds build/tiq_array.extracted.spice
@@ -57,13 +75,18 @@ sim: deps logic
 array-mc:
 	$(PYTHON) benches/array_mc.py
 
+# Every point of the trimmed bench (45) and its 40 mismatch samples; CI runs the 27 C points only.
+J ?= 3
+trimmed-all: logic layout
+	TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed -j $(J) --out build/signoff/trimmed-all
+
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 logic-bench: logic
 	signoff sim signoff/tiq5.toml logic
 
-signoff: logic layout
+signoff: logic model layout
 	signoff run signoff/tiq_array.toml
 	signoff run signoff/tiq5.toml
 
@@ -71,7 +94,7 @@ pending:
 	@echo "--- signoff/pending: figures not yet met, parts not built yet ---"
 	@cat signoff/pending
 
-test: deps logic layout
+test: deps logic model layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 	@# the drawn array's sign-off runs beside the converter's (it uses one core); its report follows
 	mkdir -p build; signoff run signoff/tiq_array.toml > build/tiq_array.signoff.log 2>&1 & arr=$$!; \

@@ -20,48 +20,58 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 
 ## Results
 
-Figures from the CI run of 2026-12-24 17:05 (`.ci/run` on a clean clone of commit 3cbce52, corners
-tt, ss_cold, ff_hot, sf, fs, the array extracted), unless another run is named; the offsets at
-1.2 V of that run were void (a fault of the bench, fixed since: docs/failures.md) and come from
-the CI run of 18:14. The CI run of
-the final commit is named in the closing note of this work. Rows not met or not run are in
-`signoff/pending` with their reasons; the trimmed bench runs at 27 C, 1.08 and 1.2 V only, so
-far (CI time).
+Figures from the CI run of 2026-12-24 23:20 (`.ci/run` on a clean clone of commit 11854a3,
+corners tt, ss_cold, ff_hot, sf, fs, the TIQ array extracted) unless another run is named; the
+points of the trimmed bench at -40 and 85 C and its mismatch samples are not run in CI (CI time)
+and come from `signoff sim` runs of the same benches (`make trimmed-all` runs them all). The
+datasheet (`docs/datasheet.md`) has every row with its run; `signoff/pending` lists what is not
+met or not measured.
 
 | row | limit | figure |
 |---|---|---|
-| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met where run: 1.08 V 0.07 (fs) to 0.46 LSB (ss_cold); 1.2 V 0.06 (fs) to 0.41 LSB (tt, ss_cold) (CI run of 18:14 on commit fd583c3, same circuits); 1.32 V not run. Trim codes tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23; offset before trim tt +0.40, ss_cold +0.41, ff_hot +0.86, sf +4.74, fs -3.90 LSB |
-| mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not run (CI time) |
-| DNL (dnl) | ±0.8 LSB | met where run (27 C, 1.08 and 1.2 V): 0.06 (tt) to 0.20 LSB (ss_cold); narrowest code 5.53-6.38 mV |
-| missing codes (missing_codes) | 0 | none at 27 C, 1.08 and 1.2 V, all five corners; T1 359-375 mV, T31 552-569 mV |
-| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not run (CI time); `make array-mc`: sigma(T_k) 0.72-1.10 mV (array alone) |
-| phase margin (phase_margin) | ≥ 55 deg | met: 68.3 to 77.6 deg over the five corners |
-| supply power, tt (supply_power) | ≤ 500 uW | not measured: the power deck stops at 3.94 us ('timestep too small'); 63.5 uW over the part it ran |
-| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.74 uA (logic 1.50, regulator 0.09, ladder mux 0.10, level shifters 0.05) |
-| ramp codes in order (ramp_in_order) | 1 | met at all five corners (205 conversions, 300-620 mV) |
-| serial word = parallel code (serial_matches) | 1 | met at all five corners: 205 of 205 words, TRK's timing kept |
-| model agreement (model_agreement) | ≤ 0.25 LSB | not built |
-| INL, stretch (inl) | ±0.5 LSB | not built |
-| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V) |
+| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met at all 15 points: 0.05 (fs, 1.2 V) to 0.45 LSB (ss_cold, 1.2 V); trim codes tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23; offset before trim tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB |
+| mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not run in CI; met at all 30 points: -1.30 (fs, -40 C) to +1.82 LSB (sf, 85 C) (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58) |
+| DNL (dnl) | ±0.8 LSB | met at the 15 points at 27 C: 0.02 (tt) to 0.20 LSB (ss_cold); at -40/85 C (not in CI) at most 0.46 LSB (ff_hot, 85 C; the run above) |
+| missing codes (missing_codes) | 0 | none at the 15 points at 27 C, nor at the 30 at -40/85 C (the run above); narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at sf, -40 C |
+| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not run in CI; 17 of 17 samples run free of missing codes (samples 1-15, 17, 18 of `signoff sim ... trimmed --corner ss_cold --samples 40`, 2026-12-24 22:35 to 2026-12-25 00:05; the rest not run), narrowest code 1.3-3.7 mV |
+| phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg |
+| supply power, tt (supply_power) | ≤ 500 uW | not measured: the power deck had not finished after 30 minutes; earlier it stopped at a falling CLK edge; 66.9 uW over 4.7 conversions of a scratch copy (docs/failures.md) |
+| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.91 uA (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) |
+| ramp codes in order (ramp_in_order) | 1 | met at all five corners (205 conversions, 300-620 mV, all 32 codes) |
+| serial word = parallel code (serial_matches) | 1 | met at all five corners: 205 of 205 words, no TRK timing error |
+| model agreement (model_agreement) | ≤ 0.25 LSB | met at all five corners: 0.025 (tt, ss_cold) to 0.078 LSB (sf) |
+| INL, stretch (inl) | ±0.5 LSB | the model's long ramp (5121 conversions): 0.11 (tt), 0.25 (fs), 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 follow temperature more than code 16 |
+| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there |
 
-Own rows of the same run: logic testbench 0 failures; trim picks alike through the serial words
-and on the static plant at tt and ss_cold (16 and 16); settling after a rising full-scale step
-0.74-0.77 mV at four corners (limit 0.625 mV, missed; 0.30 at ss_cold), after a falling one
-0.47-0.60 mV (met); first code after a full-scale step wrong in 4 of 6 cases at ss_cold and 1 at
-fs; the array alone (extracted): s16 0.511-0.553 (met), narrowest code 4.44 mV at ss_cold
-(missed; 4.83-5.48 elsewhere), rail and temperature tracking by code and T16 drift missed, input
-capacitance 3.1-6.0 pF (missed at four corners); line regulation 0.39-1.31 mV and dropout
-0.17-2.75 mV (limit 0.5 mV, missed at four corners); the logic's share of the power-down current
-1.50 uA (plan 0.6 uA, missed); the static transfer's rising-less-falling gap 0.22-1.00 LSB, which
-holds the comparators' lag (row hysteresis, missed). The drawn array alone (`signoff run
-signoff/tiq_array.toml` in the same run): SIGNOFF PASS, DRC clean, LVS 455 devices and 65 ports,
-330.0 x 26.45 um at a pitch of 10 um, the planted substrate-tie fault caught. That CI run took
-about 65 minutes before its faults, against the 40 minutes allowed (signoff/pending, ci-time).
+Own rows of the same run: hysteresis (DC sweeps both ways, 27 C, 1.08 and 1.32 V) 0-0.0002 LSB;
+trim picks alike through the serial words and on the static plant at tt and ss_cold (16 and 16);
+the logic's testbench 0 failures of 19162 checks and its gate-level reset test 0 of 413; the
+logic's routed layout (the kit's OpenROAD flow): 0 router violations, worst setup slack 4.33 ns
+(slow) and 4.61 ns (fast), worst hold slack 0.199 and 0.051 ns with a 5% derate, 162 cells;
+settling after a rising full-scale step 0.74-0.77 mV at four corners (limit 0.625 mV, missed;
+0.30 at ss_cold), after a falling one 0.47-0.60 mV (met); first code after a full-scale step
+wrong in 4 of 6 cases at ss_cold and 1 at fs; the array alone (extracted): narrowest code
+4.44 mV at ss_cold (missed), rail and temperature tracking by code and T16 drift missed, input
+capacitance missed at four corners; line regulation 0.39-1.31 mV and dropout 0.17-2.75 mV (limit
+0.5 mV, missed at four corners); the logic's share of the power-down current 1.67 uA (plan
+0.6 uA, missed). Comparator noise (an estimate from .noise, bench `noise`): 757 uV rms at tt and
+489 uV at ss_cold (`signoff sim`, 2026-12-24 22:00 at ss_cold and 2026-12-25 00:35 at tt; in the CI run the row stopped on a
+missing reason, fixed since). The drawn array alone (`signoff run signoff/tiq_array.toml` in the
+same run): SIGNOFF PASS, DRC clean, LVS 455 devices, the capacitance extraction, the planted
+substrate-tie fault caught. That CI run ended SIGNOFF FAIL on one item missing from the pending
+list, the noise row without its reason for the deck not using VDD; with the reason added, the CI
+run of 2026-12-25 00:41 (clean clone of commit 0f562e5) ended SIGNOFF OPEN (exit 0, every failing
+item listed, all 8 faults caught, tiq_array SIGNOFF PASS) in 71 minutes. The run of 23:20 took 80 minutes against the 40 minutes allowed (signoff/pending,
+ci-time); a mismatch run of two processes shared the machine for its first 45 minutes.
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
+![static transfer with DNL](docs/static_transfer.png)
 ![transfer at tt](docs/transfer_tt.png)
+![model against transistors at tt](docs/model_tt.png)
 
-The transfer plot is the ramp bench's run at tt (`benches/make_sim.py` on the run of
+The static transfer with its DNL is the trimmed bench's DC sweep at tt, 27 C, 1.32 V
+(`benches/make_plots.py` on the run of `signoff sim signoff/tiq5.toml trimmed --at temp=27 --at
+vdd=1.32`, 2026-12-24 22:10). The sampled transfer plot is the ramp bench's run at tt (`benches/make_sim.py` on the run of
 `signoff sim signoff/tiq5.toml ramp --corner tt`, 2026-12-24 16:36, before the wire loads were
 added).
 
@@ -76,8 +86,11 @@ IHP SG13G2 kit under `$PDK_ROOT`):
                  # the pending list
 
 `make test` is what CI runs (`.ci/run`, which installs what it uses first). Also:
-`make layout` (the array's GDS and extraction), `make array-mc` (200 fixed-seed mismatch samples
-of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two processes).
+`make layout` (the array's GDS and extraction), `make model` (the model's Icarus build, which
+bench `model` runs), `make array-mc` (200 fixed-seed mismatch samples
+of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two processes),
+`make trimmed-all` (the trimmed bench at every point and sample, `J=3` processes). The datasheet
+is `docs/datasheet.md`.
 
 ### Tools the project needs
 
@@ -102,16 +115,30 @@ of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two pro
   conversions at 460 mV (at the pick and one step below); bench `trimcheck` shows that the
   product's serial read through the logic picks the same code at tt and ss_cold.
 - **Static transfer** (bench `trimmed`): the core with every analog block, the switch held in
-  track, the input ramped 300 -> 620 mV (and back at 27 C, 1.08 V) at 2 mV/us through 10 kOhm;
-  each transition is the held input where its T_k crosses VDD/2, and the codes come from the states
-  between crossings through the RTL encoder. The offset is T16 found again in sampled mode
-  (conversions with the logic's frame timing) by bisection.
+  track, the input swept by DC 300 -> 620 mV in 0.1 mV steps (and back at 27 C, 1.08 and 1.32 V,
+  for the hysteresis row); each transition is the held input where its T_k crosses VDD/2, and
+  the codes come from the states between crossings through the RTL encoder. The offset is T16
+  found again in sampled mode (conversions with the logic's frame timing) by bisection. CI runs
+  the 27 C points (15 runs); `make trimmed-all` runs all 45 points and the 40 mismatch samples
+  (about 85 runs of 3 to 9 minutes: CI time), whose figures are quoted in `signoff/pending`.
 - **Ramp** (bench `ramp`): 205 conversions over 300-620 mV, four an LSB, the core as transistors
   with TRK from the logic's frame timing; the states captured at each frame's capture edge are
   clocked through the logic's RTL at 8 MHz (tb/tiq5_logic_replay.sv), which gives each CODE and
   serial word and checks TRK's timing.
-- Decks `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology`, and the logic's
-  own testbench (bench `logic`). Design failures met on the way, with causes, fixes and attempts:
+- **Model** (bench `model`): a real-number SystemVerilog model of the analog core
+  (`rtl/tiq5_model.sv`, Icarus) built at each corner from that corner's block simulations: the
+  array alone (T_k at VREG 0.70-0.94 V, rising and falling DC sweeps), the regulator and ladder
+  with the array as load (VREG at each TRIM, and over the input), the switch from 10 kOhm (its
+  time constant and pedestal). With the product's logic it is trimmed by the trim procedure
+  (460 mV) and ramped 300-620 mV at 1 MS/s, 100 conversions an LSB (INL from CODE[4:0]); its
+  static transitions are compared with the whole core's DC sweep at the same TRIM.
+- Decks `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's
+  own testbench (bench `logic`).
+- **Logic flow** (bench `flow`, `make flow`): the kit's OpenROAD flow on ihp-sg13g2 places and
+  routes the logic (both Liberty corners repaired in one session, port budgets from the registers'
+  mean clock arrival, 5% derate); the bench prints the steps that failed, the worst setup and hold
+  slack at slow and fast on the extracted layout, the detailed router's violations and the cells.
+  Design failures met on the way, with causes, fixes and attempts:
   `docs/failures.md`; the review table: `docs/review.md`.
 
 ## What is where
@@ -119,11 +146,11 @@ of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two pro
 | path | what |
 |---|---|
 | `cells/` | the blocks, one a file: `sample_hold`, `tiq_array` (generated from `tiq_array_sizes.json` by `gen_tiq_array.py`), `level_shifters` (generated by `gen_level_shifters.py`), `regulator`, `trim_ladder` (generated by `gen_trim_ladder.py`); the levels above, instances only, with estimated wire loads: `tiq5_core`, `tiq5_adc` |
-| `rtl/` | the logic in SystemVerilog: `tiq5_logic` (clock gate, sequencer, one Gray capture register, serial out), `tiq5_encoder`, `tiq5_gray2bin`, and the d_cosim wrapper |
-| `tb/` | the logic's testbench, the vector bench that decodes comparator states with the RTL encoder, and the replay bench of the ramp |
-| `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors |
+| `rtl/` | the logic in SystemVerilog: `tiq5_logic` (clock gate, sequencer, one Gray capture register, a 5-bit serial register loaded from it), `tiq5_encoder`, `tiq5_gray2bin`, and the d_cosim wrapper; the real-number model of the analog core, `tiq5_model` |
+| `tb/` | the logic's testbench and its gate-level reset test, the vector bench that decodes comparator states with the RTL encoder, the replay bench of the ramp, and the model's bench (`tiq5_model_tb`: conversions, static sweep, long ramp) |
+| `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors; `orfs.sh` with `orfs/` (configuration, SDC, tracks, post-tree repair, timing report): the logic through the kit's OpenROAD flow |
 | `tiq5/` | Python: the trim procedure, the ngspice runner (libngspice), the decks, the plants (static, sampled, through the logic) and the static ramp, the transfer analysis, the RTL-encoder decoder |
-| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps` (commands); `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`; `array_mc.py` (`make array-mc`); `make_sim.py` (`make sim`) |
+| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model` (commands); `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (`make array-mc`); `make_sim.py` (`make sim`) |
 | `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`), the merge of each unit's fingers into one device in its extraction (`tiq_array_fingers.py`), its picture (`tiq_array_png.py`) |
 | `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the planted bugs (`tests/faults/`): four in the trim procedure, comparators 16 and 17 swapped, R_z shorted, the serial word MSB first, a substrate tie removed |
 | `signoff/` | the sign-off configurations, the locked limits' copy, the pending list |

@@ -362,3 +362,88 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   none of the benches that now run through do; next: the same fallback to backward Euler as the
   static transfer, which a plain deck cannot make, so a command bench.
 
+- **The static transfer by DC sweeps, now that the core simulates** (the plan's method, in place
+  of the 2 mV/us ramp whose rising-less-falling gap held the comparators' lag). The sweep that
+  fell back to gmin stepping at every point with the first cut's shifters now converges by
+  Newton: 300 -> 620 mV in 0.1 mV steps took 98 s at tt, 1.08 V (3201 points), and gave the same
+  transitions as the ramp's mean within 0.03 mV (T16 463.05 against 463.03 mV). The falling sweep
+  took 294 s: each falling flip costs 15-19 s of Newton iterations where a rising one costs under
+  one (scratch runs, 2026-12-24 21:10-21:25; itl2 400 and reltol 1e-3 did not change it), so it
+  runs only where the hysteresis row is judged (27 C, 1.08 and 1.32 V). Rising and falling
+  transitions agree to the sweep's step there: the hysteresis row reads 0 LSB (`signoff sim ...
+  trimmed --corner tt --at vdd=1.08 --at temp=27`, 21:30-21:39, 520 s for the whole run against
+  11.5 min in the CI run of 17:05).
+- **A transient that starts from the operating point with PD low fails at -40 C** ("Transient op
+  failed, timestep too small", trimmed bench at ss_cold, -40 C, 1.08 V, after its DC sweep,
+  21:45). Starting from that operating point saves the 2 us wake (about 25 s at tt), so the trim
+  and the sampled bisection try it first and fall back to a wake from power-down where it fails
+  (the same point then ran through, 21:50-21:58). signoff voids a run whose output carries
+  ngspice's error words, so the fallback prints a plain line and leaves ngspice's words in the
+  session's log.
+- **The serial trim of bench trimcheck stalled at tt** (CI run of 2026-12-24 18:14: 18.7 us into
+  its transient, then past its 30 minutes): after the serial search the session was reset to run
+  the static search, with the co-simulation ended ("This VVP simulation has already run"), and
+  the next transient's operating point hung. At ss_cold the same sequence ran. Fix: the static
+  search runs in a second process on the core deck (the corner's models hold no mismatch draw,
+  so both processes simulate the same part); tt then gave 16 and 16 in 258 s (`signoff sim ...
+  trimcheck --corner tt`, 21:46-21:50).
+- **The array's planted fault was not caught in the CI run of 18:14**: its build regenerated the
+  array's netlist but not the extraction that the converter's benches simulate, so every run of
+  the array bench stopped on the schematic no longer matching the extraction. Fix: the fault's
+  build also redraws and extracts the array (`make -B layout`, 6 s); the array bench at tt on
+  the faulty copy then read 6 transitions out of order (row array_code_order, 21:59).
+- **The logic's flow: hold buffers on T pushed the logic to 224 cells** (`sh flow/orfs.sh
+  build/orfs`, 2026-12-24 21:33, hold margin 0.1 ns, port budgets from the CLK port): the flow put
+  26 delay cells on the T -> capture paths, because T's budget was counted from the CLK port
+  while the capture registers sit about 0.3 ns down the clock gate and tree at the fast corner.
+  Attempt 2, margin 0.03 ns (21:37): 17 hold buffers, 215 cells. Fix (21:42): port budgets from
+  the registers' mean clock arrival and the SDC read again after the tree (T changes only after
+  TRK rises, launched from the same tree): no hold buffer, 198 cells, hold slack 0.068 ns (fast).
+- **The flow's detailed router stalled at 55% utilisation** (a scratch copy with DOUT and SYNC from
+  flops, 21:54): one violation through 16 iterations, 261 s of routing. Fix: 45% utilisation and
+  placement density 0.65: 4 iterations, 78 s.
+- **The routed logic went over its 200 cells with the serial register** (`signoff sim
+  signoff/tiq5.toml flow`, 2026-12-24 22:27: 203 cells, of which 41 port buffers and 12 of the
+  clock tree; the RTL gives 128 cells). Fix: no port buffers (DONT_BUFFER_PORTS): the T inputs
+  come from the level shifters' output inverters beside the logic and the outputs stay inside
+  the macro, with drive and load set in the SDC; 162 cells, every slack still positive (22:30).
+- **The architecture's serial timing cannot be kept with one capture register**: DOUT from a flop
+  carrying bit 0 in cycle 0 would need bit 0 registered from the comparators at the capture
+  edge, a second capture register. Fix: the serial register loads at the end of cycle 0, so the
+  word comes in cycles 1-5 and SYNC in cycle 1 (the datasheet's timing); the old combinational
+  DOUT switched twice in one time step at gate level (logic bench on a scratch copy, 21:36).
+- **Icarus 13's $isunknown gives a wrong answer as a task argument** (the gate-level test's
+  first cut failed on known outputs). Fix: the test uses (^{...}) !== 1'bx.
+- **The power deck still stops with 'timestep too small', at a falling CLK edge** (three attempts,
+  tt). (1) Input edges of 5 ns (CI run of 2026-12-24 17:05): stopped at 3.9378 us. (2) Backward
+  Euler (maxord 1) on the same deck, scratch run 21:25: 0.49 us in 5 minutes, abandoned. (3) The
+  inputs at code centres (372.5 and 555.5 mV, so that no comparator sits at its threshold in a
+  hold; scratch copy of the CI run's deck, 22:04-22:33): ran past 3.94 us and stopped at
+  6.1878 us, over 4.7 conversions 55.7 uA, 66.9 uW (array and regulator 50.6 uA, logic 3.9,
+  level shifters 1.2). Both stops sit on falling CLK edges (3.9375 and 6.1875 us), and the logic
+  netlist alone as transistors stops at a falling CLK edge too (at 1.69 and 2.56 us; with a
+  maximum step of 0.2 ns it runs through 10 us: the logic's helper's scratch decks, 22:00), so the
+  cause is in the logic as the kit's standard-cell transistors, not the input; a 0.2 ns step
+  over the whole macro's 11.5 us is beyond CI's time. Open: supply_power stays unmeasured with
+  that best figure (signoff/pending); the committed deck is unchanged.
+
+## Real-number model (rtl/tiq5_model.sv, bench `model`)
+
+- **The model bench's DC sweeps stopped at once: 'Voltage source ... named "VH" is not in the
+  circuit'** (first scratch run, tt). ngspice 45 looks up a DC sweep's source by its name as
+  written, and the deck's names are stored in lower case. Fix: `dc vh ...`, `dc vcode ...` in
+  lower case (`alter` takes either).
+- **Icarus 13 would not read the data file** (scratch runs): `$fscanf` into an element of a
+  two-dimensional real array fails ("argument is not assignable"), a `case` on a string variable
+  and a string declared inside an `initial` block fail at run time, and a fixed real array passed
+  to a function's open-array argument stops the compiler (an assertion). Fix: read into a scalar
+  and assign, `if` chains on the keyword, strings at module level, one search function a table.
+- **VREG at 32 codes x 17 inputs took 14 s a sweep** (scratch run, tt): each 20 mV step of VH
+  flips comparators and each TRIM step flips the mux, and ngspice fell back to gmin stepping at
+  most points (over 6 minutes for 26 of 32 codes; stopped). Fix: the rail at every code with the
+  input held at 460 mV (one DC sweep of a code source driving TRIM[4:0] through B sources), and
+  the load's term from one fine sweep of VH (1 mV steps) at TRIM 16, the same for every code:
+  VREG = V(TRIM) + dV_load(VH). The load's term spans 2.3 mV of VREG at tt, so it is kept.
+- **The first model run was voided by its own check** (signoff sim, tt, 2026-12-24 22:10-22:18): the bench looked
+  for `done` in the last two lines of the run's output, where Icarus prints its `$finish` line
+  last. Fix: `done` anywhere in the output, and no line with `error`.

@@ -17,7 +17,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | DR7 stale words after wake carry SYNC | logic bench case 4/5 (row logic_failures); trim tests test_stale_first_word_is_dropped; bench `wake` | logic: SYNC only on words captured since wake (logic bench: 0 failures); trim drops the first word and needs two equal words (pytest); wake bench (three wakes, inputs 0.41/0.46/0.545 V; VREG's last exit from its 2 mV band): tt 1.2 us, VREG 0.449 us; ss_cold 2.2 us (0.46 V: held input 0.73 mV high in frame 0), VREG 0.455 us (`signoff sim ... wake`, 2026-12-24 16:17 tt and 16:06 ss_cold); open at ss_cold |
 | DR8 settling budget left out the switch and the capacitor corner | bench `settle` with TRK from the logic (rows settle_up, settle_down) | rising step 0.74-0.77 mV at four corners (missed), 0.30 at ss_cold; falling 0.47-0.60 mV (met) (CI run of 2026-12-24 17:05, read before the switch opens) |
 | R2-1 low-threshold comparators too slow for the hold phase | bench `steps` (row first_code_after_step): after full-scale steps, first sampled code = settled code | see the sign-off run; block bench at ss_cold: k = 26-31 did not decide within 800 ns |
-| R2-2 level-shifter hysteresis for falling inputs | row hysteresis (static sweeps both ways) | the row's figure (rising less falling of the static ramp) holds the comparators' lag: 0.22-1.00 LSB at 27 C, 1.08 V (CI run of 2026-12-24 17:05), missed; true hysteresis at most 0.1 mV in DC up/down sweeps of one comparator and shifter (docs/failures.md) |
+| R2-2 level-shifter hysteresis for falling inputs | row hysteresis: the static transfer by DC sweeps both ways at 27 C, 1.08 and 1.32 V (bench `trimmed`) | the DC sweeps hold no lag: 0 LSB at tt, 1.08 V (rising and falling transitions equal to the 0.1 mV step; `signoff sim ... trimmed`, 2026-12-24 21:30-21:39); every corner: see the CI run named in README |
 | R2-3 binary code and serial word registered separately | logic RTL: the five Gray bits are the one capture register, CODE and DOUT both derive from it (rtl/tiq5_logic.sv); logic bench case 1 (serial word = CODE); row ramp serial_matches | fixed in the RTL; logic bench 0 failures; serial_matches: see the sign-off run |
 | R2-4 missing-code rows could pass on codes the encoder never gives | tiq5/encoder.py decodes every sampled state with the RTL encoder (tb/tiq5_encode_vectors.sv); tests/test_transfer.py with swapped T16/T17 and a double bubble | fixed in the analysis (pytest passes); the swapped pair is one bubble that this encoder corrects (codes 15, 16, 17); a double bubble loses code 16, which counting would hide |
 | DR9 per-instance length error: sigma(T) above 1.0 mV on single-unit PMOS codes | `make array-mc` (200 samples, ss, -40 C, VREG 0.82 V): sigma(T_k) per code | open: see signoff/pending key array-sigma |
@@ -41,3 +41,15 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | DR13 static-plant trim | bench `trimcheck` (row static_plant_pick at tt and ss_cold: serial and static picks equal); every trim checks its static pick with two sampled conversions at 460 mV (figure trim_static; sampled_shift_mv printed) | both picks equal at tt and ss_cold (16 and 16), every static pick confirmed by its sampled check; sampled less static T16 -0.45 to +0.02 mV (CI run of 2026-12-24 17:05) |
 | fault regulator_rz_shorted (planted: R_z shorted) | [[fault]] on row phase_margin (loop bench) | caught at all five corners: 41.5-54.4 deg (faults run of 16:06) |
 | fault logic_msb_first (planted: serial word MSB first) | [[fault]] on row logic_failures (logic bench) | caught: 822 failures of 2164 checks (16:17) |
+| Review of the first cut: the static transfer not built (DNL, missing codes, mismatch yield) | bench `trimmed`: DC sweeps of the whole core 300-620 mV in 0.1 mV steps (tiq5/plant.py, StaticDC), the ramp kept as a fallback (figure static_method) | built: T16 463.05 mV at tt, 1.08 V against the ramp's mean 463.03 (21:30); CI runs the 27 C points, `make trimmed-all` the -40/85 C points and the mismatch samples (signoff/pending) |
+| Trim at every point (issue of corners and mismatch): the bench stopped at -40/85 C and for samples | bench `trimmed` runs every point and sample under `make trimmed-all`; CI runs the 27 C points | -40/85 C and 1.32 V points run by `signoff sim` (figures in signoff/pending); samples: see signoff/pending |
+| trimcheck's serial trim stalled at tt (CI run of 18:14) | bench `trimcheck`: the static search in its own process | fixed: 16 and 16 at tt in 258 s (21:46-21:50) |
+| fault array_swapped_16_17 not caught in the CI run of 18:14 (its build left the extraction stale) | [[fault]] build `python3 cells/gen_tiq_array.py && make -B layout` | fixed: the array bench at tt on the faulty copy reads 6 transitions out of order (21:59); the CI run named in README judges it at every corner |
+| Noise not estimated | bench `noise` (row comparator_noise, own budget 0.25 LSB rms): comparator 16's input-referred noise from .noise | 489 uV rms at ss_cold (`signoff sim ... noise --corner ss_cold`, 22:00), 757 uV at tt (scratch run of the same deck, 21:58); an estimate, as the datasheet says |
+| Logic flow not built (issue 7) | bench `flow` (rows flow_failures, flow_setup_slow/fast, flow_hold_slow/fast, flow_drc, flow_cells): the kit's OpenROAD flow on ihp-sg13g2 | met on the RTL before the shift register: 0 failures, setup 4.31/4.60 ns, hold 0.233/0.069 ns at slow/fast, 0 router violations, 199 cells of 200 (`signoff sim ... flow`, 22:02); a copy with RTL that does not elaborate gave 15 failures |
+| Specification: the real-number model's transitions within 0.25 LSB of the extracted transistors | bench `model` (row model_agreement; row inl, stretch): thresholds, rail and switch terms from the corner's block simulations, the model trimmed and ramped with the product's logic in Icarus, its static transitions against the whole core's DC sweep at the same TRIM | model_agreement met at all five corners: 0.025 LSB at tt, 0.025 at ss_cold, 0.074 at ff_hot, 0.078 at sf, 0.057 at fs; inl 0.11 LSB at tt, 0.32 at sf, 0.25 at fs (met), 1.50 at ss_cold and 2.63 at ff_hot (missed, stretch) (`signoff sim signoff/tiq5.toml model`, 2026-12-24 22:18-23:13) |
+| fault array_swapped_16_17, seen by the model | bench `model`, figures t16_mv and order_errors (the model's static transitions, comparator by comparator) | moves at tt: t16_mv 463.04 -> 469.38 mV (+1.01 LSB), order_errors 0 -> 1 (the bench in a scratch copy with the patch, the array regenerated and redrawn, `make -B layout`, 22:22-22:33); agreement_lsb (0.025) and inl_abs_lsb (0.11) do not move: model and transistors carry the same swap, and the encoder turns the single bubble into codes 15, 16, 17 |
+| The serial output was a combinational multiplexer free to glitch (issue 7) | rtl/tiq5_logic.sv: DOUT from the last flop of a 5-bit serial register loaded from the one capture register, SYNC a flop; logic bench (rows logic_failures, logic_gate_failures: the synthesised netlist with the kit's cell models, no unknown output after reset, DOUT and SYNC driven by flops) | fixed: 0 failures of 19162 RTL checks and 0 of 413 gate-level checks (CI run of 2026-12-24 23:20); the old multiplexer failed 3717 and 57 on a scratch copy (21:36); the word now comes in cycles 1-5 (datasheet, Timing) |
+| fault logic_msb_first, re-aimed at the serial register (shifting MSB first) | [[fault]] on row logic_failures | caught (CI run of 2026-12-24 23:20; 824 failures of 19162 on a scratch copy, 21:37) |
+| fault logic_sync_no_reset (planted: the SYNC flop without its reset) | [[fault]] on row logic_gate_failures | caught (CI run of 2026-12-24 23:20; 19 gate-level failures on a scratch copy, 21:37) |
+| The noise row had no reason for its deck not using VDD (CI run of 2026-12-24 23:20, the run's one unlisted failure) | row comparator_noise: reason added (the array alone runs on VREG from the bench) | fixed in the configuration; not yet run by CI |

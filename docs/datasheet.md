@@ -1,0 +1,210 @@
+# tiq5 datasheet
+
+5-bit threshold-inverter-quantization flash ADC, hard macro on IHP SG13G2 (sg13_lv MOS, rppd,
+cap_cmim, sg13g2_stdcell), for an RFID tag's temperature sensor. Preliminary: several rows of the
+specification are not met or not measured yet (section 10). Every figure names the run that made
+it; "CI run" is `.ci/run` on a clean clone (`make test`: `signoff run signoff/tiq5.toml`, the
+report in build/signoff/tiq5/report.json); "`signoff sim`" runs are single benches with the same
+models, headers and netlists, started by hand on the date given.
+
+## 1. Description
+
+tiq5 converts a sensor voltage of 360-560 mV, from a 10 kOhm source, at 1 MS/s in bursts, from
+one supply of 1.08-1.32 V over -40 to 85 C. A CMOS transmission gate samples the input onto a
+MIM hold capacitor; 31 TIQ comparators (two inverters each, on a regulated rail VREG) compare the
+held voltage with thresholds set by their device sizes; 31 DCVSL level shifters bring the
+comparator outputs to VDD; the logic encodes the thermometer code through Gray to binary and
+sends it out in parallel and serially. The comparators' thresholds follow VREG (about 0.5 mV per
+mV), so one production trim of VREG (TRIM[4:0], 27 C, 1.2 V) centres mid-scale.
+
+```
+VIN ─10k─[S/H: TG + dummies + C_H]─ VH ─► TIQ array (31 × two inverters, on VREG) ─A,B─► 31 DCVSL level shifters
+                                              ▲ VREG                               (on VDD, PD footer) ─ T[31:1] ─┐
+VREF ─► 5T OTA ─► PMOS pass ─► VREG ─┬─ C_OUT                                                                    ▼
+          ▲      └──C_c + R_z──────┘ ├─ rppd ladder, 32 graded taps ─ TG mux ◄─ TRIM[4:0]     logic (sg13g2_stdcell, VDD):
+          └──────────── FB ◄─────────────────────────────────────┘                            clock gate (PD), sequencer ─► TRK, TRKB
+PD ─► OTA off, pass gate to VDD, VREG to VSS, shifter footers off, logic clock gated          encoder (one Gray register) ─► CODE[4:0]
+CLK (8 MHz, 8 cycles a conversion) ──────────────────────────────────────────────────────────► shift register ─► DOUT, SYNC
+```
+
+## 2. Pins
+
+The macro `tiq5_adc` has the pins below; all logic levels are VDD CMOS.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08-1.32 V | the only supply |
+| VIN | in | 0.36-0.56 V | sensor output, 10 kOhm source |
+| VREF | in | 0.6 V | reference for the rail regulator |
+| CLK | in | VDD CMOS | 8 MHz; one conversion per 8 cycles; may run in power-down |
+| PD | in | VDD CMOS | 1 = power-down: logic reset asynchronously, clock gated, rail off |
+| TRIM[4:0] | in | VDD CMOS | rail code: 0 -> VREG 0.72 V, 31 -> 0.92 V, 6.45 mV steps |
+| CODE[4:0] | out | VDD CMOS | binary code of the last conversion |
+| DOUT | out | VDD CMOS | serial word, LSB first |
+| SYNC | out | VDD CMOS | marks bit 0 of a word captured since wake |
+
+## 3. Operating conditions
+
+The converter is specified and simulated over the conditions below; the five process corners
+are tt (27 C, 1.2 V), ss_cold (ss, -40 C, 1.08 V, resistors and capacitors wcs), ff_hot (ff,
+85 C, 1.32 V, bcs), sf and fs (27 C, 1.2 V); rows at other supplies and temperatures say so.
+
+| condition | min | typ | max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.2 V | 1.32 V |
+| temperature | -40 C | 27 C | 85 C |
+| VREF | | 0.6 V | |
+| CLK | | 8 MHz | |
+| conversion rate | | 1 MS/s | |
+| input range (specified) | 360 mV | | 560 mV |
+| source resistance | | 10 kOhm | |
+
+## 4. Electrical characteristics
+
+Every locked row of the specification follows, with its limit, its figure, the view it was
+measured on (schematic, or "extracted" where the TIQ array is its extraction and the other
+blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV. Trim at
+27 C, 1.2 V, its code kept at every other point.
+
+| row | limit | figure | view | run |
+|---|---|---|---|---|
+| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.2 V) to 0.45 LSB (ss_cold, 1.2 V), all 15 points met | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58 (not run in CI) |
+| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt) to 0.20 LSB (ss_cold) at 27 C; at most 0.46 LSB at -40/85 C (ff_hot, 85 C) | extracted | 27 C: CI run of 2026-12-24 23:20 (commit 11854a3); -40/85 C: the signoff sim run of offset_temp |
+| missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at -40 C (sf) | extracted | the same runs |
+| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 17 of the 17 samples run (1-15, 17, 18); narrowest code 1.3-3.7 mV; 23 samples not run | schematic | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --corner ss_cold --samples 40`, 2026-12-24 22:35 to 2026-12-25 00:05, stopped (not run in CI) |
+| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | not measured: the deck stops at a falling CLK edge; 66.9 uW over the 4.7 conversions it ran (section 10) | schematic | scratch copy of the power deck, 2026-12-24 22:04-22:33 |
+| pd_current: ff_hot, CLK running | ≤ 2 uA | 1.91 uA, met (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) | schematic | `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-24 22:39-22:55; CI run CI run of 2026-12-24 23:20 (commit 11854a3) |
+| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners: 205 conversions over 300-620 mV, all 32 codes, none falling back | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: 205 of 205 words, no TRK timing error | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | `signoff sim signoff/tiq5.toml model --corner C`, 2026-12-24 22:18-23:13, and CI run CI run of 2026-12-24 23:20 (commit 11854a3) |
+| inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature (4.7-5.2 mV at -40 C, 8.3-8.8 mV at 85 C) | model | the same model runs |
+| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+
+Further characteristics, from the project's own rows:
+
+| characteristic | figure | run |
+|---|---|---|
+| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| hysteresis (rising less falling transition, DC sweeps, 27 C, 1.08 and 1.32 V) | 0-0.0002 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| settling after a full-scale step within the 750 ns track (own budget 0.625 mV) | rising 0.30 (ss_cold) to 0.77 mV (ff_hot), missed at four corners; falling 0.47-0.60 mV | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| comparator input-referred noise (estimate from .noise) | 489 uV rms at ss_cold; see CI run CI run of 2026-12-24 23:20 (commit 11854a3) for every corner | `signoff sim signoff/tiq5.toml noise --corner ss_cold`, 2026-12-24 22:00 |
+| kT/C noise of the hold capacitor (by hand, C_H 4.7 pF plus about 5 pF of array input) | 20 uV rms | hand estimate |
+| power-down current, logic's share | 1.67 uA at ff_hot (plan 0.6 uA, missed) | `signoff sim ... powerdown --corner ff_hot`, 22:39-22:55 |
+
+Noise: the figure above is an estimate. `benches/noise.sp` biases comparator 16 of the array at
+its trip point on VREG 0.82 V, integrates the small-signal noise of its first inverter's output
+from 1 kHz to 10 GHz and divides it by the low-frequency gain; the decision's own bandwidth and
+the sampling are not modelled, and flicker noise below 1 kHz is left out. It is small against
+the LSB, so it widens each transition without moving it.
+
+## 5. Timing
+
+One conversion is one frame of 8 CLK cycles (1 us at 8 MHz), counted from 0 to 7.
+
+| event | cycle | notes |
+|---|---|---|
+| TRK = 1 (track) | 0-5 | 750 ns: the switch tracks VIN through 10 kOhm |
+| TRK = 0 (hold) | 6-7 | 250 ns: array and level shifters settle on the held voltage |
+| capture | rising edge ending cycle 7 | T[31:1] registered once as five Gray bits; CODE follows |
+| serial load | rising edge ending cycle 0 | the binary of the captured word loaded into the 5-bit serial register |
+| SYNC | cycle 1 | a flip-flop output, high for one cycle, only for words captured since wake |
+| DOUT | cycles 1-5 | the serial register's last flip-flop: bits 0..4 (LSB first) of the word captured at the end of the previous frame; 0 in cycles 6, 7 and 0 |
+
+Power-down (PD = 1) resets the logic asynchronously: TRK = 1, TRKB = 0, DOUT = SYNC = 0, CODE = 0;
+the clock is gated. After PD falls, a reset synchroniser releases the logic on the second CLK
+edge and the clock gate passes the third; frame 0 is captured on the tenth rising CLK edge after
+PD falls (1.125-1.25 us at 8 MHz) and its SYNC comes on the eleventh (1.25-1.375 us). SYNC marks
+only words captured since that wake. A reader samples DOUT at each falling CLK edge from the one
+where SYNC is first seen high, five bits.
+
+The architecture's plan had the word in cycles 0-4 with SYNC in cycle 0; with DOUT and SYNC from
+flip-flops and one capture register (so that CODE and the serial word never disagree) the word
+comes one cycle later. Function and timing: the logic bench (`signoff sim signoff/tiq5.toml
+logic`, 2026-12-24 22:25: 19162 checks of the RTL and 413 of the synthesised netlist with the
+kit's cell models, 0 failures); the routed logic meets setup and hold at the slow and fast
+corners with a 5% derate (bench `flow`, 22:30: worst setup slack 4.33 ns, worst hold slack
+0.051 ns, 162 cells, no router violation).
+
+## 6. Trim procedure
+
+The trim is done once per part, at 27 C and 1.2 V, with VREF 0.6 V and CLK running. It centres
+the 15/16 transition T16 on 460 mV. `tiq5/trim.py` implements it; a tester follows the same steps:
+
+1. Release PD and hold VIN at 460 mV. Set TRIM = 16 (the MSB alone).
+2. For each TRIM bit from the MSB (bit 4) down to bit 0: set the bit in a trial code; read the
+   code at 460 mV; keep the bit if the code read is 16 or more (T16 still below 460 mV: the rail
+   must rise), else clear it.
+3. Reading a code: drop the first serial word after any change of TRIM or input (it may have been
+   captured while the rail moved); then take a code only as two equal words in a row, trying at
+   most six words. An absent word (no SYNC) or a garbled one (a bit neither 0 nor 1) stops the
+   procedure with no trim applied.
+4. The chosen TRIM is one above the highest code that read 16 or more: the lowest rail at which
+   T16 has reached 460 mV, so the residual offset lies between 0 and one trim step of T16 (about
+   0.55 LSB), on the positive side.
+5. If TRIM 0 already reads 15 or less, or TRIM 31 still reads 16 or more, the part lies beyond
+   the trim's reach: the end code is applied and the offset left is reported.
+6. Store TRIM[4:0]; it is kept at every supply and temperature.
+
+The search is shown in the plot below (tt; `signoff sim signoff/tiq5.toml trimmed --at temp=27 --at vdd=1.32`, 2026-12-24 22:10): the static reads (the switch held in track,
+the comparator states at 460 mV decoded by the logic's encoder), then the two sampled checks at
+the pick and one step below, which the benches add (design review DR13) before accepting a pick
+made on the static plant. Bench `trimcheck` shows that the product's serial read through the
+logic picks the same code as that static plant (row static_plant_pick).
+
+![trim search](trim_search.png)
+
+## 7. Power-down and wake
+
+With PD = 1 the regulator's OTA is off, its pass device's gate is pulled to VDD and VREG to VSS;
+the level shifters' footers are off and their latch nodes pulled up; the logic is reset and its
+clock gated, CLK may keep running. Power-down current at ff, 1.32 V, 85 C: 1.91 uA (section 4). After PD falls
+VREG settles within 2 mV in 0.43-0.45 us; the first valid code is captured 1.2 us after PD falls
+at every corner and input but one (2.2 us at tt with 0.545 V: frame 0 read one code off)
+(bench `wake`: three wakes, inputs 0.41, 0.46 and 0.545 V; CI run of 2026-12-24 23:20 (commit 11854a3)).
+
+## 8. Static transfer
+
+The transfer below is the DC sweep of the whole core after trim (tt, 27 C, 1.32 V; the same run): every analog block
+present, the switch held in track, the input swept 300-620 mV in 0.1 mV steps, each transition
+where T_k crosses VDD/2, the codes through the logic's encoder; the DNL below it.
+
+![static transfer and DNL](static_transfer.png)
+
+## 9. Layout
+
+The TIQ array is drawn (layout/tiq_array.py, a klayout.db script on the kit's PCells): 31
+comparators and a dummy at each end at one pitch of 10 um in one orientation, VH and VREG as wide
+straps fed from both ends, substrate ties along the row; 330.0 x 26.45 um. The drawn array passes
+the kit's DRC, LVS (455 devices) and a capacitance extraction (`signoff run
+signoff/tiq_array.toml`, CI run CI run of 2026-12-24 23:20 (commit 11854a3)), and every converter bench simulates that extraction. The
+other blocks and the macro's top level are not drawn yet.
+
+![the TIQ array, both ends](tiq_array_layout.png)
+
+## 10. Rows not met, and parts not built
+
+These are the rows that are missed or not measured, with their best figures and reasons; the
+project's list is `signoff/pending`, which CI prints, and the design failures behind them, with
+the attempts made, are in `docs/failures.md`.
+
+| row or part | status | best figure, reason |
+|---|---|---|
+| comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
+| supply_power | not measured | the whole-macro deck with the logic as transistors stops at a falling CLK edge; 66.9 uW over 4.7 conversions (limit 500 uW) |
+| mismatch_yield | not run in CI | 17 of 17 samples run free of missing codes (23 not run), narrowest code 1.3 mV |
+| offset_temp, dnl and missing_codes at -40 and 85 C | not run in CI (time) | all 30 points met: offset -1.30 to +1.82 LSB, DNL at most 0.46 LSB, no missing code (section 4) |
+| inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 |
+| wake (stretch) | missed at tt (2.2 us); met at the other corners (1.2 us) | |
+| settling after a rising full-scale step (own row settle_up, 0.625 mV) | missed at four corners | 0.77 mV (ff_hot), 0.76 (tt), 0.76 (sf), 0.74 (fs); comparator kickback onto VH late in the track phase |
+| first code after a full-scale step (own row) | missed at ss_cold (4 of 6) and fs (1 of 6) | decisions of the top and bottom comparators at ss, -40 C |
+| array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-24 17:05 for the figures; unchanged circuit) |
+| line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
+| the logic's share of the power-down current (plan 0.6 uA) | missed | 1.67 uA at ff_hot; the locked row pd_current is met (1.91 uA) |
+| sigma(T_k) of the array (plan 1.0 mV) | no row yet | 0.72-1.10 mV, four codes above 1.0 mV (`make array-mc`, 200 samples, ss, -40 C) |
+| the ladder's minimum load (15 uA) and the regulator's load step (design review DR3) | open / not built | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
+| the macro's layout beyond the TIQ array | not drawn | |
+| CI time (40 minutes on 8 cores) | missed | 71 minutes (CI run of 2026-12-25 00:41, SIGNOFF OPEN); 80 in the run of 2026-12-24 23:20, with a mismatch run sharing the machine |
