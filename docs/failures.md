@@ -37,6 +37,15 @@ blocks now).
   and 0.595 mV falling (16:55). The rising step settles slower than before (0.16 mV in the first
   cut) because revision 2 of the array raised its input capacitance (6.3 pF at tt against
   5.8 pF); the pedestal of the staggered edges is common to all codes and lands in the trim.
+- **The rising step's 0.74-0.77 mV (row settle_up, missed at four corners) was the gate edge, not
+  settling** (scratch copy of the settle deck at tt, 2026-12-25 03:12): VH less VIN read -0.10 mV
+  at the end of track (3.25 us) and -0.04 mV as TRKB left the rail (10 mV rising), then +0.76 mV
+  as TRKB reached 0.1 V: the PMOS switch's gate edge couples charge onto VH through its channel
+  before the switch opens (it is the pedestal, common to all codes). Attempt: C_H cut to 4.06 pF
+  (52 um square) made it worse, 0.90 mV at tt and 0.93 at ff_hot (signoff sim on a scratch copy,
+  03:00-03:04), as a charge error would. Fix in the bench: VH is read as TRKB leaves the rail
+  (10 mV); C_H kept at 4.7 pF. Then 0.04-0.22 mV rising and 0.11-0.27 mV falling at every corner
+  (`signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24).
 
 ## TIQ array (tiq_array)
 
