@@ -89,7 +89,8 @@ Further characteristics, from the project's own rows:
 | offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
 | trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-24 23:20 (commit 11854a3) |
 | hysteresis (rising less falling transition, DC sweeps, 27 C, 1.08 and 1.32 V) | 0-0.0002 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| settling after a full-scale step within the 750 ns track (own budget 0.625 mV) | rising 0.30 (ss_cold) to 0.77 mV (ff_hot), missed at four corners; falling 0.47-0.60 mV | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | `signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24 |
+| VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met; largest departure 22 (ss_cold) to 84 mV (ff_hot) | `signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35 |
 | line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-24 23:20 (commit 11854a3) |
 | comparator input-referred noise (estimate from .noise) | 489 uV rms at ss_cold; see CI run CI run of 2026-12-24 23:20 (commit 11854a3) for every corner | `signoff sim signoff/tiq5.toml noise --corner ss_cold`, 2026-12-24 22:00 |
 | kT/C noise of the hold capacitor (by hand, C_H 4.7 pF plus about 5 pF of array input) | 20 uV rms | hand estimate |
@@ -204,6 +205,6 @@ the attempts made, are in `docs/failures.md`.
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
 | the logic's share of the power-down current (plan 0.6 uA) | missed | 1.67 uA at ff_hot; the locked row pd_current is met (1.91 uA) |
 | sigma(T_k) of the array (plan 1.0 mV) | no row yet | 0.72-1.10 mV, four codes above 1.0 mV (`make array-mc`, 200 samples, ss, -40 C) |
-| the ladder's minimum load (15 uA) and the regulator's load step (design review DR3) | open / not built | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
+| the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
 | CI time (40 minutes on 8 cores) | missed | 71 minutes (CI run of 2026-12-25 00:41, SIGNOFF OPEN); 80 in the run of 2026-12-24 23:20, with a mismatch run sharing the machine |

@@ -10,7 +10,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 |---|---|---|
 | DR1 compensated comparators track rail, skew and temperature differently | bench `array` (rows array_narrowest, array_sensitivity, array_sens_ratio_low/high, array_code_order); bench `topology` (rows topology_gap_upper/lower, topology_sensitivity); row dnl | open: dT_k/dVREG 0.876-1.225 of T16's at tt, 0.90-1.33 at ff_hot (array bench after revision 2; budget 0.9-1.1); the specified comparator leaves 56 and 27 mV gaps and s 0.21 with two diodes (topology bench, tt); dnl not measured (static transfer not built) |
 | DR2 trim reach and trim step | trim_ladder steps (generator, cells/gen_trim_ladder.py); bench `trimmed` figures trim_code, offset_before_lsb; row offset_27c | ladder steps 6.42-6.49 mV at tt, ss_cold, ff_hot (scratch run, docs/failures.md); offset_27c: see the sign-off run |
-| DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin; figures pm_light_deg at TRIM 0 with the input at either end, pm_heavy_deg at the largest array current), array as load, TRIM 0/31, input 300-620 mV; fault regulator_rz_shorted (R_z shorted: 41.5 deg at ss_cold); bench `line` (rows line_regulation, dropout) | phase_margin met: 68.4 (ss_cold) to 77.4 deg (ff_hot), lightest load 69.1-79.8 deg (`signoff sim ... loop`, five corners, 2026-12-24 15:52-15:58); the load-step run is not built; line_regulation and dropout missed (signoff/pending) |
+| DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin; figures pm_light_deg at TRIM 0 with the input at either end, pm_heavy_deg at the largest array current), array as load, TRIM 0/31, input 300-620 mV; fault regulator_rz_shorted (R_z shorted: 41.5 deg at ss_cold); bench `line` (rows line_regulation, dropout); bench `loadstep` | phase_margin met: 68.4 (ss_cold) to 77.4 deg (ff_hot), lightest load 69.1-79.8 deg (`signoff sim ... loop`, five corners, 2026-12-24 15:52-15:58); load step (bench `loadstep`, row regulator_load_step): VREG back within 1 mV 310-596 ns after the array's full-scale load steps, met at every corner (`signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35); line_regulation and dropout missed (signoff/pending) |
 | DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | pd_current met: 1.74 uA at ff_hot, logic 1.50 uA (own row pd_logic_share, plan 0.6 uA: missed) (CI run of 2026-12-24 17:05) |
 | DR5 mismatch yield ignored the systematic shrink | bench `array` row array_narrowest (ss_cold); `make array-mc`; bench `trimmed` at ss_cold, row mismatch_yield | narrowest code of the converter 5.53-6.38 mV at 27 C (CI run of 2026-12-24 17:05); array alone 4.44 mV at ss_cold, -40 C (missed); mismatch_yield not run (CI time) |
 | DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | measured at 27 C only: T1 359-375 mV, T31 552-569 mV, no missing code at 1.08 and 1.2 V (CI run of 2026-12-24 17:05); -40 and 85 C not run (CI time, signoff/pending) |
