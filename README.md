@@ -132,7 +132,7 @@ is `docs/datasheet.md`.
   time constant and pedestal). With the product's logic it is trimmed by the trim procedure
   (460 mV) and ramped 300-620 mV at 1 MS/s, 100 conversions an LSB (INL from CODE[4:0]); its
   static transitions are compared with the whole core's DC sweep at the same TRIM.
-- Decks `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's
+- Decks `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's
   own testbench (bench `logic`).
 - **Logic flow** (bench `flow`, `make flow`): the kit's OpenROAD flow on ihp-sg13g2 places and
   routes the logic (both Liberty corners repaired in one session, port budgets from the registers'
@@ -150,7 +150,7 @@ is `docs/datasheet.md`.
 | `tb/` | the logic's testbench and its gate-level reset test, the vector bench that decodes comparator states with the RTL encoder, the replay bench of the ramp, and the model's bench (`tiq5_model_tb`: conversions, static sweep, long ramp) |
 | `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors; `orfs.sh` with `orfs/` (configuration, SDC, tracks, post-tree repair, timing report): the logic through the kit's OpenROAD flow |
 | `tiq5/` | Python: the trim procedure, the ngspice runner (libngspice), the decks, the plants (static, sampled, through the logic) and the static ramp, the transfer analysis, the RTL-encoder decoder |
-| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model` (commands); `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (`make array-mc`); `make_sim.py` (`make sim`) |
+| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model` (commands); `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (`make array-mc`); `make_sim.py` (`make sim`) |
 | `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`), the merge of each unit's fingers into one device in its extraction (`tiq_array_fingers.py`), its picture (`tiq_array_png.py`) |
 | `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the planted bugs (`tests/faults/`): four in the trim procedure, comparators 16 and 17 swapped, R_z shorted, the serial word MSB first, a substrate tie removed |
 | `signoff/` | the sign-off configurations, the locked limits' copy, the pending list |
