@@ -24,7 +24,7 @@ count() {
 }
 
 # --- RTL
-iverilog -g2012 -o "$dir/tb.vvp" -s tiq5_logic_tb tb/tiq5_logic_tb.sv \
+iverilog -g2012 -I tb -o "$dir/tb.vvp" -s tiq5_logic_tb tb/tiq5_logic_tb.sv \
   rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv \
   "$stdv/sg13g2_stdcell.v" "$stdv/sg13g2_udp.v" > "$dir/compile.log" 2>&1 || { cat "$dir/compile.log"; exit 1; }
 vvp -n "$dir/tb.vvp" > "$dir/tb.log" 2>&1 || { cat "$dir/tb.log"; exit 1; }
@@ -35,7 +35,7 @@ fails=$(count failures "$dir/tb.log")
 # --- Gate level: a missing netlist fails the bench
 TMPDIR=/tmp LIB=$lib OUT=$dir yosys -q -c flow/synth.tcl > "$dir/synth.log" 2>&1 || { tail -20 "$dir/synth.log"; exit 1; }
 test -s "$dir/tiq5_logic.v" || { echo "logic bench: synthesis wrote no netlist"; exit 1; }
-iverilog -g2012 -o "$dir/gate.vvp" -s tiq5_logic_gate_tb tb/tiq5_logic_gate_tb.sv \
+iverilog -g2012 -I tb -o "$dir/gate.vvp" -s tiq5_logic_gate_tb tb/tiq5_logic_gate_tb.sv \
   "$dir/tiq5_logic.v" "$stdv/sg13g2_stdcell.v" "$stdv/sg13g2_udp.v" \
   > "$dir/gate_compile.log" 2>&1 || { cat "$dir/gate_compile.log"; exit 1; }
 vvp -n "$dir/gate.vvp" > "$dir/gate.log" 2>&1 || { cat "$dir/gate.log"; exit 1; }

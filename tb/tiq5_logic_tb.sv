@@ -92,19 +92,7 @@ module tiq5_logic_tb;
 
   // Case 7: DOUT and SYNC are flip-flop outputs: they move at a rising CLK edge (or at PD's
   // asynchronous reset), once at most a time step.
-  realtime t_rise = -1.0, t_pd = -1.0, t_dout = -1.0, t_sync = -1.0;
-  always @(posedge clk) t_rise = $realtime;
-  always @(posedge pd) t_pd = $realtime;
-  always @(dout) begin
-    check(($realtime == 0 || $realtime == t_rise || $realtime == t_pd) && $realtime != t_dout,
-          $sformatf("DOUT moved to %b at %0.1f ns, between CLK edges or twice", dout, $realtime));
-    t_dout = $realtime;
-  end
-  always @(sync) begin
-    check(($realtime == 0 || $realtime == t_rise || $realtime == t_pd) && $realtime != t_sync,
-          $sformatf("SYNC moved to %b at %0.1f ns, between CLK edges or twice", sync, $realtime));
-    t_sync = $realtime;
-  end
+  `include "tiq5_flop_outputs.svh"
 
   initial begin
     // ---- Power-down with CLK running: outputs reset.
