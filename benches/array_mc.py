@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
 # array_mc.py: mismatch of the TIQ array alone at ss, -40 C, VREG 0.82 V; sigma(T_k) per code
+# (design review DR9). `make array-mc`, or bench `arraymc` (one process, in signoff's run folder).
 # ------------------------------------------------------------------------------------------------
 import math
 import os
@@ -13,9 +14,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech/ngspice/models/cornerMOSlv.lib")
 OSDI = os.path.join(KIT, "libs.tech/ngspice/osdi")
-OUT = os.path.join(ROOT, "build", "array_mc")
+IN_SIGNOFF = bool(os.environ.get("SIGNOFF_DIR"))
+OUT = os.path.join(os.environ["SIGNOFF_DIR"] if IN_SIGNOFF else os.path.join(ROOT, "build"), "array_mc")
 SAMPLES = int(os.environ.get("SAMPLES", "200"))
-JOBS = int(os.environ.get("JOBS", "2"))
+JOBS = int(os.environ.get("JOBS", "1" if IN_SIGNOFF else "2"))
 SEED0 = 1                                   # sample i draws with seed SEED0 + i
 VREG = 0.82                                 # mid-code rail (ss_cold trims to about 0.823 V)
 TEMP = -40

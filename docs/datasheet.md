@@ -204,7 +204,7 @@ the attempts made, are in `docs/failures.md`.
 | array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-24 17:05 for the figures; unchanged circuit) |
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
 | the logic's share of the power-down current (plan 0.6 uA) | missed | 1.67 uA at ff_hot; the locked row pd_current is met (1.91 uA) |
-| sigma(T_k) of the array (plan 1.0 mV) | no row yet | 0.72-1.10 mV, four codes above 1.0 mV (`make array-mc`, 200 samples, ss, -40 C) |
+| sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
 | CI time (40 minutes on 8 cores) | missed | 71 minutes (CI run of 2026-12-25 00:41, SIGNOFF OPEN); 80 in the run of 2026-12-24 23:20, with a mismatch run sharing the machine |

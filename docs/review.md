@@ -20,7 +20,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | R2-2 level-shifter hysteresis for falling inputs | row hysteresis: the static transfer by DC sweeps both ways at 27 C, 1.08 and 1.32 V (bench `trimmed`) | the DC sweeps hold no lag: 0 LSB at tt, 1.08 V (rising and falling transitions equal to the 0.1 mV step; `signoff sim ... trimmed`, 2026-12-24 21:30-21:39); every corner: see the CI run named in README |
 | R2-3 binary code and serial word registered separately | logic RTL: the five Gray bits are the one capture register, CODE and DOUT both derive from it (rtl/tiq5_logic.sv); logic bench case 1 (serial word = CODE); row ramp serial_matches | fixed in the RTL; logic bench 0 failures; serial_matches: see the sign-off run |
 | R2-4 missing-code rows could pass on codes the encoder never gives | tiq5/encoder.py decodes every sampled state with the RTL encoder (tb/tiq5_encode_vectors.sv); tests/test_transfer.py with swapped T16/T17 and a double bubble | fixed in the analysis (pytest passes); the swapped pair is one bubble that this encoder corrects (codes 15, 16, 17); a double bubble loses code 16, which counting would hide |
-| DR9 per-instance length error: sigma(T) above 1.0 mV on single-unit PMOS codes | `make array-mc` (200 samples, ss, -40 C, VREG 0.82 V): sigma(T_k) per code | open: see signoff/pending key array-sigma |
+| DR9 per-instance length error: sigma(T) above 1.0 mV on single-unit PMOS codes | bench `arraymc` (benches/array_mc.py, also `make array-mc`: 200 fixed-seed samples, ss, -40 C, VREG 0.82 V), own row array_sigma (1.0 mV) | missed: 1.10 mV (code 1); codes 16 (1.09), 5 (1.04), 15 (1.01) also over; the rest 0.72-0.98 mV (`signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59); not resized: more area adds input capacitance, over its budget already |
 | DR10 narrow codes where unit counts or the area cap change | bench `array` row array_narrowest at ss_cold | open, improved: 4.47 mV at ss_cold (was 2.40), the kinks came from finger counts changing with k (docs/failures.md) |
 | DR11 top codes: s_k and dT_k/dTemp far from code 16's | bench `array` rows array_sens_ratio_low/high, array_tc_ratio_low/high, array_t16_drift, array_span_growth | open: s ratio up to 1.33 (ff_hot); dT_k/dTemp 0.13-3.6 of code 16's; T16 drift 0.14-0.15 mV/K; span growth 13.7-14.8% (met) |
 | DR12 top codes too slow at ss_cold; input capacitance over the settling budget | row first_code_after_step (steps bench, ss_cold); bench `array` row array_input_cap; settle rows | open: trip current of k = 31 at ss, -40 C unchanged (about 13 nA at 0.82 V); input capacitance 6.3 pF at tt, 7.7 pF at ff_hot (budget 4.3 pF) |
