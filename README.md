@@ -150,7 +150,7 @@ is `docs/datasheet.md`.
 | `tb/` | the logic's testbench and its gate-level reset test, the vector bench that decodes comparator states with the RTL encoder, the replay bench of the ramp, and the model's bench (`tiq5_model_tb`: conversions, static sweep, long ramp) |
 | `flow/` | synthesis of the logic onto sg13g2_stdcell (Yosys) and its conversion to the kit's standard-cell transistors; `orfs.sh` with `orfs/` (configuration, SDC, tracks, post-tree repair, timing report): the logic through the kit's OpenROAD flow |
 | `tiq5/` | Python: the trim procedure, the ngspice runner (libngspice), the decks, the plants (static, sampled, through the logic) and the static ramp, the transfer analysis, the RTL-encoder decoder |
-| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model` (commands); `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (`make array-mc`); `make_sim.py` (`make sim`) |
+| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model`, `arraymc` (commands); `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (bench `arraymc`, `make array-mc`); `make_sim.py` (`make sim`) |
 | `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`), the merge of each unit's fingers into one device in its extraction (`tiq_array_fingers.py`), its picture (`tiq_array_png.py`) |
 | `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the planted bugs (`tests/faults/`): four in the trim procedure, comparators 16 and 17 swapped, R_z shorted, the serial word MSB first, a substrate tie removed |
 | `signoff/` | the sign-off configurations, the locked limits' copy, the pending list |
