@@ -31,10 +31,17 @@ ARRAY_PORTS = ("vh vreg 0 " + " ".join(f"a{k}" for k in K) + " " + " ".join(f"b{
                + " tiq_array")
 # each array output drives one level-shifter NMOS gate and its wiring (as the array bench)
 ARRAY_LOADS = [f"CA{k} a{k} 0 6f\nCB{k} b{k} 0 6f" for k in K]
-# array alone: rails and sweep
+# array alone: rails, and a rising sweep of VH over a window in proportion to the rail (T1 to
+# T31 lie at 0.43-0.69 VREG at tt and ss_cold; a crossing within WIN_EDGE of an end voids the run)
 VREG_GRID = [0.70, 0.74, 0.78, 0.82, 0.86, 0.90, 0.94]
-VH_LO, VH_HI, VH_STEP = 0.20, 0.76, 0.00025
-# regulator and ladder: VREG at each TRIM (array at 460 mV), and over VH at TRIM 16 (its load)
+WIN_LO, WIN_HI, VH_STEP = 0.36, 0.78, 0.00025
+WIN_EDGE = 0.010
+VREG_HYST = 0.82                    # the rail of the one falling sweep (array_hysteresis_mv)
+# regulator and ladder: VREG at each TRIM (array at 460 mV), each code held CODE_US in one
+# transient and read at its end (settled: moved less than SETTLED_V over its last quarter),
+# and over VH at TRIM 16 (its load)
+CODE_US = 2.0
+SETTLED_V = 10e-6
 LOAD_LO, LOAD_HI, LOAD_STEP = 0.30, 0.62, 0.001
 # switch: held inputs, one frame each, from 40 mV below
 SW_LEVELS = [0.30 + 0.04 * i for i in range(9)]
@@ -80,8 +87,9 @@ def array_deck(env):
         ".end"])
 
 
-def rail_deck(env):
-    """VCODE (0..31, a DC sweep) sets TRIM[4:0] at VDD levels through B sources."""
+def rail_deck(env, code=None):
+    """TRIM[4:0] at VDD levels: held at code, or (None) stepping through the codes 0..31, one
+    every CODE_US (1 ns edges)."""
     lines = [
         "* model bench: regulator and trim ladder, the TIQ array as load",
         env.header_text.rstrip("\n"),
@@ -90,15 +98,22 @@ def rail_deck(env):
         "VREF vref 0 dc {vref}",
         "VPD pd 0 dc 0",
         "VH vh 0 dc 0.46",
-        "VCODE code 0 dc 0",
         "XREG vref fb vreg pd vdd 0 regulator",
         "XLAD vreg fb trim0 trim1 trim2 trim3 trim4 vdd 0 trim_ladder",
         "XARR " + ARRAY_PORTS,
         *ARRAY_LOADS]
-    lines += [f"BTRIM{i} trim{i} 0 v = v(vdd) * (floor(v(code) / {1 << i} + 0.001)"
-              f" - 2 * floor(v(code) / {2 << i} + 0.001))" for i in range(5)]
+    for i in range(5):
+        if code is not None:
+            lines.append(f"BTRIM{i} trim{i} 0 v = v(vdd) * {(code >> i) & 1}")
+            continue
+        pwl = [(0.0, 0)]
+        for n in range(1, 32):
+            t = n * CODE_US * 1e-6
+            pwl += [(t, pwl[-1][1]), (t + 1e-9, (n >> i) & 1)]
+        lines.append(f"VTRIM{i} trim{i}01 0 pwl(" + " ".join(f"{t:.10g} {b}" for t, b in pwl) + ")")
+        lines.append(f"BTRIM{i} trim{i} 0 v = v(vdd) * v(trim{i}01)")
     lines += [deck.OPTIONS, ".end"]
-    return write(env, "model_rail.cir", lines)
+    return write(env, "model_rail.cir" if code is None else f"model_rail{code}.cir", lines)
 
 
 def switch_deck(env):
@@ -141,44 +156,72 @@ def crossing(x, y, level, rising):
     return None
 
 
+def array_sweep(s, vreg, rising):
+    """T_k at one rail: B_k through VREG/2 in a DC sweep of VH over the window, one way."""
+    lo, hi = round(WIN_LO * vreg / VH_STEP) * VH_STEP, round(WIN_HI * vreg / VH_STEP) * VH_STEP
+    a, b = (lo, hi) if rising else (hi, lo)
+    s.cmd(f"alter VR dc={vreg}")
+    s.cmd(f"dc vh {a:.5f} {b:.5f} {VH_STEP if rising else -VH_STEP}")
+    vh = s.vec("v(vh)")
+    if abs(vh[-1] - b) > 1e-6:
+        raise BenchError(f"array sweep at VREG {vreg} V stopped at VH {vh[-1]:.4f} V")
+    th = {}
+    for k in K:
+        th[k] = crossing(vh, s.vec(f"v(b{k})"), vreg / 2, rising)
+        if th[k] is None or not lo + WIN_EDGE <= th[k] <= hi - WIN_EDGE:
+            raise BenchError(f"B{k} does not cross VREG/2 inside {lo:.4f}-{hi:.4f} V at VREG "
+                             f"{vreg} V ({'rising' if rising else 'falling'}): {th[k]}")
+    return th
+
+
 def array_thresholds(s, env):
-    """T_k(VREG) rising and falling: B_k through VREG/2 in DC sweeps of VH both ways."""
+    """T_k(VREG): rising sweeps at every rail. The array alone is two static inverters a
+    comparator, no latch: its DC transfer is single-valued, and the falling sweeps gave the
+    rising thresholds to 0.0000 mV at tt and ss_cold (signoff sim, 2026-12-25 03:07-03:27), so
+    the model takes the rising thresholds both ways; one falling sweep (VREG_HYST) checks it on
+    every run: a difference over one step voids the run. Returns (T_k per rail, hysteresis V)."""
     s.load(array_deck(env))
     s.cmd("save v(vh) " + " ".join(f"v(b{k})" for k in K))
     up = {k: [] for k in K}
-    dn = {k: [] for k in K}
     for vreg in VREG_GRID:
-        s.cmd(f"alter VR dc={vreg}")
-        for rising in (True, False):
-            a, b = (VH_LO, VH_HI) if rising else (VH_HI, VH_LO)
-            s.cmd(f"dc vh {a} {b} {VH_STEP if rising else -VH_STEP}")
-            vh = s.vec("v(vh)")
-            if abs(vh[-1] - b) > 1e-6:
-                raise BenchError(f"array sweep at VREG {vreg} V stopped at VH {vh[-1]:.4f} V")
-            for k in K:
-                t = crossing(vh, s.vec(f"v(b{k})"), vreg / 2, rising)
-                if t is None:
-                    raise BenchError(f"B{k} never crosses VREG/2 at VREG {vreg} V "
-                                     f"({'rising' if rising else 'falling'})")
-                (up if rising else dn)[k].append(t)
-    return up, dn
+        th = array_sweep(s, vreg, True)
+        for k in K:
+            up[k].append(th[k])
+    j = VREG_GRID.index(VREG_HYST)
+    dn = array_sweep(s, VREG_HYST, False)
+    hyst = max(abs(up[k][j] - dn[k]) for k in K)
+    if hyst > VH_STEP:
+        raise BenchError(f"the array's falling thresholds differ from its rising ones by "
+                         f"{hyst * 1e3:.4f} mV at VREG {VREG_HYST} V: more than one step")
+    return up, hyst
 
 
 def rail_table(s, env):
-    """VREG (V) at each TRIM code with the array as load at VH 460 mV (a DC sweep of VCODE, each
-    code from its neighbour's solution), and the load's term: VREG at TRIM 16 over VH 300-620 mV
-    (a DC sweep in 1 mV steps) less its value at 460 mV. Returns (by_code, vh_mv, load_v)."""
+    """VREG (V) at each TRIM code with the array as load at VH 460 mV (one transient through the
+    codes, each read settled at the end of its CODE_US; a DC sweep of the codes fell back to gmin
+    stepping at every code), and the load's term: VREG at TRIM 16 over VH 300-620 mV (a DC sweep
+    in 1 mV steps) less its value at 460 mV. Returns (by_code, vh_mv, load_v)."""
     s.load(rail_deck(env))
-    s.cmd("save v(vh) v(vreg) " + " ".join(f"v(trim{i})" for i in range(5)))
-    s.cmd("dc vcode 0 31 1")
-    vreg, bits = s.vec("v(vreg)"), [s.vec(f"v(trim{i})") for i in range(5)]
-    if len(vreg) != 32:
-        raise BenchError(f"rail sweep over the codes: {len(vreg)} points, not 32")
+    s.cmd("save v(vreg) " + " ".join(f"v(trim{i})" for i in range(5)))
+    tstop = 32 * CODE_US * 1e-6
+    s.cmd(f"tran 10n {tstop:.6g} 0 100n")
+    tv, vr = s.vec("time"), s.vec("v(vreg)")
+    bits = [s.vec(f"v(trim{i})") for i in range(5)]
+    if tv[-1] < tstop * (1 - 1e-9):
+        raise BenchError(f"rail transient stopped at {tv[-1]:.4g} s")
+    vreg = []
     for code in range(32):
-        got = sum(1 << i for i in range(5) if bits[i][code] > env.vdd / 2)
+        end = (code + 1) * CODE_US * 1e-6 - 2e-9
+        got = sum(1 << i for i in range(5) if at(tv, bits[i], end) > env.vdd / 2)
         if got != code:
-            raise BenchError(f"rail sweep: TRIM {got} where {code} was due")
-    s.cmd("alter VCODE dc=16")
+            raise BenchError(f"rail transient: TRIM {got} where {code} was due")
+        v, v_q = at(tv, vr, end), at(tv, vr, end - 0.25 * CODE_US * 1e-6)
+        if abs(v - v_q) > SETTLED_V:
+            raise BenchError(f"rail at TRIM {code}: moved {abs(v - v_q) * 1e6:.1f} uV over the "
+                             "last quarter of its time")
+        vreg.append(v)
+    s.load(rail_deck(env, 16))
+    s.cmd("save v(vh) v(vreg)")
     s.cmd(f"dc vh {LOAD_LO} {LOAD_HI + 1e-5} {LOAD_STEP}")
     vh, vl = s.vec("v(vh)"), s.vec("v(vreg)")
     if abs(vh[-1] - LOAD_HI) > 1e-6:
@@ -202,7 +245,7 @@ def switch_terms(s, env):
     s.load(switch_deck(env))
     s.cmd("save v(vh)")
     tstop = (len(SW_LEVELS) + 1) * 1e-6
-    s.cmd(f"tran 0.1n {tstop:.6g} 0 2n")
+    s.cmd(f"tran 1n {tstop:.6g} 0 10n")        # 10 ns steps: tau within 0.5%, pedestal 3 uV of 2 ns
     tv, vh = s.vec("time"), s.vec("v(vh)")
     if tv[-1] < tstop * (1 - 1e-9):
         raise BenchError(f"switch transient stopped at {tv[-1]:.4g} s")
@@ -222,7 +265,7 @@ def switch_terms(s, env):
 
 # --- the model's data file ------------------------------------------------------------------------
 
-def write_model_data(env, up, dn, rail, sw):
+def write_model_data(env, up, rail, sw):
     by_code, vh, load = rail
     path = os.path.join(env.dir, "model_data.txt")
     with open(path, "w") as f:
@@ -231,7 +274,7 @@ def write_model_data(env, up, dn, rail, sw):
         f.write("vreg " + " ".join(f"{v:.6f}" for v in VREG_GRID) + "\n")
         for k in K:
             f.write(f"up {k} " + " ".join(f"{x:.7f}" for x in up[k]) + "\n")
-            f.write(f"dn {k} " + " ".join(f"{x:.7f}" for x in dn[k]) + "\n")
+            f.write(f"dn {k} " + " ".join(f"{x:.7f}" for x in up[k]) + "\n")    # the rising ones
         f.write("rail " + " ".join(f"{x:.7f}" for x in by_code) + "\n")
         f.write(f"nh {len(vh)}\n")
         f.write("vh " + " ".join(f"{x:.6f}" for x in vh) + "\n")
@@ -308,14 +351,13 @@ def main():
     start = t0()
     s = Session(os.path.join(env.dir, "model.log"))
     s.init_kit()
-    up, dn = array_thresholds(s, env)
+    up, hyst = array_thresholds(s, env)
     log(f"array alone: {t0() - start:.0f} s")
     rail = rail_table(s, env)
     log(f"regulator and ladder: {t0() - start:.0f} s")
     sw = switch_terms(s, env)
     log(f"switch: {t0() - start:.0f} s")
-    data = write_model_data(env, up, dn, rail, sw)
-    hyst = max(up[k][j] - dn[k][j] for k in K for j in range(len(VREG_GRID)))
+    data = write_model_data(env, up, rail, sw)
     say("array_hysteresis_mv", f"{hyst * 1e3:.4f}")
     say("switch_tau_ns", f"{max(r[1] for r in sw) * 1e9:.2f}")
     say("switch_pedestal_span_mv", f"{(max(r[3] for r in sw) - min(r[3] for r in sw)) * 1e3:.4f}")

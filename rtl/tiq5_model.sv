@@ -7,7 +7,8 @@
 //               as load (VH 460 mV), and the load's term from VREG over VH at TRIM 16 (linear
 //               between the simulated inputs); 0 in power-down
 //   threshold   T_k^up(VREG), T_k^dn(VREG): B_k through VREG/2 as VH rises / falls in the array
-//               alone, linear in VREG between the simulated rails
+//               alone, linear in VREG between the simulated rails (bench `model` gives the
+//               rising ones for both: the array alone has no hysteresis within its step)
 //   comparator  s_k rises when VH >= T_k^up, falls when VH < T_k^dn (hysteresis: the threshold
 //               depends on the state); T_k = s_k, as the level shifter passes it to VDD
 //   switch      track (TRK = 1): dVH/dt = (VIN - VH) / tau(VIN), tau from the 10 kOhm step;

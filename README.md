@@ -127,9 +127,9 @@ is `docs/datasheet.md`.
   serial word and checks TRK's timing.
 - **Model** (bench `model`): a real-number SystemVerilog model of the analog core
   (`rtl/tiq5_model.sv`, Icarus) built at each corner from that corner's block simulations: the
-  array alone (T_k at VREG 0.70-0.94 V, rising and falling DC sweeps), the regulator and ladder
-  with the array as load (VREG at each TRIM, and over the input), the switch from 10 kOhm (its
-  time constant and pedestal). With the product's logic it is trimmed by the trim procedure
+  array alone (T_k at VREG 0.70-0.94 V from rising DC sweeps, taken both ways: no hysteresis
+  within the step), the regulator and ladder with the array as load (VREG at each TRIM in one
+  transient, and over the input), the switch from 10 kOhm (its time constant and pedestal). With the product's logic it is trimmed by the trim procedure
   (460 mV) and ramped 300-620 mV at 1 MS/s, 100 conversions an LSB (INL from CODE[4:0]); its
   static transitions are compared with the whole core's DC sweep at the same TRIM.
 - Decks `loop`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's

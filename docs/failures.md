@@ -447,3 +447,21 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
 - **The first model run was voided by its own check** (signoff sim, tt, 2026-12-24 22:10-22:18): the bench looked
   for `done` in the last two lines of the run's output, where Icarus prints its `$finish` line
   last. Fix: `done` anywhere in the output, and no line with `error`.
+- **Bench `model` took 11-12 minutes at tt and 25 at ss_cold** (CI run of 2026-12-25 00:41;
+  8.7 and 20.4 minutes in `signoff sim` runs of 2026-12-25 03:07, two runs side by side), against
+  a CI of 40 minutes on 8 cores. Parts at tt / ss_cold: array alone 221 / 365 s, regulator and
+  ladder 133 / 485 s, switch 44 / 86 s, model 43 / 27 s, transistors 75 / 254 s. Causes: the
+  DC sweep of the TRIM code fell back to gmin stepping at 31 of 32 codes (each step moves VREG
+  6.4 mV while a comparator sits at its trip point at 460 mV; with VH at 0.2 V, 6 of 32). TRIM
+  bits that change smoothly with the code did not help (the mux's own inverters still switch it
+  at once: 3 gmin steppings in two codes at 0.05 steps, 14 in 31 codes at 0.1 steps), nor did
+  Gray order (28 of 32). The array alone ran 14 sweeps of 2241 points, the falling ones giving
+  the rising thresholds to 0.0000 mV. Fix: VREG at each code from one transient through the
+  codes, 2 us a code, read settled (it equals the DC sweep's table to 0.1 uV at tt, scratch run;
+  the bench voids a code that moved over 10 uV in its last 0.5 us); the array's rising sweeps
+  only, over a window of 0.36-0.78 VREG, and one falling sweep at 0.82 V as a check; the
+  switch's transient at 10 ns steps at most (tau within 0.5%, pedestal within 3 uV of 2 ns).
+  After (`signoff sim`, 2026-12-25 03:52, two runs side by side): tt 4.6 minutes (array 95 s,
+  rail 41 s, switch 27 s, model 31 s, transistors 77 s), ss_cold 9.0 minutes (array 155 s, rail
+  64 s, switch 44 s, model 29 s, transistors 245 s); agreement 0.0253 and 0.0249 LSB, INL 0.110 and
+  1.495 LSB, the same as before. ss_cold is still over its 8 minutes: pending.
