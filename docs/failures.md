@@ -473,4 +473,5 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   After (`signoff sim`, 2026-12-25 03:52, two runs side by side): tt 4.6 minutes (array 95 s,
   rail 41 s, switch 27 s, model 31 s, transistors 77 s), ss_cold 9.0 minutes (array 155 s, rail
   64 s, switch 44 s, model 29 s, transistors 245 s); agreement 0.0253 and 0.0249 LSB, INL 0.110 and
-  1.495 LSB, the same as before. ss_cold is still over its 8 minutes: pending.
+  1.495 LSB, the same as before. ss_cold is still over the 8 minutes aimed at (CI time: signoff/pending,
+  ci-time).
