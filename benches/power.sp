@@ -3,7 +3,8 @@
 * transistors), CLK at 8 MHz, TRIM 16. PD falls at 0.3 us; the logic captures at 1.5 us and every
 * microsecond after. The input alternates 360 / 560 mV, switching at the start of each track
 * phase, so every conversion moves the whole array and the shifters. Average VDD current over the
-* ten conversions from 1.5 to 11.5 us, times VDD, in uW; each block's share in uA.
+* ten conversions from 1.5 to 11.5 us, times VDD, in uW; each block's share in uA, the logic's
+* in uW too.
 .include $ROOT/cells/tiq5_core.spice
 .include $ROOT/cells/tiq5_adc.spice
 VDD vdd 0 dc {vdd}
@@ -28,10 +29,11 @@ CLD dout 0 5f
 CLS sync 0 5f
 VPD pd 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
 VIN vsrc 0 pwl(0 0.36 1.5u 0.36 1.505u 0.56 2.500u 0.56 2.505u 0.36 3.500u 0.36 3.505u 0.56 4.500u 0.56 4.505u 0.36 5.500u 0.36 5.505u 0.56 6.500u 0.56 6.505u 0.36 7.500u 0.36 7.505u 0.56 8.500u 0.56 8.505u 0.36 9.500u 0.36 9.505u 0.56 10.500u 0.56 10.505u 0.36 11.500u 0.36)
-.option method=gear reltol=1e-4
+* trapezoidal with KLU: gear and Sparse stopped on NaN solutions at CLK edges (docs/failures.md)
+.option reltol=1e-4 klu
 .control
 save vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v(vdd)
-tran 0.5n 11.5u 0 2n
+tran 1n 11.5u 0 5n
 meas tran iavg avg i(vdd) from=1.5u to=11.5u
 meas tran i_sh avg i(v.xadc.xcore.vsup_sh) from=1.5u to=11.5u
 meas tran i_ls avg i(v.xadc.xcore.vsup_ls) from=1.5u to=11.5u
@@ -45,6 +47,7 @@ let ls_ua = i_ls * 1e6
 let reg_ua = i_reg * 1e6
 let ladder_mux_ua = i_lad * 1e6
 let logic_ua = i_log * 1e6
-print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua
+let logic_uw = i_log * v(vdd)[0] * 1e6
+print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw
 .endc
 .end

@@ -426,6 +426,31 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   cause is in the logic as the kit's standard-cell transistors, not the input; a 0.2 ns step
   over the whole macro's 11.5 us is beyond CI's time. Open: supply_power stays unmeasured with
   that best figure (signoff/pending); the committed deck is unchanged.
+- **The power deck's stops are NaN solutions, not one cell's node** (the power helper's scratch
+  decks, 2026-12-25 02:45-04:05, the logic alone as transistors: T a new thermometer level each
+  microsecond, CLK 8 MHz, 11.5 us). With `set ngdebug` ngspice reports "node xl.n45 is nan" at
+  each retry of the failing point: the whole solution is NaN, and the node named is always the
+  first free node of the deck (n45 here, the kit buffer's net1 when one leads CLK). Every stop
+  falls 0.3-0.5 ns into a ramp of the ideal CLK source, right after its breakpoint, and the retries
+  stay NaN down to a 2.5e-21 s step. The kit's cells all carry drawn diffusion (every
+  sg13_lv_nmos/pmos line of the used cells has ad and as); the PSP model has no voltage limiting;
+  its induced-gate-noise node is not it (swign 0 in a scratch copy of the model card stopped at
+  the same 3.81296 us). Attempts: (1) CLK through the kit's sg13g2_buf_2 on a rail of its own,
+  gear: stopped at 3.3753 us, inside the buffer's input ramp (206 s). (2) Trapezoidal, Sparse:
+  stopped at 3.81296 us (154 s); gear stopped at 9.4378 us (502 s). (3) KLU in place of Sparse:
+  trapezoidal ran through 11.5 us, its NaN retries recovered (ngspice prints ten at most; 413 s,
+  60289 iterations, 14510 points; logic 5.91 uW from 1.5 to 11.5 us); gear with KLU stopped at
+  7.50027 us (369 s). The
+  logic costs about 7 ms an iteration (1252 PSP transistors, 95% of the time in the model's load),
+  136 points a clock cycle at a 2 ns maximum step, so its 11.5 us alone take about 7 minutes.
+  The whole macro with trapezoidal and KLU (maximum step 5 ns) ran through its ten conversions:
+  65.1 uW (54.2 uA: regulator with the array on VREG 48.1, logic 5.10 uA = 6.12 uW, level shifters
+  1.07) in 2074 s, 22525 points, 165493 iterations (`ngspice -b` on the deck that `signoff sim
+  ... power --corner tt` composes, scratch copy, 03:28-04:03, the other core busy); ngspice warned
+  once "singular matrix: check node xadc.t17". The committed deck takes those settings and prints
+  logic_uw; the bench's minutes go to 70 (twice its run time). Open: the NaN's device is not
+  found, and the run time is three times the 12 minutes asked (1252 PSP transistors at 8 MHz on
+  one thread: about 7 ms an iteration for the logic alone).
 
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
