@@ -101,9 +101,10 @@ def main():
         guess = trim.MID_MV + 0.53 * 6.45 * (trim.UNTRIMMED - result.code)
         t = t16_sampled(plant.SampledPlant(core), guess, BEFORE_MV)
         say("offset_before_lsb", f"{trim.offset_lsb(t):.4f}")
-    # both directions where the hysteresis row is judged (27 C, 1.08 and 1.32 V; a falling DC
-    # sweep costs three rising ones: docs/failures.md); rising alone elsewhere
-    both = env.temp == TRIM_TEMP and env.vdd in HYSTERESIS_VDD and not env.mismatch
+    # both directions at 1.08 and 1.32 V (the hysteresis row is judged at 27 C; -40 and 85 C run
+    # outside CI; a falling DC sweep costs three rising ones: docs/failures.md); rising alone
+    # elsewhere
+    both = env.vdd in HYSTERESIS_VDD and not env.mismatch
     t16 = transfer_with_fallback(core, env, result.code, both=both)
     if env.mismatch:
         return              # a sample is judged on its missing codes alone (mismatch_yield)
