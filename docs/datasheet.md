@@ -72,9 +72,9 @@ blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV
 | offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58 (not run in CI) |
 | dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt) to 0.20 LSB (ss_cold) at 27 C; at most 0.46 LSB at -40/85 C (ff_hot, 85 C) | extracted | 27 C: CI run of 2026-12-24 23:20 (commit 11854a3); -40/85 C: the signoff sim run of offset_temp |
 | missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at -40 C (sf) | extracted | the same runs |
-| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 17 of the 17 samples run (1-15, 17, 18); narrowest code 1.3-3.7 mV; 23 samples not run | schematic | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --corner ss_cold --samples 40`, 2026-12-24 22:35 to 2026-12-25 00:05, stopped (not run in CI) |
+| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.41-0.82 LSB, narrowest code 1.1-3.7 mV, trim codes 15-17 | schematic | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --corner ss_cold --samples 40 -j 3`, 2026-12-25 03:05-04:27 (not run in CI) |
 | phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | not measured: the deck stops at a falling CLK edge; 66.9 uW over the 4.7 conversions it ran (section 10) | schematic | scratch copy of the power deck, 2026-12-24 22:04-22:33 |
+| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 65.1 uW, met (54.2 uA: regulator with the array on VREG 48.1, logic 5.10, level shifters 1.07) | schematic (array extracted) | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50 |
 | pd_current: ff_hot, CLK running | ≤ 2 uA | 1.91 uA, met (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) | schematic | `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-24 22:39-22:55; CI run CI run of 2026-12-24 23:20 (commit 11854a3) |
 | ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners: 205 conversions over 300-620 mV, all 32 codes, none falling back | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
 | serial_matches: every serial word equals its parallel code | 1 | met at all five corners: 205 of 205 words, no TRK timing error | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
@@ -88,13 +88,14 @@ Further characteristics, from the project's own rows:
 |---|---|---|
 | offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
 | trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| hysteresis (rising less falling transition, DC sweeps, 27 C, 1.08 and 1.32 V) | 0-0.0002 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-24 23:20, commit 11854a3); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32`, 2026-12-25 04:04-04:45) | |
 | settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | `signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24 |
 | VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met; largest departure 22 (ss_cold) to 84 mV (ff_hot) | `signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35 |
 | line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-24 23:20 (commit 11854a3) |
 | comparator input-referred noise (estimate from .noise) | 489 uV rms at ss_cold; see CI run CI run of 2026-12-24 23:20 (commit 11854a3) for every corner | `signoff sim signoff/tiq5.toml noise --corner ss_cold`, 2026-12-24 22:00 |
 | kT/C noise of the hold capacitor (by hand, C_H 4.7 pF plus about 5 pF of array input) | 20 uV rms | hand estimate |
 | power-down current, logic's share | 1.67 uA at ff_hot (plan 0.6 uA, missed) | `signoff sim ... powerdown --corner ff_hot`, 22:39-22:55 |
+| the logic's power while converting, tt (own row logic_power, plan 10 uW) | 6.12 uW, met | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50 |
 
 Noise: the figure above is an estimate. `benches/noise.sp` biases comparator 16 of the array at
 its trip point on VREG 0.82 V, integrates the small-signal noise of its first inverter's output
@@ -195,8 +196,7 @@ the attempts made, are in `docs/failures.md`.
 | row or part | status | best figure, reason |
 |---|---|---|
 | comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
-| supply_power | not measured | the whole-macro deck with the logic as transistors stops at a falling CLK edge; 66.9 uW over 4.7 conversions (limit 500 uW) |
-| mismatch_yield | not run in CI | 17 of 17 samples run free of missing codes (23 not run), narrowest code 1.3 mV |
+| mismatch_yield | met, not run in CI (time) | 40 of 40 samples free of missing codes, narrowest code 1.1 mV (section 4) |
 | offset_temp, dnl and missing_codes at -40 and 85 C | not run in CI (time) | all 30 points met: offset -1.30 to +1.82 LSB, DNL at most 0.46 LSB, no missing code (section 4) |
 | inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 |
 | wake (stretch) | missed at tt (2.2 us); met at the other corners (1.2 us) | |

@@ -461,6 +461,15 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   found, and the run time is three times the 12 minutes asked (1252 PSP transistors at 8 MHz on
   one thread: about 7 ms an iteration for the logic alone).
 
+- **A windowed DC sweep did not shorten the static transfer** (an attempt at CI time; scratch runs
+  on the core deck at tt, 1.2 V, 2026-12-25 02:50-03:05, not kept): a 1 mV sweep to find each
+  comparator's step, then one sweep through 0.1 mV windows over those steps (the input from a
+  B source stepping through windows). The 1 mV sweep took 37.5 s for 321 points (each flip costs
+  Newton iterations that a 0.1 mV step does not), the windows 41 s for 496 points (the jumps
+  between them cost as much), against 65 s for the plain 3201-point sweep. Matrix load is 95% of
+  the time (about 4.7 ms an iteration, PSP); KLU in place of Sparse, reltol 1e-3 and device
+  bypass each changed a sampled microsecond by 0-28%. Kept: the plain 0.1 mV sweep.
+
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
 - **The model bench's DC sweeps stopped at once: 'Voltage source ... named "VH" is not in the
