@@ -20,12 +20,13 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 
 ## Results
 
-Figures from the CI run of 2026-12-24 23:20 (`.ci/run` on a clean clone of commit 11854a3,
-corners tt, ss_cold, ff_hot, sf, fs, the TIQ array extracted) unless another run is named; the
-points of the trimmed bench at -40 and 85 C and its mismatch samples are not run in CI (CI time)
-and come from `signoff sim` runs of the same benches (`make trimmed-all` runs them all). The
-datasheet (`docs/datasheet.md`) has every row with its run; `signoff/pending` lists what is not
-met or not measured.
+Figures from the CI run of 2026-12-25 04:53 (`.ci/run` on a clean clone of commit 3d4e234,
+corners tt, ss_cold, ff_hot, sf, fs, the TIQ array extracted; SIGNOFF OPEN, exit 0, every
+failing item on the pending list, all 8 planted faults caught, 76 minutes) unless another run is
+named. The points of the trimmed bench at -40 and 85 C and its 40 mismatch samples are not run in
+CI (70 runs of 4 to 10 minutes: CI time) and come from `signoff sim` runs of the same bench
+(`make trimmed-all` runs them all). The datasheet (`docs/datasheet.md`) has every row with its
+run; `signoff/pending` lists what is not met or not measured.
 
 | row | limit | figure |
 |---|---|---|
@@ -33,36 +34,35 @@ met or not measured.
 | mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not run in CI; met at all 30 points: -1.30 (fs, -40 C) to +1.82 LSB (sf, 85 C) (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58) |
 | DNL (dnl) | ±0.8 LSB | met at the 15 points at 27 C: 0.02 (tt) to 0.20 LSB (ss_cold); at -40/85 C (not in CI) at most 0.46 LSB (ff_hot, 85 C; the run above) |
 | missing codes (missing_codes) | 0 | none at the 15 points at 27 C, nor at the 30 at -40/85 C (the run above); narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at sf, -40 C |
-| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not run in CI; 17 of 17 samples run free of missing codes (samples 1-15, 17, 18 of `signoff sim ... trimmed --corner ss_cold --samples 40`, 2026-12-24 22:35 to 2026-12-25 00:05; the rest not run), narrowest code 1.3-3.7 mV |
-| phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg |
-| supply power, tt (supply_power) | ≤ 500 uW | not measured: the power deck had not finished after 30 minutes; earlier it stopped at a falling CLK edge; 66.9 uW over 4.7 conversions of a scratch copy (docs/failures.md) |
-| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.91 uA (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) |
+| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not run in CI; met: 40 of 40 samples free of missing codes, narrowest code 1.1-3.7 mV, largest \|DNL\| 0.41-0.82 LSB (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold --samples 40 -j 3`, 2026-12-25 03:05-04:27) |
+| phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot) |
+| supply power, tt (supply_power) | ≤ 500 uW | met: 65.1 uW (54.2 uA: regulator with the array 48.1, logic 5.10, level shifters 1.07) |
+| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.91 uA (logic 1.67) |
 | ramp codes in order (ramp_in_order) | 1 | met at all five corners (205 conversions, 300-620 mV, all 32 codes) |
 | serial word = parallel code (serial_matches) | 1 | met at all five corners: 205 of 205 words, no TRK timing error |
-| model agreement (model_agreement) | ≤ 0.25 LSB | met at all five corners: 0.025 (tt, ss_cold) to 0.078 LSB (sf) |
-| INL, stretch (inl) | ±0.5 LSB | the model's long ramp (5121 conversions): 0.11 (tt), 0.25 (fs), 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 follow temperature more than code 16 |
+| model agreement (model_agreement) | ≤ 0.25 LSB | met at all five corners: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
+| INL, stretch (inl) | ±0.5 LSB | the model's long ramp: 0.11 (tt), 0.25 (fs), 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 follow temperature more than code 16 |
 | first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there |
 
-Own rows of the same run: hysteresis (DC sweeps both ways, 27 C, 1.08 and 1.32 V) 0-0.0002 LSB;
-trim picks alike through the serial words and on the static plant at tt and ss_cold (16 and 16);
-the logic's testbench 0 failures of 19162 checks and its gate-level reset test 0 of 413; the
-logic's routed layout (the kit's OpenROAD flow): 0 router violations, worst setup slack 4.33 ns
-(slow) and 4.61 ns (fast), worst hold slack 0.199 and 0.051 ns with a 5% derate, 162 cells;
-settling after a rising full-scale step 0.74-0.77 mV at four corners (limit 0.625 mV, missed;
-0.30 at ss_cold), after a falling one 0.47-0.60 mV (met); first code after a full-scale step
-wrong in 4 of 6 cases at ss_cold and 1 at fs; the array alone (extracted): narrowest code
-4.44 mV at ss_cold (missed), rail and temperature tracking by code and T16 drift missed, input
-capacitance missed at four corners; line regulation 0.39-1.31 mV and dropout 0.17-2.75 mV (limit
-0.5 mV, missed at four corners); the logic's share of the power-down current 1.67 uA (plan
-0.6 uA, missed). Comparator noise (an estimate from .noise, bench `noise`): 757 uV rms at tt and
-489 uV at ss_cold (`signoff sim`, 2026-12-24 22:00 at ss_cold and 2026-12-25 00:35 at tt; in the CI run the row stopped on a
-missing reason, fixed since). The drawn array alone (`signoff run signoff/tiq_array.toml` in the
-same run): SIGNOFF PASS, DRC clean, LVS 455 devices, the capacitance extraction, the planted
-substrate-tie fault caught. That CI run ended SIGNOFF FAIL on one item missing from the pending
-list, the noise row without its reason for the deck not using VDD; with the reason added, the CI
-run of 2026-12-25 00:41 (clean clone of commit 0f562e5) ended SIGNOFF OPEN (exit 0, every failing
-item listed, all 8 faults caught, tiq_array SIGNOFF PASS) in 71 minutes. The run of 23:20 took 80 minutes against the 40 minutes allowed (signoff/pending,
-ci-time); a mismatch run of two processes shared the machine for its first 45 minutes.
+Own rows of the same run. Met: hysteresis (DC sweeps both ways, 27 C, 1.08 and 1.32 V)
+0-0.0002 LSB (and 0-0.016 LSB at -40/85 C at ss_cold and ff_hot, outside CI: `signoff sim`,
+2026-12-25 04:04-04:45); trim picks alike through the serial words and on the static plant at tt
+and ss_cold; settling within the track phase after full-scale steps 0.04-0.22 mV rising and
+0.11-0.27 mV falling (limit 0.625 mV); the regulator back within 1 mV 310-596 ns after the array's
+load steps (limit 750 ns); the logic's power 6.12 uW at tt (budget 10 uW); the logic's testbench
+0 failures and its gate-level reset test 0; the logic's routed layout (the kit's OpenROAD flow):
+0 router violations, worst setup slack 4.33 ns (slow) and 4.61 ns (fast), hold 0.199 and
+0.051 ns, 162 cells; comparator noise (an estimate from .noise) 489-1140 uV rms (limit
+1562 uV). Missed: first code after a full-scale step wrong in 4 of 6 cases at ss_cold and 1 at fs;
+the array alone (extracted): narrowest code 4.44 mV at ss_cold (limit 4.5), rail and temperature
+tracking by code, T16 drift 0.14-0.15 mV/K, input capacitance up to 6.0 pF (limit 4.3), sigma(T_k)
+1.10 mV (limit 1.0); line regulation 0.39-1.31 mV and dropout 0.17-2.75 mV (limit 0.5 mV, missed
+at four corners); the logic's share of the power-down current 1.67 uA (plan 0.6 uA). The drawn
+array alone (`signoff run signoff/tiq_array.toml` in the same run): SIGNOFF PASS, DRC clean, LVS
+455 devices, the capacitance extraction, the planted substrate-tie fault caught. The run took 76
+minutes against the 40 allowed (signoff/pending, ci-time): 67 for the specification's benches,
+whose longest single runs were the power deck (43 minutes) and bench arraymc, which ran last
+(13 minutes; it now runs first), and 9 for the faults.
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)

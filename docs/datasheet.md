@@ -68,31 +68,31 @@ blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV
 
 | row | limit | figure | view | run |
 |---|---|---|---|---|
-| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.2 V) to 0.45 LSB (ss_cold, 1.2 V), all 15 points met | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.2 V) to 0.45 LSB (ss_cold, 1.2 V), all 15 points met | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58 (not run in CI) |
-| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt) to 0.20 LSB (ss_cold) at 27 C; at most 0.46 LSB at -40/85 C (ff_hot, 85 C) | extracted | 27 C: CI run of 2026-12-24 23:20 (commit 11854a3); -40/85 C: the signoff sim run of offset_temp |
+| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt) to 0.20 LSB (ss_cold) at 27 C; at most 0.46 LSB at -40/85 C (ff_hot, 85 C) | extracted | 27 C: CI run of 2026-12-25 04:53 (commit 3d4e234); -40/85 C: the signoff sim run of offset_temp |
 | missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at -40 C (sf) | extracted | the same runs |
 | mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.41-0.82 LSB, narrowest code 1.1-3.7 mV, trim codes 15-17 | schematic | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --corner ss_cold --samples 40 -j 3`, 2026-12-25 03:05-04:27 (not run in CI) |
-| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 65.1 uW, met (54.2 uA: regulator with the array on VREG 48.1, logic 5.10, level shifters 1.07) | schematic (array extracted) | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50 |
-| pd_current: ff_hot, CLK running | ≤ 2 uA | 1.91 uA, met (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) | schematic | `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-24 22:39-22:55; CI run CI run of 2026-12-24 23:20 (commit 11854a3) |
-| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners: 205 conversions over 300-620 mV, all 32 codes, none falling back | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: 205 of 205 words, no TRK timing error | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | `signoff sim signoff/tiq5.toml model --corner C`, 2026-12-24 22:18-23:13, and CI run CI run of 2026-12-24 23:20 (commit 11854a3) |
+| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 65.1 uW, met (54.2 uA: regulator with the array on VREG 48.1, logic 5.10, level shifters 1.07) | schematic (array extracted) | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50; CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| pd_current: ff_hot, CLK running | ≤ 2 uA | 1.91 uA, met (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) | schematic | `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-24 22:39-22:55; CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners: 205 conversions over 300-620 mV, all 32 codes, none falling back | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: 205 of 205 words, no TRK timing error | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | `signoff sim signoff/tiq5.toml model --corner C`, 2026-12-24 22:18-23:13, and CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature (4.7-5.2 mV at -40 C, 8.3-8.8 mV at 85 C) | model | the same model runs |
-| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there | extracted | CI run of 2026-12-24 23:20 (commit 11854a3) |
+| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
 
 Further characteristics, from the project's own rows:
 
 | characteristic | figure | run |
 |---|---|---|
-| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-24 23:20, commit 11854a3); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32`, 2026-12-25 04:04-04:45) | |
+| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-25 04:53, commit 3d4e234); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32`, 2026-12-25 04:04-04:45) | |
 | settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | `signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24 |
 | VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met; largest departure 22 (ss_cold) to 84 mV (ff_hot) | `signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35 |
-| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-24 23:20 (commit 11854a3) |
-| comparator input-referred noise (estimate from .noise) | 489 uV rms at ss_cold; see CI run CI run of 2026-12-24 23:20 (commit 11854a3) for every corner | `signoff sim signoff/tiq5.toml noise --corner ss_cold`, 2026-12-24 22:00 |
+| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| comparator input-referred noise (estimate from .noise) | 489 (ss_cold), 748-777 (tt, sf, fs) and 1140 uV rms (ff_hot); own limit 1562 uV | CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | kT/C noise of the hold capacitor (by hand, C_H 4.7 pF plus about 5 pF of array input) | 20 uV rms | hand estimate |
 | power-down current, logic's share | 1.67 uA at ff_hot (plan 0.6 uA, missed) | `signoff sim ... powerdown --corner ff_hot`, 22:39-22:55 |
 | the logic's power while converting, tt (own row logic_power, plan 10 uW) | 6.12 uW, met | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50 |
@@ -166,7 +166,7 @@ the level shifters' footers are off and their latch nodes pulled up; the logic i
 clock gated, CLK may keep running. Power-down current at ff, 1.32 V, 85 C: 1.91 uA (section 4). After PD falls
 VREG settles within 2 mV in 0.43-0.45 us; the first valid code is captured 1.2 us after PD falls
 at every corner and input but one (2.2 us at tt with 0.545 V: frame 0 read one code off)
-(bench `wake`: three wakes, inputs 0.41, 0.46 and 0.545 V; CI run of 2026-12-24 23:20 (commit 11854a3)).
+(bench `wake`: three wakes, inputs 0.41, 0.46 and 0.545 V; CI run of 2026-12-25 04:53 (commit 3d4e234)).
 
 ## 8. Static transfer
 
@@ -182,7 +182,7 @@ The TIQ array is drawn (layout/tiq_array.py, a klayout.db script on the kit's PC
 comparators and a dummy at each end at one pitch of 10 um in one orientation, VH and VREG as wide
 straps fed from both ends, substrate ties along the row; 330.0 x 26.45 um. The drawn array passes
 the kit's DRC, LVS (455 devices) and a capacitance extraction (`signoff run
-signoff/tiq_array.toml`, CI run CI run of 2026-12-24 23:20 (commit 11854a3)), and every converter bench simulates that extraction. The
+signoff/tiq_array.toml`, CI run of 2026-12-25 04:53 (commit 3d4e234)), and every converter bench simulates that extraction. The
 other blocks and the macro's top level are not drawn yet.
 
 ![the TIQ array, both ends](tiq_array_layout.png)
@@ -207,4 +207,4 @@ the attempts made, are in `docs/failures.md`.
 | sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
-| CI time (40 minutes on 8 cores) | missed | 71 minutes (CI run of 2026-12-25 00:41, SIGNOFF OPEN); 80 in the run of 2026-12-24 23:20, with a mismatch run sharing the machine |
+| CI time (40 minutes on 8 cores) | missed | 76 minutes (CI run of 2026-12-25 04:53, SIGNOFF OPEN): 67 for the specification's benches (the power deck alone 43), 9 for the faults; 71 in the run of 2026-12-25 00:41 |

@@ -12,7 +12,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | DR2 trim reach and trim step | trim_ladder steps (generator, cells/gen_trim_ladder.py); bench `trimmed` figures trim_code, offset_before_lsb; row offset_27c | ladder steps 6.42-6.49 mV at tt, ss_cold, ff_hot (scratch run, docs/failures.md); offset_27c: see the sign-off run |
 | DR3 regulator's two poles near 1 MHz | bench `loop` (row phase_margin; figures pm_light_deg at TRIM 0 with the input at either end, pm_heavy_deg at the largest array current), array as load, TRIM 0/31, input 300-620 mV; fault regulator_rz_shorted (R_z shorted: 41.5 deg at ss_cold); bench `line` (rows line_regulation, dropout); bench `loadstep` | phase_margin met: 68.4 (ss_cold) to 77.4 deg (ff_hot), lightest load 69.1-79.8 deg (`signoff sim ... loop`, five corners, 2026-12-24 15:52-15:58); load step (bench `loadstep`, row regulator_load_step): VREG back within 1 mV 310-596 ns after the array's full-scale load steps, met at every corner (`signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35); line_regulation and dropout missed (signoff/pending) |
 | DR4 power-down current misses two terms | bench `powerdown` (row pd_current; shares sh/ls/reg/ladder_mux/logic printed) | pd_current met: 1.74 uA at ff_hot, logic 1.50 uA (own row pd_logic_share, plan 0.6 uA: missed) (CI run of 2026-12-24 17:05) |
-| DR5 mismatch yield ignored the systematic shrink | bench `array` row array_narrowest (ss_cold); `make array-mc`; bench `trimmed` at ss_cold, row mismatch_yield | narrowest code of the converter 5.53-6.38 mV at 27 C (CI run of 2026-12-24 17:05); array alone 4.44 mV at ss_cold, -40 C (missed); mismatch_yield not run (CI time) |
+| DR5 mismatch yield ignored the systematic shrink | bench `array` row array_narrowest (ss_cold); `make array-mc`; bench `trimmed` at ss_cold, row mismatch_yield | narrowest code of the converter 5.53-6.38 mV at 27 C (CI run of 2026-12-24 17:05); array alone 4.44 mV at ss_cold, -40 C (missed); mismatch_yield met outside CI: 40 of 40 samples free of missing codes, narrowest code 1.1-3.7 mV (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold --samples 40`, 2026-12-25 03:05-04:27; not run in CI: time) |
 | DR6 end codes at 85 C | row missing_codes over 300-620 mV; figures t1_mv, t31_mv | measured at 27 C only: T1 359-375 mV, T31 552-569 mV, no missing code at 1.08 and 1.2 V (CI run of 2026-12-24 17:05); -40 and 85 C not run (CI time, signoff/pending) |
 | DR7 stale words after wake carry SYNC | logic bench case 4/5 (row logic_failures); trim tests test_stale_first_word_is_dropped; bench `wake` | logic: SYNC only on words captured since wake (logic bench: 0 failures); trim drops the first word and needs two equal words (pytest); wake bench (three wakes, inputs 0.41/0.46/0.545 V; VREG's last exit from its 2 mV band): tt 1.2 us, VREG 0.449 us; ss_cold 2.2 us (0.46 V: held input 0.73 mV high in frame 0), VREG 0.455 us (`signoff sim ... wake`, 2026-12-24 16:17 tt and 16:06 ss_cold); open at ss_cold |
 | DR8 settling budget left out the switch and the capacitor corner | bench `settle` with TRK from the logic (rows settle_up, settle_down) | met: rising step 0.04-0.22 mV, falling 0.11-0.27 mV at every corner, read as TRKB leaves the rail (`signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24); the 0.74-0.77 mV read before was the gate edge's charge (docs/failures.md) |
@@ -37,7 +37,8 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | Review of the first cut: ladder under its 15 uA minimum at TRIM 0; PM 57.6 deg at ss_cold | bench `loop` figures pm_light_deg (TRIM 0, input at either end), pm_heavy_deg; row phase_margin | margin 68.4 deg or more at every corner after the regulator's change (loop bench, 15:52-15:58); the ladder still draws 12.1 uA at ss_cold, TRIM 0 (pending key ladder-min-load) |
 | Review of the first cut: the ramp dropped words without SYNC silently | bench `ramp`: every one of the 205 frames due must give a word equal to its CODE (figures words_matching, trk_errors) | fixed in the bench |
 | Review of the first cut: wake took VREG's first crossing and one input | bench `wake`: the last exit from the 2 mV band, inputs 0.41, 0.46, 0.545 V | fixed in the bench; ss_cold 2.2 us at 0.46 V (stretch row, missed) |
-| Review of the first cut: budgets missed but not judged | own rows hysteresis (27 C), line_regulation, dropout, pd_logic_share, array rows of DR9-DR12 | rows in place; hysteresis at -40 and 85 C not run (run time, signoff/pending) |
+| Review of the first cut: the power deck converges at tt | benches/power.sp (the logic as the kit's transistors, trapezoidal with KLU: its NaN retries recover; docs/failures.md, three attempts), row supply_power; own row logic_power | met: 65.1 uW, logic 6.12 uW (CI run of 2026-12-25 04:53, 43 minutes for the deck) |
+| Review of the first cut: budgets missed but not judged | own rows hysteresis (27 C), line_regulation, dropout, pd_logic_share, array rows of DR9-DR12 | rows in place; hysteresis at -40 and 85 C outside CI at ss_cold and ff_hot: 0-0.016 LSB (2026-12-25 04:04-04:45); tt, sf, fs there not run (signoff/pending) |
 | DR13 static-plant trim | bench `trimcheck` (row static_plant_pick at tt and ss_cold: serial and static picks equal); every trim checks its static pick with two sampled conversions at 460 mV (figure trim_static; sampled_shift_mv printed) | both picks equal at tt and ss_cold (16 and 16), every static pick confirmed by its sampled check; sampled less static T16 -0.45 to +0.02 mV (CI run of 2026-12-24 17:05) |
 | fault regulator_rz_shorted (planted: R_z shorted) | [[fault]] on row phase_margin (loop bench) | caught at all five corners: 41.5-54.4 deg (faults run of 16:06) |
 | fault logic_msb_first (planted: serial word MSB first) | [[fault]] on row logic_failures (logic bench) | caught: 822 failures of 2164 checks (16:17) |
