@@ -84,6 +84,10 @@ def run_once(seed, gain):
 
 def main():
     t0 = time.time()
+    if IN_SIGNOFF and (os.environ.get("SIGNOFF_CORNER") != "ss_cold"
+                       or float(os.environ.get("SIGNOFF_TEMP", "nan")) != TEMP):
+        # its decks draw ss models at -40 C themselves: a figure at another point would be false
+        sys.exit("error: bench arraymc simulates ss, -40 C only (corner ss_cold)")
     os.makedirs(OUT, exist_ok=True)
     with ThreadPoolExecutor(JOBS) as ex:
         runs = list(ex.map(run, range(SEED0, SEED0 + SAMPLES)))

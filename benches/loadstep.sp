@@ -10,7 +10,8 @@
 * TRIM 0 (lightest load) and 31 (heaviest).
 * For each step: VREG's largest departure from the value it settles to by the end of the step's
 * window, and the time from the step to VREG's last exit from +-1 mV of that value (1 mV of rail
-* moves a threshold by about 0.53 mV, under 0.1 LSB). Printed: the worst of the six steps.
+* moves a threshold by about 0.53 mV, under 0.1 LSB), 0 where it never leaves that band. Printed:
+* the worst of the six steps.
 .param tb=0
 VDD vdd 0 dc {vdd}
 VREF vref 0 dc {vref}
@@ -45,8 +46,12 @@ foreach tbv 0 1
     meas tran vreg_end find v(vreg) at=$&tend
     let dev = abs(v(vreg) - vreg_end) * (time ge t0) * (time le tend)
     meas tran dev_max max dev
-    meas tran t_last when dev=0.001 cross=last
-    let settle = t_last - t0
+    if dev_max > 0.001
+      meas tran t_last when dev=0.001 cross=last
+      let settle = t_last - t0
+    else
+      let settle = 0
+    end
     echo "case trim_bits=$tbv step_at_us=$step"
     print vreg_end dev_max settle
     if dev_max > dev_w

@@ -5,7 +5,9 @@
 * ... and the track ends at 1.25, 2.25, 3.25, 4.25 us. The error is |VH - VIN| as TRKB (from its
 * standard-cell driver, one inverter ahead of TRK) leaves the rail, 10 mV rising: settling alone,
 * before the gate edge couples any charge onto VH (the pedestal); in mV, a positive number.
-* (At 0.1 V the PMOS's gate edge had already moved VH by about +0.8 mV: docs/failures.md.)
+* (At 0.1 V the PMOS's gate edge had already moved VH by about +0.8 mV: docs/failures.md.) Each
+* edge is the first after 3.0 and 4.0 us, late in the track phases, so no small ripple of TRKB
+* earlier on can shift a count.
 .include $ROOT/cells/tiq5_core.spice
 VDD vdd 0 dc {vdd}
 VREF vref 0 dc {vref}
@@ -70,10 +72,10 @@ BCODE code 0 v = v(c001) + 2*v(c101) + 4*v(c201) + 8*v(c301) + 16*v(c401)
 .control
 save v(xcore.vh) v(trkb) v(vin)
 tran 0.5n 4.4u 0 2n
-meas tran vh_up find v(xcore.vh) when v(trkb)=0.01 rise=3
-meas tran vh_dn find v(xcore.vh) when v(trkb)=0.01 rise=4
-meas tran t_up when v(trkb)=0.01 rise=3
-meas tran t_dn when v(trkb)=0.01 rise=4
+meas tran vh_up find v(xcore.vh) when v(trkb)=0.01 rise=1 from=3.0u
+meas tran vh_dn find v(xcore.vh) when v(trkb)=0.01 rise=1 from=4.0u
+meas tran t_up when v(trkb)=0.01 rise=1 from=3.0u
+meas tran t_dn when v(trkb)=0.01 rise=1 from=4.0u
 let settle_err_up_mv = abs(vh_up - 0.62) * 1000
 let settle_err_dn_mv = abs(vh_dn - 0.30) * 1000
 let track_end_up_us = t_up * 1e6

@@ -33,9 +33,10 @@ def t16_sampled(sp, guess, half=None):
     return t
 
 
-def static_transfer(halves, workdir):
+def static_transfer(halves, workdir, dc=True):
     """Prints the transfer's figures from its rising half (and falling one where it ran) and
-    returns T16 (the mean of both directions where both ran)."""
+    returns T16 (the mean of both directions where both ran). The hysteresis figure comes only
+    from DC sweeps (dc): a ramp's rising less falling holds the comparators' lag as well."""
     up, down = halves
     sweeps = [transfer.summary(up[0])] + ([transfer.summary(down[0])] if down else [])
     missing = sorted(set().union(*(x["missing"] for x in sweeps)))
@@ -49,7 +50,7 @@ def static_transfer(halves, workdir):
     say("narrowest_mv", f"{min(x['narrowest_mv'] for x in sweeps):.3f}")
     crossings = [up[1]] + ([down[1]] if down else [])
     say("extra_crossings", sum(max(0, len(c[k]) - 1) for c in crossings for k in range(1, 32)))
-    if down:
+    if down and dc:
         gap = [max(r) - min(d) for r, d in ((up[1][k], down[1][k]) for k in range(1, 32)) if r and d]
         if len(gap) == 31:
             say("hysteresis_static_lsb", f"{max(gap) / transfer.LSB_MV:.4f}")
@@ -80,7 +81,7 @@ def transfer_with_fallback(core, env, code, both):
             core.start(env.vdd, env.temp, code, quasi_static=quasi_static, saves=saves)
             ramp = plant.StaticRamp(core, both=both)
             say("static_method", method)
-            return static_transfer((ramp.up, ramp.down), core.workdir)
+            return static_transfer((ramp.up, ramp.down), core.workdir, dc=False)
         except SpiceError:
             if quasi_static:
                 raise

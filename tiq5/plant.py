@@ -108,7 +108,13 @@ class Core:
         s.cmd("save v(xcore.vh) " + " ".join(f"v({t})" for t in T))
         sign = 1 if hi_mv > lo_mv else -1
         s.cmd(f"dc vin {lo_mv / 1e3:.6f} {hi_mv / 1e3:.6f} {sign * step_mv / 1e3:.6g}")
-        return s.vec("v(xcore.vh)"), [s.vec(f"v({t})") for t in T]
+        vh = s.vec("v(xcore.vh)")
+        due = int(round(abs(hi_mv - lo_mv) / step_mv)) + 1
+        if len(vh) != due:
+            # a sweep that ngspice gave up part-way must not read as a whole transfer (VH itself
+            # sits some 0.1 mV under the source at ff, the leakage through 10 kOhm)
+            raise SpiceError(f"DC sweep gave {len(vh)} points, not {due}")
+        return vh, [s.vec(f"v({t})") for t in T]
 
     def set_trim(self, code):
         for i in range(5):
@@ -266,13 +272,12 @@ class StaticDC:
 
     def __init__(self, core, vdd, temp, trim, both=True):
         self.vdd, self.workdir = vdd, core.workdir
-        vh, waves = core.dc_sweep(vdd, temp, trim, self.LO, self.HI, self.STEP)
-        idx = list(range(len(vh)))
-        self.up = sweep(idx, vh, waves, 0, len(vh) - 1, vdd, self.workdir)
-        self.down = None
-        if both:
-            vh, waves = core.dc_sweep(vdd, temp, trim, self.HI, self.LO, self.STEP)
-            self.down = sweep(idx, vh, waves, 0, len(vh) - 1, vdd, self.workdir)
+        self.up = self._half(core, vdd, temp, trim, self.LO, self.HI)
+        self.down = self._half(core, vdd, temp, trim, self.HI, self.LO) if both else None
+
+    def _half(self, core, vdd, temp, trim, lo, hi):
+        vh, waves = core.dc_sweep(vdd, temp, trim, lo, hi, self.STEP)
+        return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, self.workdir)
 
 
 def sweep(tv, vh, waves, i0, i1, vdd, workdir):
