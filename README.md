@@ -45,8 +45,8 @@ run; `signoff/pending` lists what is not met or not measured.
 | first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there |
 
 Own rows of the same run. Met: hysteresis (DC sweeps both ways, 27 C, 1.08 and 1.32 V)
-0-0.0002 LSB (and 0-0.016 LSB at -40/85 C at ss_cold and ff_hot, outside CI: `signoff sim`,
-2026-12-25 04:04-04:45); trim picks alike through the serial words and on the static plant at tt
+0-0.0002 LSB (and at -40/85 C, outside CI: 0-0.016 LSB at ss_cold and ff_hot, `signoff sim`,
+2026-12-25 04:04-04:45; 0-0.0001 LSB at tt, sf and fs, `signoff sim`, 09:24-09:53); trim picks alike through the serial words and on the static plant at tt
 and ss_cold; settling within the track phase after full-scale steps 0.04-0.22 mV rising and
 0.11-0.27 mV falling (limit 0.625 mV); the regulator back within 1 mV 310-596 ns after the array's
 load steps (limit 750 ns); the logic's power 6.12 uW at tt (budget 10 uW); the logic's testbench

@@ -88,7 +88,7 @@ Further characteristics, from the project's own rows:
 |---|---|---|
 | offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-25 04:53, commit 3d4e234); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32`, 2026-12-25 04:04-04:45) | |
+| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-25 04:53, commit 3d4e234); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32`, 2026-12-25 04:04-04:45), 0-0.0001 LSB there at tt, sf and fs (the same with --corner sf,fs, 09:24-09:44, and --corner tt, 09:24-09:53); not run in CI | |
 | settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | `signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24 |
 | VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met; largest departure 22 (ss_cold) to 84 mV (ff_hot) | `signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35 |
 | line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-25 04:53 (commit 3d4e234) |

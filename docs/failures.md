@@ -470,6 +470,39 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   the time (about 4.7 ms an iteration, PSP); KLU in place of Sparse, reltol 1e-3 and device
   bypass each changed a sampled microsecond by 0-28%. Kept: the plain 0.1 mV sweep.
 
+- **A falling DC sweep costs four rising ones: Sparse's factoring, not the model's load**
+  (scratch runs on the core deck that the trimmed bench composes, CI run's cells, tt, 1.08 V,
+  TRIM 16, 2026-12-25 08:10-08:40, `rusage all`). Rising 300 -> 620 mV: 46 s, 10207 iterations,
+  factoring 9 s. Falling 620 -> 300 mV: 204 s, 10658 iterations, factoring 109 s: at 7 of the 31
+  falling flips Newton fails from the last point and ngspice falls back to gmin stepping, and the
+  ordering that Sparse keeps after it factors ten times as slowly. Attempts: (1) KLU: the rising
+  sweep alone had not ended after 12 minutes (stopped). (2) itl2 300: falling 196 s, more
+  iterations. (3) pivrel 1e-5: falling 159 s; pivrel 0.1: rising 86 s. (4) the
+  falling sweep right after the rising one with no reset: 272 s, factoring 153 s. pivrel 0.1's
+  falling sweep had not ended after 30 minutes (stopped). (5) One sweep
+  there and back (a 0 V source's triangle added to the input): 190 s for both halves in a scratch
+  run, the same crossings to 0.001 mV, but in the bench (`signoff sim signoff/tiq5.toml trimmed
+  --corner tt --at vdd=1.08`, 09:11) it stopped in the falling half at 456.7 mV ('timestep too
+  small' in the operating-point retry) and the bench fell back to its ramp: reverted, not
+  committed. Kept: the two plain sweeps. Rising and falling crossings agree to the 0.1 mV step
+  at every point measured so far (hysteresis_static_lsb 0-0.016). At -40 C it is worse: the
+  trimmed bench at tt, -40 C, 1.08 V spent about 25 minutes in its falling sweep, with gmin
+  stepping at most flips (`signoff sim ... trimmed --corner tt --at temp=-40,85`, 09:24-09:53,
+  six runs sharing the machine).
+- **The power deck's run time: no option shortens it safely** (scratch copies of the deck that
+  `signoff sim ... power --corner tt` composes, cut to 2 us, one thread each, 2026-12-25
+  08:35-09:20). As committed (trapezoidal, KLU, reltol 1e-4, maximum step 5 ns): 424 s, 35901
+  iterations, 2927 points accepted and 1183 rejected; 54.80 uA from 1 to 2 us. reltol 1e-3:
+  'timestep too small' at 1 ns (vin). Gear with KLU: 'timestep too small' at 1.06 us (trkb).
+  Gear, KLU, reltol 1e-3: 225 s for the 2 us, but the whole 11.5 us stopped at 3.94 us ('timestep
+  too small', trkb). No maximum step: aborted at 0.94 us. trtol 20: 340 s, but the logic's current
+  moved from 4.52 to 4.97 uA (10%). itl4 40 and 100: the same iterations and points to the last
+  one (the rejections are the truncation error's, not Newton's). Kept as it is: 37-43 minutes.
+- **A conversion after a full-scale step costs about 23 s a microsecond** (scratch, core deck, tt,
+  ten conversions alternating 300/620 mV and near T1, T16, T31, 09:00-09:05): 230 s, 5935 points
+  and 2466 rejected; a conversion on the ramp costs 3-5 s. Every comparator and shifter flips in
+  the track phase; the steps bench (24 such microseconds) takes 11-14 minutes in CI.
+
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
 - **The model bench's DC sweeps stopped at once: 'Voltage source ... named "VH" is not in the
