@@ -23,7 +23,8 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 Figures from the CI run of 2026-12-25 04:53 (`.ci/run` on a clean clone of commit 3d4e234,
 corners tt, ss_cold, ff_hot, sf, fs, the TIQ array extracted; SIGNOFF OPEN, exit 0, every
 failing item on the pending list, all 8 planted faults caught, 76 minutes) unless another run is
-named. The points of the trimmed bench at -40 and 85 C and its 40 mismatch samples are not run in
+named; the CI run of 2026-12-25 09:54 (a clean clone of commit 6efdf6e, SIGNOFF OPEN, exit 0, 75
+minutes) printed the same figures to the last digit (its values.csv equal to that run's). The points of the trimmed bench at -40 and 85 C and its 40 mismatch samples are not run in
 CI (70 runs of 4 to 10 minutes: CI time) and come from `signoff sim` runs of the same bench
 (`make trimmed-all` runs them all). The datasheet (`docs/datasheet.md`) has every row with its
 run; `signoff/pending` lists what is not met or not measured.
@@ -62,7 +63,9 @@ array alone (`signoff run signoff/tiq_array.toml` in the same run): SIGNOFF PASS
 455 devices, the capacitance extraction, the planted substrate-tie fault caught. The run took 76
 minutes against the 40 allowed (signoff/pending, ci-time): 67 for the specification's benches,
 whose longest single runs were the power deck (43 minutes) and bench arraymc, which ran last
-(13 minutes; it now runs first), and 9 for the faults.
+(13 minutes), and 9 for the faults. The run of 09:54 took 75 (66 and 9): signoff starts the
+benches in the order of the rows, so the power deck (39 minutes) began 17 minutes in and arraymc
+53 minutes in; arraymc and steps now lead the own rows.
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)

@@ -38,7 +38,7 @@ first-cut deck run alone while it was designed (not kept in the project; see doc
 | Review of the first cut: the ramp dropped words without SYNC silently | bench `ramp`: every one of the 205 frames due must give a word equal to its CODE (figures words_matching, trk_errors) | fixed in the bench |
 | Review of the first cut: wake took VREG's first crossing and one input | bench `wake`: the last exit from the 2 mV band, inputs 0.41, 0.46, 0.545 V | fixed in the bench; ss_cold 2.2 us at 0.46 V (stretch row, missed) |
 | Review of the first cut: the power deck converges at tt | benches/power.sp (the logic as the kit's transistors, trapezoidal with KLU: its NaN retries recover; docs/failures.md, three attempts), row supply_power; own row logic_power | met: 65.1 uW, logic 6.12 uW (CI run of 2026-12-25 04:53, 43 minutes for the deck) |
-| Review of the first cut: budgets missed but not judged | own rows hysteresis (27 C), line_regulation, dropout, pd_logic_share, array rows of DR9-DR12 | rows in place; hysteresis at -40 and 85 C outside CI at ss_cold and ff_hot: 0-0.016 LSB (2026-12-25 04:04-04:45); tt, sf, fs there not run (signoff/pending) |
+| Review of the first cut: budgets missed but not judged | own rows hysteresis (27 C), line_regulation, dropout, pd_logic_share, array rows of DR9-DR12 | rows in place; hysteresis at -40 and 85 C outside CI at ss_cold and ff_hot: 0-0.016 LSB (2026-12-25 04:04-04:45), at tt, sf and fs 0-0.0001 LSB (09:24-09:53); not in CI (signoff/pending) |
 | DR13 static-plant trim | bench `trimcheck` (row static_plant_pick at tt and ss_cold: serial and static picks equal); every trim checks its static pick with two sampled conversions at 460 mV (figure trim_static; sampled_shift_mv printed) | both picks equal at tt and ss_cold (16 and 16), every static pick confirmed by its sampled check; sampled less static T16 -0.45 to +0.02 mV (CI run of 2026-12-24 17:05) |
 | fault regulator_rz_shorted (planted: R_z shorted) | [[fault]] on row phase_margin (loop bench) | caught at all five corners: 41.5-54.4 deg (faults run of 16:06) |
 | fault logic_msb_first (planted: serial word MSB first) | [[fault]] on row logic_failures (logic bench) | caught: 822 failures of 2164 checks (16:17) |
