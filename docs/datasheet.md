@@ -207,4 +207,4 @@ the attempts made, are in `docs/failures.md`.
 | sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
-| CI time (40 minutes on 8 cores) | missed | 75 minutes (CI run of 2026-12-25 09:54, commit 6efdf6e, SIGNOFF OPEN): 66 for the specification's benches (the power deck alone 39, started 17 minutes in), 9 for the faults; 76 in the run of 04:53, 71 in the run of 2026-12-25 00:41; the benches' runs add up to about 474 core-minutes, against the 320 that 40 minutes on 8 cores give (signoff/pending, ci-time) |
+| CI time (40 minutes on 8 cores) | missed | 75 minutes (CI run of 2026-12-25 09:54, commit 6efdf6e, SIGNOFF OPEN): 66 for the specification's benches (the power deck alone 39, started 17 minutes in), 9 for the faults; 76 in the run of 04:53, 71 in the run of 2026-12-25 00:41; the benches' runs add up to about 460 core-minutes, against the 320 that 40 minutes on 8 cores give (signoff/pending, ci-time) |

@@ -476,9 +476,9 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   factoring 9 s. Falling 620 -> 300 mV: 204 s, 10658 iterations, factoring 109 s: at 7 of the 31
   falling flips Newton fails from the last point and ngspice falls back to gmin stepping, and the
   ordering that Sparse keeps after it factors ten times as slowly. Attempts: (1) KLU: the rising
-  sweep alone had not ended after 12 minutes (stopped). (2) itl2 300: falling 196 s, more
+  sweep alone had not ended after 12 minutes (stopped). (2) itl2 300: falling 264 s, rising 68 s, more
   iterations. (3) pivrel 1e-5: falling 159 s; pivrel 0.1: rising 86 s. (4) the
-  falling sweep right after the rising one with no reset: 272 s, factoring 153 s. pivrel 0.1's
+  falling sweep right after the rising one with no reset: 272 s, factoring 142 s. pivrel 0.1's
   falling sweep had not ended after 30 minutes (stopped). (5) One sweep
   there and back (a 0 V source's triangle added to the input): 190 s for both halves in a scratch
   run, the same crossings to 0.001 mV, but in the bench (`signoff sim signoff/tiq5.toml trimmed
@@ -499,9 +499,10 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   moved from 4.52 to 4.97 uA (10%). itl4 40 and 100: the same iterations and points to the last
   one (the rejections are the truncation error's, not Newton's). Kept as it is: 37-43 minutes.
 - **A conversion after a full-scale step costs about 23 s a microsecond** (scratch, core deck, tt,
-  ten conversions alternating 300/620 mV and near T1, T16, T31, 09:00-09:05): 230 s, 5935 points
+  ten conversions alternating 300/620 mV and near T1, T16, T31, 09:04-09:08): 230 s, 5935 points
   and 2466 rejected; a conversion on the ramp costs 3-5 s. Every comparator and shifter flips in
-  the track phase; the steps bench (24 such microseconds) takes 11-14 minutes in CI.
+  the track phase; the steps bench (12 of its 24 conversions follow a step of half the scale or more) takes
+  10-14 minutes a run in CI.
 
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
