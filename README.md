@@ -63,9 +63,11 @@ array alone (`signoff run signoff/tiq_array.toml` in the same run): SIGNOFF PASS
 455 devices, the capacitance extraction, the planted substrate-tie fault caught. The run took 76
 minutes against the 40 allowed (signoff/pending, ci-time): 67 for the specification's benches,
 whose longest single runs were the power deck (43 minutes) and bench arraymc, which ran last
-(13 minutes), and 9 for the faults. The run of 09:54 took 75 (66 and 9): signoff starts the
+(13 minutes), and 9 for the faults. The run of 09:54 took 75 (66 and 9): signoff started the
 benches in the order of the rows, so the power deck (39 minutes) began 17 minutes in and arraymc
-53 minutes in; arraymc and steps now lead the own rows.
+53 minutes in. With arraymc and steps leading the own rows (CI run of 2026-12-25 11:13, commit
+79a7558, SIGNOFF OPEN, exit 0, the same figures) it took 77 (68 and 8): arraymc began 44 minutes
+in, but the power deck took 44 minutes.
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)
