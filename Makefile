@@ -68,7 +68,7 @@ layout-png: build/tiq_array.gds
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-sim: deps logic
+sim: deps logic layout
 	$(PYTHON) benches/make_sim.py
 
 # Mismatch of the array alone: 200 fixed-seed samples at ss, -40 C; sigma(T_k) per code.

@@ -370,7 +370,7 @@ def main():
     say("vreg_load_span_mv", f"{(max(rail[2]) - min(rail[2])) * 1e3:.4f}")
     say("trim_in_reach", int(result.in_reach))
 
-    m_up, m_dn = model_static(env, data, code)
+    m_up, _ = model_static(env, data, code)
     missing = [k for k in K if len(m_up[k]) != 1]
     if missing:
         raise BenchError(f"model static sweep: comparators {missing} did not flip once rising")
@@ -385,7 +385,6 @@ def main():
     say("ramp_t1_mv", f"{tr[1]:.3f}")
     say("ramp_t16_mv", f"{tr[16]:.3f}")
     say("ramp_t31_mv", f"{tr[31]:.3f}")
-    say("model_hysteresis_mv", f"{max(m_up[k][0] - m_dn[k][-1] for k in K if m_dn[k]):.4f}")
     log(f"model: {t0() - start:.0f} s")
 
     # the transistors: the whole core's DC sweep at the same TRIM code

@@ -13,7 +13,7 @@
 #    falling step from 620 mV (the low comparators must all flip back), high codes after a rising
 #    step from 300 mV. The first code must equal the settled one (the second and third, which
 #    must agree with each other).
-# The reference is the settled sampled code. Prints checks, mismatches, unsettled (second and
+# The reference is the settled sampled code. Prints mismatches, unsettled (second and
 # third disagree) and the worst code error. Writes steps.csv in the run folder.
 import os
 import sys
@@ -45,7 +45,6 @@ def main():
                 bad += 1
                 worst = max(worst, abs(first - second))
             f.write(f"{code},{approach},{mv:.3f},{first},{second},{third}\n")
-    say("checks", len(TESTS))
     say("mismatches", bad + unsettled)
     say("unsettled", unsettled)
     say("worst_code_error", worst)

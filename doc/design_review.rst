@@ -1,0 +1,157 @@
+=====================
+tiq5 design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed (DR1-DR8), again after the first cut
+(R2-1 to R2-4, DR9-DR13) and after the converter had landed (R3-1 to R3-10). The table below
+gives each failing case, its severity, the fix, and the check that covers it. A check marked
+pending stands in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Diode-compensated codes track rail, skew and temperature at 1/3 against 1/2, so a code
+       opens or closes by 2 LSB at sf, fs or -40/85 C
+     - high
+     - per-code sized series stacks
+     - array bench ratio rows (pending), dnl
+   * - DR2
+     - Trim reach and step do not both fit at the skewed corners
+     - high
+     - graded ladder taps, s of 0.50-0.56, offset read in sampled mode
+     - offset_27c, array_sensitivity
+   * - DR3
+     - Regulator gate and output poles both near 1 MHz
+     - high
+     - Miller C_c with nulling R_z, ladder as minimum load
+     - phase_margin, regulator_load_step
+   * - DR4
+     - Power-down current misses shifter leakage and clocked flip-flops
+     - high
+     - shifter footer, logic clock gated by PD
+     - pd_current, pd_logic_share (pending)
+   * - DR5
+     - Mismatch yield ignores the systematic code shrink
+     - high
+     - narrowest nominal code of 4.5 mV or more
+     - mismatch_yield, array_narrowest (pending)
+   * - DR6
+     - End codes leave the window at 85 C
+     - medium
+     - missing codes judged over 300-620 mV
+     - missing_codes at -40 and 85 C
+   * - DR7
+     - Stale words after wake carry SYNC
+     - medium
+     - SYNC only on words captured since wake, trim drops the first word
+     - logic_failures, trim tests, wake
+   * - DR8
+     - Settling budget omits the switch and the capacitor corner
+     - medium
+     - C_H plus array at most 9 pF
+     - settle_up, settle_down
+   * - DR9
+     - Length error makes sigma(T) exceed 1.0 mV on single-unit codes
+     - high
+     - none yet, because more area adds input capacitance
+     - array_sigma (pending)
+   * - DR10
+     - Codes 14-15 and 19-20 only 2.4 mV wide at ss_cold
+     - high
+     - sizes fitted at three temperatures together
+     - array_narrowest (pending at 4.44 mV)
+   * - DR11
+     - Top codes follow the rail and temperature more than code 16
+     - high
+     - none yet, the stacks would need resizing
+     - array ratio rows, array_t16_drift (pending)
+   * - DR12
+     - Top codes too slow at ss_cold, input capacitance over budget
+     - high
+     - none yet
+     - first_code_after_step, array_input_cap (pending)
+   * - DR13
+     - Static and sampled plants pick adjacent trim codes near a boundary
+     - moderate
+     - every static pick checked by two conversions
+     - static_plant_pick
+   * - R2-1
+     - Low comparators too slow for the hold phase
+     - high
+     - as DR12
+     - first_code_after_step (pending)
+   * - R2-2
+     - Shifter hysteresis moves falling transitions
+     - medium
+     - T taken from the B side, DC sweeps both ways
+     - hysteresis
+   * - R2-3
+     - CODE and serial word registered apart from unsynchronised states
+     - medium
+     - one Gray capture register feeds both
+     - logic_failures, serial_matches
+   * - R2-4
+     - Missing-code rows pass on codes the encoder never gives
+     - medium
+     - states decoded by the RTL encoder itself
+     - tests/test_transfer.py
+   * - R3-1
+     - Trimmed bench refuses the -40/85 C points and the 40 samples in CI
+     - high
+     - every point and sample in CI, cheaper measurements shown equal
+     - CI run, reduced_circuit_agreement
+   * - R3-2
+     - Ramp replays captured states, so the logic never acts in the transient
+     - medium
+     - RTL in the same transient by d_cosim, CODE and DOUT read from its ports
+     - ramp_in_order, serial_matches
+   * - R3-3
+     - Power-down judged on the pre-flow netlist
+     - high
+     - power decks on the routed netlist
+     - pd_current, supply_power
+   * - R3-4
+     - model_hysteresis_mv copies the rising thresholds
+     - low
+     - figure removed
+     - bench model
+   * - R3-5
+     - End comparators decide in 2-3 us at ss_cold
+     - high
+     - not yet fixed
+     - first_code_after_step (pending)
+   * - R3-6
+     - Steps bench aims at ideal code centres
+     - medium
+     - not yet fixed
+     - steps bench (pending)
+   * - R3-7
+     - Wake tried at mid inputs only
+     - medium
+     - not yet fixed
+     - wake (pending)
+   * - R3-8
+     - Power-down margin 0.09 uA at ff_hot
+     - high
+     - not yet fixed
+     - pd_current_margin (pending)
+   * - R3-9
+     - ``make sim`` on a fresh clone lacks the array's extraction
+     - high
+     - the target builds the layout first
+     - ``make sim`` on a clean clone
+   * - R3-10
+     - Specified comparator drifts 14-18 LSB at ss/-40 C and ff/85 C
+     - high
+     - per-code stacks kept
+     - topology bench, array-topology (pending)
