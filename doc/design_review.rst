@@ -69,7 +69,7 @@ pending stands in ``signoff/pending`` with its best figure.
      - Codes 14-15 and 19-20 only 2.4 mV wide at ss_cold
      - high
      - sizes fitted at three temperatures together
-     - array_narrowest (pending at 4.44 mV)
+     - array_narrowest (pending)
    * - DR11
      - Top codes follow the rail and temperature more than code 16
      - high
@@ -82,7 +82,7 @@ pending stands in ``signoff/pending`` with its best figure.
      - first_code_after_step, array_input_cap (pending)
    * - DR13
      - Static and sampled plants pick adjacent trim codes near a boundary
-     - moderate
+     - medium
      - every static pick checked by two conversions
      - static_plant_pick
    * - R2-1
@@ -109,7 +109,7 @@ pending stands in ``signoff/pending`` with its best figure.
      - Trimmed bench refuses the -40/85 C points and the 40 samples in CI
      - high
      - every point and sample in CI, cheaper measurements shown equal
-     - CI run, reduced_circuit_agreement
+     - every trimmed row in the CI run (README, Results), rail_agreement
    * - R3-2
      - Ramp replays captured states, so the logic never acts in the transient
      - medium
@@ -123,10 +123,10 @@ pending stands in ``signoff/pending`` with its best figure.
    * - R3-4
      - model_hysteresis_mv copies the rising thresholds
      - low
-     - figure removed
-     - bench model
+     - figure removed; the model's transition order judged instead
+     - model_order, fault array_swapped_16_17_model
    * - R3-5
-     - End comparators decide in 2-3 us at ss_cold
+     - End comparators too slow for the frame at ss_cold
      - high
      - not yet fixed
      - first_code_after_step (pending)
@@ -141,17 +141,17 @@ pending stands in ``signoff/pending`` with its best figure.
      - not yet fixed
      - wake (pending)
    * - R3-8
-     - Power-down margin 0.09 uA at ff_hot
+     - Power-down margin under 0.1 uA at ff_hot on the pre-flow netlist
      - high
      - not yet fixed
      - pd_current_margin (pending)
    * - R3-9
      - ``make sim`` on a fresh clone lacks the array's extraction
      - high
-     - the target builds the layout first
-     - ``make sim`` on a clean clone
+     - the target builds the logic, the array's layout and its extraction first
+     - ``make sim`` on a clean clone (README, Set-up)
    * - R3-10
-     - Specified comparator drifts 14-18 LSB at ss/-40 C and ff/85 C
+     - Specified comparator's group boundaries drift with temperature after re-trim
      - high
      - per-code stacks kept
      - topology bench, array-topology (pending)
