@@ -5,4 +5,5 @@ plant.py    the converter as a plant for the trim procedure: a paused transient 
 trim.py     the production trim procedure (plant interface; its tests use a fake plant)
 transfer.py transitions, offset, DNL, INL and missing codes of a static transfer
 encoder.py  the logic's encoder function, run on the RTL itself (Icarus)
+serial.py   CODE, DOUT and SYNC read from a co-simulation's event nodes
 """

@@ -12,9 +12,14 @@ T = [f"t{k}" for k in range(1, 32)]
 FRAME_NS = 1000.0
 CLK_NS = 125.0
 TRACK_NS = 750.0
+EVENT_DELAY_NS = 30.0         # d_cosim output delay with the event clock
 # Integration: gear with reltol 1e-4 for sampled runs (edges every frame); backward Euler
 # (maxord 1) for the quasi-static ramps, whose latch flips gear-2 does not always get past.
 OPTIONS = ".option method=gear reltol=1e-4"
+# ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, a truncation-error tolerance
+# seven times tighter than the core deck's (231 points a frame against 128 at tt). The ramp sets
+# it back to the default; it is a control variable, so it is set in the session before `tran`.
+XSPICE_TRTOL = "set xtrtol=7"
 QUASI_STATIC = "option maxord=1"
 SAMPLED = "option maxord=2"
 
@@ -126,14 +131,15 @@ def core(header, netlist, vin_mv=460.0, trim=16, pd=1):
     return "\n".join(lines) + "\n"
 
 
-def converter(header, netlist, run_dir, vin_mv=460.0, trim=16, pd=1):
+def converter(header, netlist, run_dir, vin_mv=460.0, trim=16, pd=1, event_clock_us=None):
     """The whole converter: the core and the logic's RTL through d_cosim (Icarus), CLK at 8 MHz.
-    VMODE 0: TRK from the logic; 1: TRK held (after the co-simulation has ended)."""
+    VMODE 0: TRK from the logic; 1: TRK held (after the co-simulation has ended).
+    event_clock_us: CLK from a digital source for that many microseconds (rising edges at
+    multiples of 125 ns), and only TRKB bridged back to the analog side; CODE, DOUT and SYNC stay
+    digital nodes (c4_d .. c0_d, dout_d, sync_d), read with eprint."""
     lines = ["* tiq5 converter bench: core + logic RTL (d_cosim)"]
     lines += _common(header, netlist, vin_mv, trim, pd)
     lines += [
-        f"VCLK clk01 0 pulse(0 1 0 1n 1n {CLK_NS / 2 - 1}n {CLK_NS}n)",
-        "BCLK clk 0 v = v(clk01) * v(vdd)",
         "VMODE mode01 0 dc 0",
         "BTRKBI trkbi 0 v = v(vdd) * (v(mode01) > 0.5 ? 0 : v(trkbl01))",
     ]
@@ -142,12 +148,31 @@ def converter(header, netlist, run_dir, vin_mv=460.0, trim=16, pd=1):
     dins = [n + "_d" for n in ins]
     outs = ["trkl", "trkbl", "c4", "c3", "c2", "c1", "c0", "dout", "sync"]
     douts = [n + "_d" for n in outs]
+    bridged, delay = outs, 1e-9
+    if event_clock_us is None:
+        lines += [
+            f"VCLK clk01 0 pulse(0 1 0 1n 1n {CLK_NS / 2 - 1}n {CLK_NS}n)",
+            "BCLK clk 0 v = v(clk01) * v(vdd)",
+        ]
+        analog_ins = ins
+    else:
+        # Each edge of an analog clock costs the solver about ten steps (a breakpoint at either
+        # end of its ramp), so CLK is an event source here. d_cosim's output delay is kept above
+        # the 25 ns maximum step: an output that Icarus makes inside a longer step cuts that
+        # step after the logic has already run, and Icarus cannot go back ("time reversal").
+        with open(os.path.join(run_dir, "clk.txt"), "w") as f:
+            f.write("0 0s\n")
+            for k in range(1, int(event_clock_us * 1000 / CLK_NS) + 1):
+                f.write(f"{k * CLK_NS * 1e-9:.9e} 1s\n{(k + 0.5) * CLK_NS * 1e-9:.9e} 0s\n")
+        lines += ["ACLK [clk_d] clock", '.model clock d_source input_file="clk.txt"']
+        analog_ins = ins[1:]
+        bridged, delay = ["trkbl"], EVENT_DELAY_NS * 1e-9
     lines += [
-        f"AIN [{' '.join(ins)}] [{' '.join(dins)}] tobits",
+        f"AIN [{' '.join(analog_ins)}] [{' '.join(n + '_d' for n in analog_ins)}] tobits",
         ".model tobits adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12",
         f"ALOGIC [{' '.join(dins)}] [{' '.join(douts)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-        f"AOUT [{' '.join(douts)}] [{' '.join(n + '01' for n in outs)}] tolevels",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:.3g}',
+        f"AOUT [{' '.join(n + '_d' for n in bridged)}] [{' '.join(n + '01' for n in bridged)}] tolevels",
         ".model tolevels dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10",
         OPTIONS,
         ".end",

@@ -39,8 +39,8 @@ run; `signoff/pending` lists what is not met or not measured.
 | phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot) |
 | supply power, tt (supply_power) | ≤ 500 uW | met: 65.1 uW (54.2 uA: regulator with the array 48.1, logic 5.10, level shifters 1.07) |
 | power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.91 uA (logic 1.67) |
-| ramp codes in order (ramp_in_order) | 1 | met at all five corners (205 conversions, 300-620 mV, all 32 codes) |
-| serial word = parallel code (serial_matches) | 1 | met at all five corners: 205 of 205 words, no TRK timing error |
+| ramp codes in order (ramp_in_order) | 1 | with the logic in the transient: met at tt (132 conversions) and ss_cold (115), all 32 codes (`make sim` and `signoff sim signoff/tiq5.toml ramp --corner ss_cold`, 2026-12-25 18:27-18:37); ff_hot, sf and fs not yet run on this bench (met at all five in the CI run, with the logic replayed after the analog run) |
+| serial word = parallel code (serial_matches) | 1 | with the logic in the transient: met at tt (132 of 132 words) and ss_cold (115 of 115), no TRK or TRKB timing error, no co-simulation error (the same runs); ff_hot, sf and fs not yet run on this bench |
 | model agreement (model_agreement) | ≤ 0.25 LSB | met at all five corners: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
 | INL, stretch (inl) | ±0.5 LSB | the model's long ramp: 0.11 (tt), 0.25 (fs), 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 follow temperature more than code 16 |
 | first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there |
@@ -76,9 +76,8 @@ in, but the power deck took 44 minutes.
 
 The static transfer with its DNL is the trimmed bench's DC sweep at tt, 27 C, 1.32 V
 (`benches/make_plots.py` on the run of `signoff sim signoff/tiq5.toml trimmed --at temp=27 --at
-vdd=1.32`, 2026-12-24 22:10). The sampled transfer plot is the ramp bench's run at tt (`benches/make_sim.py` on the run of
-`signoff sim signoff/tiq5.toml ramp --corner tt`, 2026-12-24 16:36, before the wire loads were
-added).
+vdd=1.32`, 2026-12-24 22:10). The sampled transfer plot is the ramp bench's run at tt, with the logic in the transient (`make sim`,
+2026-12-25 18:27-18:35).
 
 ## Set-up and use
 
@@ -128,11 +127,15 @@ is `docs/datasheet.md`.
   ladder with mismatch, switch held in track, no level shifters), trimmed by the same procedure,
   and own row rail_agreement shows at every corner that this circuit's 31 transitions lie within
   0.05 LSB of the whole core's at the same TRIM.
-- **Ramp** (bench `ramp`): the whole converter in one transient, the core as transistors and the
-  logic's RTL in Icarus through XSPICE's d_cosim. TRK and TRKB come from the logic through the
-  kit's standard-cell drivers, and CODE, DOUT and SYNC are read from the logic's ports as it
-  drives them. The ramp starts below T1 and ends above T31 at four conversions an LSB, and
-  serial_matches compares each word framed by SYNC with CODE.
+- **Ramp** (bench `ramp`): the part is trimmed at 27 C and 1.2 V in a process of its own, then
+  the whole converter converts in one transient, the core as transistors and the logic's RTL
+  through d_cosim (Icarus), with CLK from an event source and TRK and TRKB from the logic through
+  the kit's sg13g2_buf_1 and sg13g2_inv_1. Conversions 1 LSB apart from 350 mV find the first
+  nonzero code; the ramp starts 1.5 LSB below it and runs at four conversions an LSB until four
+  conversions past the first code 31. CODE, DOUT and SYNC are read from the logic's ports as it
+  drives them. Every word framed by SYNC must equal its CODE, and TRK and TRKB at the core must
+  track for 750 ns in every frame (figure trk_errors). d_cosim delays the logic's outputs by
+  30 ns, kept above the 25 ns maximum step, so the hold lasts 220 ns rather than 250 ns.
 - **Model** (bench `model`): a real-number SystemVerilog model of the analog core
   (`rtl/tiq5_model.sv`, Icarus) built at each corner from that corner's block simulations: the
   array alone (T_k at VREG 0.70-0.94 V from rising DC sweeps, taken both ways: no hysteresis

@@ -503,6 +503,34 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   and 2466 rejected; a conversion on the ramp costs 3-5 s. Every comparator and shifter flips in
   the track phase; the steps bench (12 of its 24 conversions follow a step of half the scale or more) takes
   10-14 minutes a run in CI.
+- **The ramp with the logic in its transient took 14.0 minutes at tt** (`signoff sim
+  signoff/tiq5.toml ramp --corner tt`, 2026-12-25 17:40-17:54, other runs sharing the machine):
+  132 conversions at about 5 s each. ngspice prints "Reducing trtol to 1 for xspice 'A'
+  devices": in a deck with any XSPICE device it cuts trtol from 7 to 1, so the converter stepped
+  seven times more finely than the core deck (a trtol option has no effect there). Six-frame
+  scratch runs of the converter deck at tt (ramp from 455 mV, 17:46-18:20) gave 231 points a
+  frame, about 85 at each TRK edge and 40 at the 25 ns maximum step. Attempts: (1) reltol 1e-3:
+  117 points a frame and the same 132 codes at tt (7.7 minutes, 17:55-18:03), but at ss_cold the
+  transient stopped with 'timestep too small' at 22.40 us, in a hold (17:55-17:58). (2) reltol
+  3e-4: about 4.7 s a conversion at ss_cold (stopped). (3) Trapezoidal at reltol 1e-3 stopped at
+  0.53 us at ss_cold, and KLU fell back to gmin stepping in the operating point (stopped after
+  2.5 minutes). (4) A 100 ns maximum step with a 110 ns d_cosim delay stopped with 'timestep too
+  small' at 6.36 us at tt. (5) 1 ns edges on the bridge of TRKB gave 144 points a frame against
+  128 (no gain). Fix: `set xtrtol=7` in the ramp's session (ngspice's default trtol, as in the
+  core deck), reltol 1e-4 kept: 128 points a frame; tt 8.5 minutes (18:08-18:16), ss_cold 9.4
+  minutes (18:08-18:17), the 132 codes at tt equal to those of the 14-minute run and the held
+  inputs within 0.27 mV. The settle and wake decks and bench trimcheck still run at trtol 1.
+- **An analog CLK costs the ramp 2.5 times the points** (six-frame scratch runs at tt, trtol 7,
+  18:18-18:20): a pulse source through a B source gave 317 points a frame (5.1 s), each edge's
+  breakpoints cutting the step, against 128 (3.1 s) with CLK from a d_source, whose edges reach
+  only the logic. Fix: CLK is an event source in the ramp.
+- **d_cosim's default output delay (1 ns) let Icarus go back in time** (the same scratch deck,
+  18:18): "Error: time reversal (8.624999e-06->8.623051954e-06) in Icarus Shim VPI!" at 8.62 us.
+  An output made inside an analog step longer than the delay cuts a step whose time the logic has
+  already passed. The shim prints this to the process's stderr, not through ngspice, and the run
+  went on. Fix: the delay is 30 ns, above the 25 ns maximum step, so TRK and TRKB move 30 ns after
+  their CLK edge and the hold lasts 220 ns; the bench copies its stderr from a file and any error
+  line there voids both figures (cosim_errors).
 
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
