@@ -39,8 +39,8 @@ run; `signoff/pending` lists what is not met or not measured.
 | phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot) |
 | supply power, tt (supply_power) | ≤ 500 uW | met: 65.1 uW (54.2 uA: regulator with the array 48.1, logic 5.10, level shifters 1.07) |
 | power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.91 uA (logic 1.67) |
-| ramp codes in order (ramp_in_order) | 1 | with the logic in the transient: met at tt (132 conversions) and ss_cold (115), all 32 codes (`make sim` and `signoff sim signoff/tiq5.toml ramp --corner ss_cold`, 2026-12-25 18:27-18:37); ff_hot, sf and fs not yet run on this bench (met at all five in the CI run, with the logic replayed after the analog run) |
-| serial word = parallel code (serial_matches) | 1 | with the logic in the transient: met at tt (132 of 132 words) and ss_cold (115 of 115), no TRK or TRKB timing error, no co-simulation error (the same runs); ff_hot, sf and fs not yet run on this bench |
+| ramp codes in order (ramp_in_order) | 1 | met at all five corners with the logic converting in the same transient: 132 conversions at tt, 115 at ss_cold, 154 at ff_hot, 124 at sf, 139 at fs, all 32 codes in order (`make sim` at tt, `signoff sim signoff/tiq5.toml ramp --corner C` at the others, 2026-12-25 18:27-18:55) |
+| serial word = parallel code (serial_matches) | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame, no co-simulation error (the same runs) |
 | model agreement (model_agreement) | ≤ 0.25 LSB | met at all five corners: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
 | INL, stretch (inl) | ±0.5 LSB | the model's long ramp: 0.11 (tt), 0.25 (fs), 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 follow temperature more than code 16 |
 | first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there |

@@ -76,8 +76,8 @@ blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV
 | phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 65.1 uW, met (54.2 uA: regulator with the array on VREG 48.1, logic 5.10, level shifters 1.07) | schematic (array extracted) | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50; CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | pd_current: ff_hot, CLK running | ≤ 2 uA | 1.91 uA, met (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) | schematic | `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-24 22:39-22:55; CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| ramp_in_order: slow sampled ramp gives every code in order | 1 | with the logic converting in the same transient: met at tt (132 conversions, 362-567 mV) and ss_cold (115, 362-540 mV), all 32 codes, none falling back; ff_hot, sf, fs not yet run on this bench (met at all five with the logic replayed, CI run of 2026-12-25 04:53) | extracted | `make sim` (tt) and `signoff sim signoff/tiq5.toml ramp --corner ss_cold`, 2026-12-25 18:27-18:37 |
-| serial_matches: every serial word equals its parallel code | 1 | met at tt (132 of 132 words) and ss_cold (115 of 115), TRK and TRKB tracking 750 ns in every frame; ff_hot, sf, fs not yet run on this bench | extracted | the same runs |
+| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners with the logic converting in the same transient, all 32 codes, none falling back: tt 132 conversions (362-567 mV), ss_cold 115 (362-540 mV), ff_hot 154 (368-609 mV), sf 124 (368-561 mV), fs 139 (355-571 mV) | extracted | `make sim` (tt) and `signoff sim signoff/tiq5.toml ramp --corner C`, 2026-12-25 18:27-18:55 |
+| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame | extracted | the same runs |
 | model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | `signoff sim signoff/tiq5.toml model --corner C`, 2026-12-24 22:18-23:13, and CI run of 2026-12-25 04:53 (commit 3d4e234) |
 | inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature (4.7-5.2 mV at -40 C, 8.3-8.8 mV at 85 C) | model | the same model runs |
 | wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
