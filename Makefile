@@ -3,7 +3,6 @@
 #               and a PNG of the transfer (docs/transfer_tt.png)
 #   make test   the tests: pytest, the sign-off runs (the drawn array, the converter), the pending list
 #   make array-mc  mismatch of the TIQ array alone (200 samples, ss, -40 C): sigma(T_k) per code
-#   make trimmed-all  the trimmed bench at every point and mismatch sample (CI runs the 27 C points)
 #   make flow   the logic through the kit's OpenROAD flow (ihp-sg13g2) to a routed layout in
 #               build/orfs; slack at slow and fast, router's violations, cells (build/orfs/figures.txt)
 #   make model  the real-number model of the analog core with the logic's RTL (Icarus), for bench
@@ -19,7 +18,7 @@ LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 B        = build/logic
 RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
 
-.PHONY: all deps logic model flow layout layout-png sim test pytest logic-bench signoff pending clean array-mc trimmed-all
+.PHONY: all deps logic model flow layout layout-png sim test pytest logic-bench signoff pending clean array-mc
 all: logic model
 
 logic: $(B)/tiq5_logic_cosim.vvp $(B)/tiq5_logic.spice
@@ -74,11 +73,6 @@ sim: deps logic layout
 # Mismatch of the array alone: 200 fixed-seed samples at ss, -40 C; sigma(T_k) per code.
 array-mc:
 	$(PYTHON) benches/array_mc.py
-
-# Every point of the trimmed bench (45) and its 40 mismatch samples; CI runs the 27 C points only.
-J ?= 3
-trimmed-all: logic layout
-	TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed -j $(J) --out build/signoff/trimmed-all
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider

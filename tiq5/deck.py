@@ -178,3 +178,31 @@ def converter(header, netlist, run_dir, vin_mv=460.0, trim=16, pd=1, event_clock
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def rail(header, netlist, vin_mv=460.0, trim=16):
+    """The comparators and their rail alone (cells/tiq5_rail.spice): the core without its level
+    shifters, the switch held in track, PD low. Supplies, input and TRIM as in the core deck."""
+    lines = [
+        "* tiq5 rail bench: the comparators and their rail, switch held in track",
+        header.rstrip("\n"),
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'cells', 'tiq5_rail.spice')}",
+        "VDD vdd 0 dc {vdd}",
+        "VREF vref 0 dc {vref}",
+        f"VIN vsrc 0 dc {vin_mv / 1000.0:.6f}",
+        "RSRC vsrc vin 10k",
+        "VPD pd 0 dc 0",
+        "BTRK trk 0 v = v(vdd)",
+        "VTRKB trkb 0 dc 0",
+    ]
+    for i in range(5):
+        lines.append(f"VTRIM{i} trim{i}01 0 dc {(trim >> i) & 1}")
+        lines.append(f"BTRIM{i} trim{i} 0 v = v(trim{i}01) * v(vdd)")
+    lines += [
+        "XRAIL vdd 0 vin vref pd trk trkb trim0 trim1 trim2 trim3 trim4 vreg "
+        + " ".join(f"b{k}" for k in range(1, 32)) + " tiq5_rail",
+        OPTIONS,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -60,3 +60,29 @@ def trimmed(env, name):
     say("trim_in_reach", int(result.in_reach))
     say("trim_static", int(confirmed))
     return core, result
+
+
+def trimmed_rail(env, name):
+    """The rail deck (deck.rail) in a new session at 27 C and 1.2 V, trimmed by the trim
+    procedure on the rail's static plant. Prints trim_code and trim_in_reach. Returns
+    (rail, result)."""
+    s = session(env, name, lambda h: deck.rail(h, env.netlist, trim=trim.UNTRIMMED))
+    rail = plant.Rail(s, env.dir)
+    rail.set_point(TRIM_VDD, TRIM_TEMP, trim.UNTRIMMED)
+    result = trim.search(plant.RailPlant(rail))
+    with open(os.path.join(env.dir, "trim_reads.csv"), "w") as f:
+        f.write("plant,trim,code\n")
+        f.writelines(f"rail,{t},{c}\n" for t, c in result.reads)
+    say("trim_code", result.code)
+    say("trim_in_reach", int(result.in_reach))
+    return rail, result
+
+
+def rail_beside(env, session, name):
+    """The rail deck loaded into a running session beside the core deck (it becomes the
+    session's current circuit, at 27 C and 1.2 V until set_point)."""
+    path = os.path.join(env.dir, f"{name}.cir")
+    with open(path, "w") as f:
+        f.write(deck.rail(deck.header_at(env.header_text, TRIM_TEMP, TRIM_VDD), env.netlist))
+    session.load(path)
+    return plant.Rail(session, env.dir)

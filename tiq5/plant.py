@@ -280,21 +280,25 @@ class StaticDC:
         return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, self.workdir)
 
 
-def sweep(tv, vh, waves, i0, i1, vdd, workdir):
+def sweep(tv, vh, waves, i0, i1, vdd, workdir, levels=None):
     """One half of a static transfer, from its waves indexed by tv (time or step), between
     points i0 and i1: (sweep, crossings): sweep is [(VH mV, code)] at the start and at every crossing;
-    crossings[k] is the list of VH (mV) at which T_k crossed VDD/2 in this half."""
-    half = 0.5 * vdd
-    state = [1 if w[i0] > half else 0 for w in waves]
+    crossings[k] is the list of VH (mV) at which wave k crossed its level in this half. The level
+    is VDD/2, or levels[i] at point i where given (VREG/2 for the rail's B_k)."""
+    if levels is None:
+        levels = [0.5 * vdd] * len(vh)
+    if not (len(levels) == len(vh) and all(len(w) == len(vh) for w in waves)):
+        raise ValueError("the waves, VH and the levels differ in length")
+    state = [1 if w[i0] > levels[i0] else 0 for w in waves]
     events = []
     for k, w in enumerate(waves):
         for i in range(i0 + 1, i1 + 1):
-            a, b = w[i - 1], w[i]
-            if (a - half) * (b - half) < 0:
-                f = (half - a) / (b - a)
+            a, b = w[i - 1] - levels[i - 1], w[i] - levels[i]
+            if (a > 0) != (b > 0):          # a point exactly on its level counts as below
+                f = a / (a - b)
                 t = tv[i - 1] + f * (tv[i] - tv[i - 1])
                 v = vh[i - 1] + f * (vh[i] - vh[i - 1])
-                events.append((t, k, 1 if b > half else 0, v * 1e3))
+                events.append((t, k, 1 if b > 0 else 0, v * 1e3))
     events.sort()
     # each crossing gives two points at its input, the state before and after it, so that
     # a transition reads as that input in both directions (tiq5/transfer.py)
@@ -355,3 +359,86 @@ class LogicPlant:
             v = self.tr.sample("v(dout01)", t_sync + (b + 0.5) * CLK_NS * NS)
             w += "1" if v > 0.8 else "0" if v < 0.2 else "?"
         return w
+
+
+class Rail:
+    """The comparators and their rail alone (deck.rail) in a session: operating points and DC
+    sweeps at one supply and temperature, TRIM and the input changed with `alter`. A state is
+    B_k against VREG/2, read from an operating point."""
+
+    def __init__(self, session, workdir):
+        self.s = session
+        self.workdir = workdir
+
+    def set_point(self, vdd, temp, trim):
+        s = self.s
+        s.cmd(f"alterparam vdd={vdd}")
+        s.cmd("reset")
+        s.cmd(f"option temp={temp}")
+        self.vdd = vdd
+        self.set_trim(trim)
+
+    def set_trim(self, code):
+        for i in range(5):
+            self.s.cmd(f"alter VTRIM{i} dc={(code >> i) & 1}")
+        self.trim = code
+
+    def set_vin(self, mv):
+        self.s.cmd(f"alter VIN dc={mv / 1000.0:.6f}")
+
+    def states(self):
+        self.s.cmd("op")
+        half = 0.5 * self.s.value("v(vreg)")
+        return [1 if self.s.value(f"v(b{k})") > half else 0 for k in range(1, 32)]
+
+    def dc_sweep(self, lo_mv, hi_mv, step_mv):
+        """VH, VREG and B_1..B_31 of a DC sweep of the input source (either way)."""
+        s = self.s
+        s.cmd("save v(xrail.vh) v(vreg) " + " ".join(f"v(b{k})" for k in range(1, 32)))
+        sign = 1 if hi_mv > lo_mv else -1
+        s.cmd(f"dc vin {lo_mv / 1e3:.6f} {hi_mv / 1e3:.6f} {sign * step_mv / 1e3:.6g}")
+        vh = s.vec("v(xrail.vh)")
+        due = int(round(abs(hi_mv - lo_mv) / step_mv)) + 1
+        if len(vh) != due:
+            raise SpiceError(f"DC sweep gave {len(vh)} points, not {due}")
+        return vh, s.vec("v(vreg)"), [s.vec(f"v(b{k})") for k in range(1, 32)]
+
+
+class RailPlant:
+    """The trim procedure's static plant on the rail: each read is an operating point at the
+    input and TRIM last set, its states decoded by the logic's RTL encoder. An operating point
+    holds no history, so an approach from either end is refused rather than ignored."""
+
+    def __init__(self, rail):
+        self.r = rail
+        self.code = None
+
+    def set_trim(self, code):
+        self.r.set_trim(code)
+        self.code = None
+
+    def set_input(self, mv, approach=None):
+        if approach is not None:
+            raise ValueError("the rail's static plant has no approach: an operating point has no history")
+        self.r.set_vin(mv)
+        self.code = None
+
+    def read_words(self, n):
+        if self.code is None:
+            self.code = encoder.decode([self.r.states()], self.r.workdir)[0]
+        return [word(self.code)] * n
+
+
+class RailDC:
+    """The rail's rising static transfer by a DC sweep 300 -> 620 mV in 0.1 mV steps: each
+    comparator's transition is the VH at which B_k crosses VREG/2 (VREG read at every point),
+    codes between crossings through the logic's RTL encoder."""
+
+    LO, HI, STEP = StaticDC.LO, StaticDC.HI, StaticDC.STEP
+
+    def __init__(self, rail, vdd, temp, trim):
+        rail.set_point(vdd, temp, trim)
+        vh, vreg, waves = rail.dc_sweep(self.LO, self.HI, self.STEP)
+        self.up = sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, rail.workdir,
+                        levels=[0.5 * v for v in vreg])
+        self.down = None

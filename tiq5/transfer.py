@@ -77,3 +77,15 @@ def inl_endpoint(t):
     the straight line through T1 and T31."""
     step = (t[CODES - 1] - t[1]) / (CODES - 2)
     return {k: (t[k] - (t[1] + (k - 1) * step)) / LSB_MV for k in range(1, CODES)}
+
+
+def largest_gap_lsb(a, b):
+    """Largest |a[k] - b[k]| over transitions 1..31 of two transfers (dicts as transitions()
+    gives), in LSB. A transition missing from either is an error, never a small gap."""
+    gaps = []
+    for k in range(1, CODES):
+        x, y = a.get(k), b.get(k)
+        if x is None or y is None:
+            raise ValueError(f"transition {k} is missing from {'the first' if x is None else 'the second'} transfer")
+        gaps.append(abs(x - y))
+    return max(gaps) / LSB_MV
