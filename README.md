@@ -24,9 +24,9 @@ Figures from the CI run of 2026-12-25 04:53 (`.ci/run` on a clean clone of commi
 corners tt, ss_cold, ff_hot, sf, fs, the TIQ array extracted; SIGNOFF OPEN, exit 0, every
 failing item on the pending list, all 8 planted faults caught, 76 minutes) unless another run is
 named; the CI run of 2026-12-25 09:54 (a clean clone of commit 6efdf6e, SIGNOFF OPEN, exit 0, 75
-minutes) printed the same figures to the last digit (its values.csv equal to that run's). The points of the trimmed bench at -40 and 85 C and its 40 mismatch samples are not run in
-CI (70 runs of 4 to 10 minutes: CI time) and come from `signoff sim` runs of the same bench
-(`make trimmed-all` runs them all). The datasheet (`docs/datasheet.md`) has every row with its
+minutes) printed the same figures to the last digit (its values.csv equal to that run's). The figures of the trimmed bench at -40 and 85 C and of its 40 mismatch samples come from
+`signoff sim` runs named in each row, which CI did not run then. CI now runs every point and
+sample of that bench, and its figures there are not yet recorded here. The datasheet (`docs/datasheet.md`) has every row with its
 run; `signoff/pending` lists what is not met or not measured.
 
 | row | limit | figure |

@@ -196,8 +196,8 @@ the attempts made, are in `docs/failures.md`.
 | row or part | status | best figure, reason |
 |---|---|---|
 | comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
-| mismatch_yield | met, not run in CI (time) | 40 of 40 samples free of missing codes, narrowest code 1.1 mV (section 4) |
-| offset_temp, dnl and missing_codes at -40 and 85 C | not run in CI (time) | all 30 points met: offset -1.30 to +1.82 LSB, DNL at most 0.46 LSB, no missing code (section 4) |
+| mismatch_yield | met outside CI, run by CI from now on | 40 of 40 samples free of missing codes, narrowest code 1.1 mV (section 4) |
+| offset_temp, dnl and missing_codes at -40 and 85 C | met outside CI, run by CI from now on | all 30 points met: offset -1.30 to +1.82 LSB, DNL at most 0.46 LSB, no missing code (section 4) |
 | inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 |
 | wake (stretch) | missed at tt (2.2 us); met at the other corners (1.2 us) | |
 | first code after a full-scale step (own row) | missed at ss_cold (4 of 6) and fs (1 of 6) | decisions of the top and bottom comparators at ss, -40 C |

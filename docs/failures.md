@@ -532,6 +532,57 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   their CLK edge and the hold lasts 220 ns; the bench copies its stderr from a file and any error
   line there voids both figures (cosim_errors).
 
+- **The trimmed bench at every point and sample: run times once CI runs them all** (the bench of
+  commit 05c2c8a, `signoff sim signoff/tiq5.toml trimmed --corner C --at temp=T --at vdd=V -j 1
+  --samples 0`, two runs at a time, 2026-12-25). The slowest point before, ss_cold at -40 C and
+  1.08 V, took 16 min 6 s. It now takes 403 s (17:40-17:47): trim and sampled check 56 s, rising
+  DC sweep 157 s, offset bisection 128 s (the awake start fails at -40 C, so the part wakes from
+  power-down) and the rail's sweep 58 s. The slowest point is now ss_cold at 27 C and 1.32 V, with
+  828 s (17:40-17:54), of which 733 s are the static transfer and nearly all of that its falling
+  sweep. A second run there took 793 s (18:43-18:56), so the bench's 40 minutes are over twice
+  the slowest run. tt at 27 C and 1.2 V, with the offset before trim and the rail's sweep, takes 211 s
+  (17:48-17:52). The own points of ff_hot, sf and fs take 215, 240 and 232 s (18:02-18:11). A
+  mismatch sample on the comparators and their rail takes 62 and 70 s (samples 1 and 2 of
+  `--corner ss_cold --at temp=-40 --at vdd=1.08 --samples 2`, 18:00-18:05), against about 4
+  minutes for a sample of the whole core. The other points run (18:12-18:39) took 402 and 298 s
+  at tt, 27 C, 1.08 and 1.32 V, 346 s at ss_cold, 27 C, 1.08 V, 215 and 201 s at ff_hot, 27 C,
+  1.08 and 1.32 V, 279 and 152 s at ss_cold, 1.32 V, -40 and 85 C, and 140 and 121 s at sf,
+  1.08 V, -40 and 85 C. From these, and the unmeasured points taken like their neighbours, the
+  45 points add up to about 170 core-minutes and the 40 samples to about 44, some 210 in all at
+  two runs to the machine (CI runs eight at a time, which stretches each run).
+- **The offset bisection without a conversion at an end of the range (trimmed bench)**. The
+  sampled T16 used to be searched after one conversion at 300 mV, within 2 mV either side of the
+  static T16, in six steps. A conversion after a full-scale step costs several times one near the
+  last input, so the search now starts with no such conversion, 0.5 mV either side of the static
+  T16 less 0.4 mV (the sampled shift at tt), in four steps. A result on an edge of that bracket
+  widens it to 2 mV in six steps, then to the whole range. Every bracket ends at 0.0625 mV. At tt,
+  27 C and 1.2 V both ways were run on the same part. The new way gave 0.4029 LSB (sampled shift
+  -0.431 mV, 23 s for the bisection, the bench of commit 05c2c8a, 17:48-17:52). The old way gave
+  0.4069 LSB (shift -0.406 mV, about 71 s, the bench of commit 18f0035 in a worktree of its own,
+  `signoff sim signoff/tiq5.toml trimmed --corner tt --at temp=27 --at vdd=1.2 -j 1 --samples
+  0`, 17:53-17:58). They differ by 0.004 LSB (0.025 mV), under the last step. The offset before
+  trim read 0.4050 LSB both ways, and at sf and fs it read 4.7407 and -3.8937 LSB (18:05-18:11)
+  where the CI run of 2026-12-25 04:53 gave 4.74 and -3.89.
+- **The comparators and their rail against the whole core (row rail_agreement)**. At each
+  corner's own point the largest gap is 0.0146 LSB at tt, 0.0076 at ss_cold, 0.0400 at ff_hot,
+  0.0092 at sf and 0.0205 at fs (limit 0.05, the runs of the note above). At ff_hot every rail
+  transition lies 0.02-0.25 mV above the core's. The first inverters' outputs A_k cross VREG/2
+  within 0.047 mV of the core's transitions at that point and TRIM 15 (a scratch sweep of the rail
+  deck with A_k saved, 18:10), so the trip points and the rail are the same in both circuits and
+  no load is missing. The gap comes from the read, B_k against VREG/2, because the second
+  inverter's gain is low at ff and 85 C and its trip point lies off VREG/2. Read at A_k, ss_cold
+  gave 0.095 mV against 0.047 mV at B_k (scratch, 18:11), and the mismatch samples are judged at
+  ss_cold, so the read stays at B_k. Note that the core's transitions carry about 0.05 mV of
+  their own, since T_k swings fully within one 0.1 mV step.
+- **A falling DC sweep in pieces cost more, not less** (an attempt at the run time of ss_cold at
+  27 C and 1.32 V, scratch, 17:55-18:03, not kept). The falling sweep was cut halfway between the
+  rising transitions, each piece a DC analysis of its own, so that Sparse would order the matrix
+  afresh after each gmin fallback. Each piece then starts from an operating point of its own, and
+  the core's is hard to find: 4 of the 31 pieces took about 350 s (two went to source stepping,
+  one to the transient operating point), where the whole falling sweep in one analysis takes
+  about 625 s. Kept: the one falling analysis, with the point at 828 s, under the 15 minutes a
+  run.
+
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
 - **The model bench's DC sweeps stopped at once: 'Voltage source ... named "VH" is not in the
