@@ -5,6 +5,8 @@
 #   make array-mc  mismatch of the TIQ array alone (200 samples, ss, -40 C): sigma(T_k) per code
 #   make flow   the logic through the kit's OpenROAD flow (ihp-sg13g2) to a routed layout in
 #               build/orfs; slack at slow and fast, router's violations, cells (build/orfs/figures.txt)
+#   make logic  the logic's RTL for d_cosim, and the routed logic as transistors for the power
+#               benches (runs the flow first when a source changed: about 1.5 minutes)
 #   make model  the real-number model of the analog core with the logic's RTL (Icarus), for bench
 #               `model` (build/model/tiq5_model_tb.vvp)
 #   make layout the TIQ array's GDS (build/tiq_array.gds) and its extraction with fingers as devices
@@ -16,6 +18,8 @@ KIT      = $(PDK_ROOT)/ihp-sg13g2
 STDV     = $(KIT)/libs.ref/sg13g2_stdcell/verilog
 LIB      = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 B        = build/logic
+ORFS     = build/orfs
+ROUTED   = $(ORFS)/results/ihp-sg13g2/tiq5_logic/base/6_final.v
 RTL      = rtl/tiq5_encoder.sv rtl/tiq5_gray2bin.sv rtl/tiq5_logic.sv
 
 .PHONY: all deps logic model flow layout layout-png sim test pytest logic-bench signoff pending clean array-mc
@@ -39,15 +43,22 @@ build/model/tiq5_model_tb.vvp: tb/tiq5_model_tb.sv rtl/tiq5_model.sv $(RTL)
 	  $(STDV)/sg13g2_stdcell.v $(STDV)/sg13g2_udp.v 2>&1 | { grep -v '^.*sorry:' || true; }
 	test -s $@
 
-# The synthesised logic as the kit's standard-cell transistors (generated, never committed).
-$(B)/tiq5_logic.spice: flow/synth.tcl flow/netlist_spice.py $(RTL)
+# The routed logic as the kit's standard-cell transistors, for the power benches (generated,
+# never committed): the flow's netlist through a Yosys JSON, its cells checked against the flow's
+# count (fillers are not in the netlist).
+$(B)/tiq5_logic.spice: $(ROUTED) flow/netlist_spice.py
 	mkdir -p $(B)
-	TMPDIR=/tmp LIB=$(LIB) OUT=$(B) yosys -q -c flow/synth.tcl > $(B)/synth.log 2>&1 || { tail -20 $(B)/synth.log; exit 1; }
-	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@
+	yosys -q -p "read_liberty -lib $(LIB); read_verilog $(ROUTED); hierarchy -check -top tiq5_logic; \
+	  write_json $(B)/tiq5_logic.json" > $(B)/routed.log 2>&1 || { tail -20 $(B)/routed.log; exit 1; }
+	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@ $(ORFS)/figures.txt
 
-# The logic placed and routed by the kit's OpenROAD flow (generated, never committed).
+# The logic placed and routed by the kit's OpenROAD flow (generated, never committed); `flow`
+# always reruns it, the netlist's rule only when a source changed.
+$(ROUTED): $(RTL) flow/orfs.sh $(wildcard flow/orfs/*)
+	sh flow/orfs.sh $(ORFS)
+
 flow:
-	sh flow/orfs.sh build/orfs
+	sh flow/orfs.sh $(ORFS)
 
 # The TIQ array drawn by klayout.db with the kit's PCells (generated, never committed).
 layout: build/tiq_array.gds build/tiq_array.extracted.spice

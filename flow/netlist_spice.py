@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Turns the synthesised tiq5_logic (Yosys JSON) into a SPICE subcircuit of the kit's standard
-cells, for the transistor-level power and power-down benches.
+"""Turns tiq5_logic as a Yosys JSON (the OpenROAD flow's routed netlist read by Yosys) into a
+SPICE subcircuit of the kit's standard cells, for the transistor-level power and power-down benches.
 
-    python3 flow/netlist_spice.py build/logic/tiq5_logic.json build/logic/tiq5_logic.spice
+    python3 flow/netlist_spice.py build/logic/tiq5_logic.json build/logic/tiq5_logic.spice \
+        [build/orfs/figures.txt]
 
 The output is generated (never edit it) and is not committed. Each cell instance takes the port
 order of the kit's own .subckt line in sg13g2_stdcell.spice, and the kit file is included by its
-absolute path, so the netlist simulates exactly the kit's transistors.
+absolute path, so the netlist simulates exactly the kit's transistors. With the flow's figures
+file, the instance count must equal its `cells` (fillers aside), or nothing is written.
 Subcircuit: tiq5_logic CLK PD T1..T31 TRK TRKB CODE0..CODE4 DOUT SYNC VDD VSS
 """
 import json
@@ -56,7 +58,16 @@ def port_bits(module):
     return names, order
 
 
-def main(src, dst):
+def flow_cells(path):
+    """The flow's cell count, fillers aside: its figures file's one `cells = N` line."""
+    with open(path) as f:
+        counts = [int(line.split("=")[1]) for line in f if line.split("=")[0].strip() == "cells"]
+    if len(counts) != 1:
+        raise SystemExit(f"{path}: no single 'cells = N' line")
+    return counts[0]
+
+
+def main(src, dst, figures=None):
     with open(src) as f:
         design = json.load(f)
     module = design["modules"][TOP]
@@ -93,9 +104,13 @@ def main(src, dst):
                 raise SystemExit(f"{iname}: pin {p} of {ctype} is unconnected")
         out.append(f"X{len(out)} {' '.join(conns)} {ctype}")
     out.append(f".ends {TOP}")
+    cells = len(module["cells"])
+    if figures is not None and cells != flow_cells(figures):
+        raise SystemExit(f"{cells} cells in {src}, {flow_cells(figures)} in the flow's {figures}")
+    out.insert(1, f"* {cells} cells")
     with open(dst, "w") as f:
         f.write("\n".join(out) + "\n")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

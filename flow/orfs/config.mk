@@ -32,6 +32,9 @@ export PLACE_DENSITY     = 0.65
 # Liberty's fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# the tree only below the clock gate: CLK itself drives the gate and the reset synchronizer
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -clk_nets gclk
 
 # tracks on the cells' grid; fewer resources so the router spreads
 export MAKE_TRACKS   = $(ORFS_CFG)/tracks.tcl
