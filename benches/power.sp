@@ -48,6 +48,10 @@ let reg_ua = i_reg * 1e6
 let ladder_mux_ua = i_lad * 1e6
 let logic_ua = i_log * 1e6
 let logic_uw = i_log * v(vdd)[0] * 1e6
-print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw
+meas tran iavg_2 avg i(vdd) from=1.5u to=3.5u
+meas tran i_log_2 avg i(v.xadc.vsup_log) from=1.5u to=3.5u
+let supply_2_uw = -iavg_2 * v(vdd)[0] * 1e6
+let logic_2_uw = i_log_2 * v(vdd)[0] * 1e6
+print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw supply_2_uw logic_2_uw
 .endc
 .end

@@ -42,6 +42,24 @@ let ls_ua = i_ls * 1e6
 let reg_ua = i_reg * 1e6
 let ladder_mux_ua = i_lad * 1e6
 let logic_ua = i_log * 1e6
-print idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua
+meas tran iw2 avg i(vdd) from=2u to=3u
+meas tran iw3 avg i(vdd) from=3u to=4u
+meas tran iw4 avg i(vdd) from=4u to=5u
+meas tran iw5 avg i(vdd) from=5u to=6u
+meas tran iw8 avg i(vdd) from=8u to=10u
+meas tran iw10 avg i(vdd) from=10u to=12u
+meas tran lw2 avg i(v.xadc.vsup_log) from=2u to=3u
+meas tran lw4 avg i(v.xadc.vsup_log) from=4u to=5u
+meas tran lw10 avg i(v.xadc.vsup_log) from=10u to=12u
+let w2_ua = -iw2 * 1e6
+let w3_ua = -iw3 * 1e6
+let w4_ua = -iw4 * 1e6
+let w5_ua = -iw5 * 1e6
+let w8_ua = -iw8 * 1e6
+let w10_ua = -iw10 * 1e6
+let lw2_ua = lw2 * 1e6
+let lw4_ua = lw4 * 1e6
+let lw10_ua = lw10 * 1e6
+print idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua w2_ua w3_ua w4_ua w5_ua w8_ua w10_ua lw2_ua lw4_ua lw10_ua
 .endc
 .end
