@@ -45,12 +45,12 @@ build/model/tiq5_model_tb.vvp: tb/tiq5_model_tb.sv rtl/tiq5_model.sv $(RTL)
 
 # The routed logic as the kit's standard-cell transistors, for the power benches (generated,
 # never committed): the flow's netlist through a Yosys JSON, its cells checked against the flow's
-# count (fillers are not in the netlist).
+# count (fillers are not in the netlist), each net with its extracted wire capacitance.
 $(B)/tiq5_logic.spice: $(ROUTED) flow/netlist_spice.py
 	mkdir -p $(B)
 	yosys -q -p "read_liberty -lib $(LIB); read_verilog $(ROUTED); hierarchy -check -top tiq5_logic; \
 	  write_json $(B)/tiq5_logic.json" > $(B)/routed.log 2>&1 || { tail -20 $(B)/routed.log; exit 1; }
-	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@ $(ORFS)/figures.txt
+	$(PYTHON) flow/netlist_spice.py $(B)/tiq5_logic.json $@ $(ORFS)/figures.txt $(ROUTED:.v=.spef)
 
 # The logic placed and routed by the kit's OpenROAD flow (generated, never committed); `flow`
 # always reruns it, the netlist's rule only when a source changed.

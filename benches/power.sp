@@ -50,8 +50,19 @@ let logic_ua = i_log * 1e6
 let logic_uw = i_log * v(vdd)[0] * 1e6
 meas tran iavg_2 avg i(vdd) from=1.5u to=3.5u
 meas tran i_log_2 avg i(v.xadc.vsup_log) from=1.5u to=3.5u
+meas tran iavg_a avg i(vdd) from=1.5u to=2.5u
+meas tran iavg_b avg i(vdd) from=2.5u to=3.5u
+meas tran iavg_c avg i(vdd) from=9.5u to=11.5u
+meas tran i_log_a avg i(v.xadc.vsup_log) from=1.5u to=2.5u
+meas tran i_log_b avg i(v.xadc.vsup_log) from=2.5u to=3.5u
 let supply_2_uw = -iavg_2 * v(vdd)[0] * 1e6
 let logic_2_uw = i_log_2 * v(vdd)[0] * 1e6
+let supply_a_uw = -iavg_a * v(vdd)[0] * 1e6
+let supply_b_uw = -iavg_b * v(vdd)[0] * 1e6
+let supply_c_uw = -iavg_c * v(vdd)[0] * 1e6
+let logic_a_uw = i_log_a * v(vdd)[0] * 1e6
+let logic_b_uw = i_log_b * v(vdd)[0] * 1e6
 print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw supply_2_uw logic_2_uw
+print supply_a_uw supply_b_uw supply_c_uw logic_a_uw logic_b_uw
 .endc
 .end

@@ -8,7 +8,8 @@ SPICE subcircuit of the kit's standard cells, for the transistor-level power and
 The output is generated (never edit it) and is not committed. Each cell instance takes the port
 order of the kit's own .subckt line in sg13g2_stdcell.spice, and the kit file is included by its
 absolute path, so the netlist simulates exactly the kit's transistors. With the flow's figures
-file, the instance count must equal its `cells` (fillers aside), or nothing is written.
+file, the instance count must equal its `cells` (fillers aside), or nothing is written. With the
+flow's SPEF, each routed net gets its extracted capacitance as one capacitor to VSS.
 Subcircuit: tiq5_logic CLK PD T1..T31 TRK TRKB CODE0..CODE4 DOUT SYNC VDD VSS
 """
 import json
@@ -67,7 +68,36 @@ def flow_cells(path):
     return counts[0]
 
 
-def main(src, dst, figures=None):
+def spef_caps(path):
+    """Each net's total capacitance (F) from the flow's SPEF, by net name."""
+    names, caps, unit = {}, {}, None
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "*C_UNIT":
+                unit = float(words[1]) * {"PF": 1e-12, "FF": 1e-15}[words[2].upper()]
+            elif len(words) == 2 and words[0][:1] == "*" and words[0][1:].isdigit():
+                names[words[0]] = words[1].replace("\\", "")
+            elif words[0] == "*D_NET":
+                caps[names.get(words[1], words[1].replace("\\", ""))] = float(words[2])
+    if unit is None or not caps:
+        raise SystemExit(f"{path}: no *C_UNIT or no *D_NET")
+    return {name: c * unit for name, c in caps.items()}
+
+
+def net_bits(module):
+    """The bit of each net name, bus bits as NAME[i]."""
+    bits = {}
+    for name, entry in module["netnames"].items():
+        offset = entry.get("offset", 0)
+        for i, b in enumerate(entry["bits"]):
+            bits[f"{name}[{offset + i}]" if len(entry["bits"]) > 1 else name] = b
+    return bits
+
+
+def main(src, dst, figures=None, spef=None):
     with open(src) as f:
         design = json.load(f)
     module = design["modules"][TOP]
@@ -103,6 +133,13 @@ def main(src, dst, figures=None):
             else:
                 raise SystemExit(f"{iname}: pin {p} of {ctype} is unconnected")
         out.append(f"X{len(out)} {' '.join(conns)} {ctype}")
+    # routed wires: each net's extracted capacitance, lumped to VSS
+    if spef is not None:
+        bits = net_bits(module)
+        for k, (name, c) in enumerate(sorted(spef_caps(spef).items())):
+            if name not in bits:
+                raise SystemExit(f"{spef}: net {name} is not in {src}")
+            out.append(f"CW{k} {net(bits[name])} VSS {c:.4g}")
     out.append(f".ends {TOP}")
     cells = len(module["cells"])
     if figures is not None and cells != flow_cells(figures):
@@ -113,4 +150,4 @@ def main(src, dst, figures=None):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    main(*sys.argv[1:5])

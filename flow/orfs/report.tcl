@@ -34,6 +34,20 @@ foreach inst [$block getInsts] {
   if { ![string match sg13g2_fill_* $m] && ![string match sg13g2_decap_* $m] } { incr cells }
 }
 puts "cells = $cells"
+
+# CLK itself reaches only the clock gate and the reset synchronizer: a buffer there would toggle
+# in power-down
+set clk_loads 0
+foreach iterm [[$block findNet CLK] getITerms] {
+  set inst [$iterm getInst]
+  set m [[$inst getMaster] getName]
+  set pin [[$iterm getMTerm] getName]
+  if { $pin ne "CLK" || !([string match sg13g2_lgcp_* $m] || [string match sg13g2_dfr* $m]) } {
+    error "CLK drives [$inst getName] ($m, pin $pin): only the clock gate and flip-flops may load it"
+  }
+  incr clk_loads
+}
+puts "clk_loads = $clk_loads"
 set die [$block getDieArea]
 set um [$block getDbUnitsPerMicron]
 puts [format "die_area_um2 = %.1f" [expr {double([$die dx]) * [$die dy] / $um / $um}]]
