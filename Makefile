@@ -6,7 +6,7 @@
 #   make flow   the logic through the kit's OpenROAD flow (ihp-sg13g2) to a routed layout in
 #               build/orfs; slack at slow and fast, router's violations, cells (build/orfs/figures.txt)
 #   make logic  the logic's RTL for d_cosim, and the routed logic as transistors for the power
-#               benches (runs the flow first when a source changed: about 1.5 minutes)
+#               benches (runs the flow first when a source changed: about 70 s)
 #   make model  the real-number model of the analog core with the logic's RTL (Icarus), for bench
 #               `model` (build/model/tiq5_model_tb.vvp)
 #   make layout the TIQ array's GDS (build/tiq_array.gds) and its extraction with fingers as devices
@@ -105,7 +105,8 @@ test: deps logic model layout
 	mkdir -p build; signoff run signoff/tiq_array.toml > build/tiq_array.signoff.log 2>&1 & arr=$$!; \
 	rc=0; signoff run signoff/tiq5.toml || rc=1; wait $$arr || rc=1; \
 	echo "--- signoff run signoff/tiq_array.toml ---"; cat build/tiq_array.signoff.log; \
-	$(MAKE) -s pending; exit $$rc
+	echo "--- signoff/pending: figures not yet met, parts not built yet ---"; cat signoff/pending; \
+	exit $$rc
 
 clean:
 	rm -rf build

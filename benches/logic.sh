@@ -4,7 +4,7 @@
 # ==================================================================================================
 # RTL: tb/tiq5_logic_tb.sv on the RTL with the kit's cell model of the clock gate; prints
 #   `checks = N` and `failures = N`.
-# Gate level: the RTL under test synthesised by flow/synth.tcl (as the Makefile runs it) into the
+# Gate level: the RTL under test synthesised by flow/synth.tcl into the
 #   run folder, then tb/tiq5_logic_gate_tb.sv on that netlist with the kit's cell models; and
 #   DOUT and SYNC each the Q of a flip-flop in the netlist. Prints `gate_words`, `gate_checks`
 #   and `gate_failures`.

@@ -1,10 +1,10 @@
 * Bench power: supply power while converting at 1 MS/s (the specification's supply_power row).
-* The whole macro (tiq5_adc: the analog core and the synthesised logic as the kit's standard-cell
+* The whole macro (tiq5_adc: the analog core and the routed logic as the kit's standard-cell
 * transistors), CLK at 8 MHz, TRIM 16. PD falls at 0.3 us; the logic captures at 1.5 us and every
 * microsecond after. The input alternates 360 / 560 mV, switching at the start of each track
 * phase, so every conversion moves the whole array and the shifters. Average VDD current over the
-* ten conversions from 1.5 to 11.5 us, times VDD, in uW; each block's share in uA, the logic's
-* in uW too.
+* two conversions from 1.5 to 3.5 us (one after a rising step, one after a falling one), times
+* VDD, in uW; each block's share in uA, the logic's in uW too.
 .include $ROOT/cells/tiq5_core.spice
 .include $ROOT/cells/tiq5_adc.spice
 VDD vdd 0 dc {vdd}
@@ -28,18 +28,21 @@ CL4 code4 0 5f
 CLD dout 0 5f
 CLS sync 0 5f
 VPD pd 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
-VIN vsrc 0 pwl(0 0.36 1.5u 0.36 1.505u 0.56 2.500u 0.56 2.505u 0.36 3.500u 0.36 3.505u 0.56 4.500u 0.56 4.505u 0.36 5.500u 0.36 5.505u 0.56 6.500u 0.56 6.505u 0.36 7.500u 0.36 7.505u 0.56 8.500u 0.56 8.505u 0.36 9.500u 0.36 9.505u 0.56 10.500u 0.56 10.505u 0.36 11.500u 0.36)
-* trapezoidal with KLU: gear and Sparse stopped on NaN solutions at CLK edges (docs/failures.md)
-.option reltol=1e-4 klu
+VIN vsrc 0 pwl(0 0.36 1.5u 0.36 1.505u 0.56 2.500u 0.56 2.505u 0.36 3.500u 0.36)
+* trapezoidal with KLU, reltol 5e-5 and a 2 ns maximum step: looser settings stopped on NaN
+* solutions at CLK edges with the routed logic (Design failures, Logic and benches)
+.option reltol=5e-5 klu
 .control
 save vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v(vdd)
-tran 1n 11.5u 0 5n
-meas tran iavg avg i(vdd) from=1.5u to=11.5u
-meas tran i_sh avg i(v.xadc.xcore.vsup_sh) from=1.5u to=11.5u
-meas tran i_ls avg i(v.xadc.xcore.vsup_ls) from=1.5u to=11.5u
-meas tran i_reg avg i(v.xadc.xcore.vsup_reg) from=1.5u to=11.5u
-meas tran i_lad avg i(v.xadc.xcore.vsup_lad) from=1.5u to=11.5u
-meas tran i_log avg i(v.xadc.vsup_log) from=1.5u to=11.5u
+tran 1n 3.5u 0 2n
+
+* two conversions
+meas tran iavg avg i(vdd) from=1.5u to=3.5u
+meas tran i_sh avg i(v.xadc.xcore.vsup_sh) from=1.5u to=3.5u
+meas tran i_ls avg i(v.xadc.xcore.vsup_ls) from=1.5u to=3.5u
+meas tran i_reg avg i(v.xadc.xcore.vsup_reg) from=1.5u to=3.5u
+meas tran i_lad avg i(v.xadc.xcore.vsup_lad) from=1.5u to=3.5u
+meas tran i_log avg i(v.xadc.vsup_log) from=1.5u to=3.5u
 let supply_uw = -iavg * v(vdd)[0] * 1e6
 let idd_ua = -iavg * 1e6
 let sh_ua = i_sh * 1e6
@@ -48,21 +51,6 @@ let reg_ua = i_reg * 1e6
 let ladder_mux_ua = i_lad * 1e6
 let logic_ua = i_log * 1e6
 let logic_uw = i_log * v(vdd)[0] * 1e6
-meas tran iavg_2 avg i(vdd) from=1.5u to=3.5u
-meas tran i_log_2 avg i(v.xadc.vsup_log) from=1.5u to=3.5u
-meas tran iavg_a avg i(vdd) from=1.5u to=2.5u
-meas tran iavg_b avg i(vdd) from=2.5u to=3.5u
-meas tran iavg_c avg i(vdd) from=9.5u to=11.5u
-meas tran i_log_a avg i(v.xadc.vsup_log) from=1.5u to=2.5u
-meas tran i_log_b avg i(v.xadc.vsup_log) from=2.5u to=3.5u
-let supply_2_uw = -iavg_2 * v(vdd)[0] * 1e6
-let logic_2_uw = i_log_2 * v(vdd)[0] * 1e6
-let supply_a_uw = -iavg_a * v(vdd)[0] * 1e6
-let supply_b_uw = -iavg_b * v(vdd)[0] * 1e6
-let supply_c_uw = -iavg_c * v(vdd)[0] * 1e6
-let logic_a_uw = i_log_a * v(vdd)[0] * 1e6
-let logic_b_uw = i_log_b * v(vdd)[0] * 1e6
-print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw supply_2_uw logic_2_uw
-print supply_a_uw supply_b_uw supply_c_uw logic_a_uw logic_b_uw
+print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw
 .endc
 .end

@@ -1,5 +1,5 @@
-# Synthesis of tiq5_logic onto sg13g2_stdcell (typical library), for the transistor benches
-# and the logic's flow. Run by the Makefile: `yosys -c flow/synth.tcl` with LIB (the kit's
+# Synthesis of tiq5_logic onto sg13g2_stdcell (typical library), for the logic bench's
+# gate-level test. Run by benches/logic.sh: `yosys -c flow/synth.tcl` with LIB (the kit's
 # typical Liberty) and OUT (the build folder) in the environment.
 yosys -import
 set lib $::env(LIB)

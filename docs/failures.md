@@ -582,6 +582,33 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   one to the transient operating point), where the whole falling sweep in one analysis takes
   about 625 s. Kept: the one falling analysis, with the point at 828 s, under the 15 minutes a
   run.
+- **The power-down window: 4-5 us reads what 15-20 us read** (the long deck with shorter windows
+  measured beside, `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-25
+  17:51-18:10, 1144 s, 5 ns maximum step, the routed logic). Over 15-20 us 2.0693 uA (logic
+  1.8291); over 2-3 us 2.0771, 3-4 us 2.0788, 4-5 us 2.0723 (logic 1.832), 5-6 us 2.0737, 8-10 us
+  2.0723 and 10-12 us 2.0702. From 4 us on every window reads 2.07 uA, within 0.15% of the long
+  one. A scratch copy of that deck cut to 5 us with a 20 ns maximum step (18:24-18:29, 245 s) read
+  2.069298 uA over 4-5 us (logic 1.829036), the long window's 2.069317 to four digits. Kept: 5 us
+  at 20 ns, 272 s at ff_hot (`signoff sim ... powerdown --corner ff_hot`, 18:30-18:35, 2.069298
+  uA). The larger step saves little (245 s against about 286 s for 5 us of the 5 ns run), because
+  CLK's edges set most points. pd_current stays missed at 2.069 uA (signoff/pending).
+- **The power deck stops on NaN solutions again with the routed logic** (154 cells with the clock
+  tree's five buf_2 and a hold delay cell, and the extracted capacitance of 187 nets). As
+  committed before (trapezoidal, KLU, reltol 1e-4, 5 ns maximum step, 11.5 us): 'timestep too
+  small' at 1.376 us, node vin, the end of a rising CLK ramp (`signoff sim signoff/tiq5.toml
+  power --corner tt`, 2026-12-25 17:51-17:57, 330 s). Attempts, on copies of the deck that
+  signoff composed, cut to the two conversions from 1.5 to 3.5 us unless said: (1) a 1 TOhm
+  shunt on every node (rshunt), 11.5 us: stopped at 2.00041 us, 0.4 ns into a rising ramp
+  (18:24-18:32). (2) CLK from a smooth source (the tanh of a sine, about 1.1 ns from 10 to 90%,
+  no breakpoints), 3.5 and 11.5 us: both stopped at 0.687133 us, node xadc.trk, in a falling edge
+  (18:35-18:40), so the source's corners are not the cause. (3) trtol 1: stopped at 63.5 ns
+  (18:45-18:46). (4) a 2 ns maximum step: stopped at 3.251 us, node vin, after 563 s
+  (`signoff sim ... power --corner tt`, 18:45-18:54). (5) 1 ns: stopped at 2.1885 us
+  (18:53-19:00). (6) gear with KLU at 2 ns: ran through, 67.21 uW
+  (logic 8.05 uW) in 812 s (19:01-19:15). (7) trapezoidal, KLU, reltol 5e-5 at 2 ns: ran through,
+  67.22 uW (56.02 uA: regulator with the array 48.07, logic 6.71 uA = 8.05 uW, level shifters
+  1.23) in 776 s (19:01-19:14). Kept: (7). Open: the NaN's device is not found, and the two
+  conversions were not compared with ten on this netlist (no long run got through in time).
 
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
