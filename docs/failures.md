@@ -607,8 +607,21 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   (18:53-19:00). (6) gear with KLU at 2 ns: ran through, 67.21 uW
   (logic 8.05 uW) in 812 s (19:01-19:15). (7) trapezoidal, KLU, reltol 5e-5 at 2 ns: ran through,
   67.22 uW (56.02 uA: regulator with the array 48.07, logic 6.71 uA = 8.05 uW, level shifters
-  1.23) in 776 s (19:01-19:14). Kept: (7). Open: the NaN's device is not found, and the two
-  conversions were not compared with ten on this netlist (no long run got through in time).
+  1.23) in 776 s (19:01-19:14). Kept: (7). (8) The kept settings over ten conversions (to
+  11.5 us, `ngspice -b` on a copy of the deck of (7), 19:16-19:33): 'timestep too small' at
+  4.50034 us, node vin, after a singular matrix at node xadc.xcore.a22. Its window of 1.5-4.5 us
+  holds three conversions, two input steps one way and one the other, and read 52.28 uA against
+  56.02 uA over the two conversions of (7), so it does not stand in for the ten. Open: the NaN's
+  device is not found, and the two conversions are not yet compared with ten on this netlist
+  (signoff/pending, power-window).
+
+- **The settle and wake decks at ngspice's default trtol, tried and not kept** (`signoff sim
+  signoff/tiq5.toml wake --corner tt`, then `settle`, in two scratch clones side by side,
+  2026-12-25 19:21-19:28). With `set xtrtol=7` before `tran`, wake took 3.3 minutes against 4.4
+  and read the same figures (first valid code 1.2, 1.2 and 2.2 us, VREG settled 0.442 us), and
+  settle took 1.7 minutes against 2.6, but settle_up moved from 0.0436 to 0.0348 mV and
+  settle_down from 0.1406 to 0.1440 mV. Both decks keep trtol 1: the settling figures are read
+  to 0.01 mV and the saving is about 1.5 minutes of a CI run.
 
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
