@@ -7,7 +7,8 @@ tiq5 design review
 
 The plan was reviewed before any circuit existed (DR1-DR8), again after the first cut
 (R2-1 to R2-4, DR9-DR13) and after the converter had landed (R3-1 to R3-10). The table below
-gives each failing case, its severity, the fix, and the check that covers it. A check marked
+gives each failing case, its severity, the fix, and the check that covers it. Every row and
+bench named here ran in the CI run of 2026-12-25 19:41 (README, Results). A check marked
 pending stands in ``signoff/pending`` with its best figure.
 
 .. list-table::
@@ -21,7 +22,7 @@ pending stands in ``signoff/pending`` with its best figure.
      - covered by
    * - DR1
      - Diode-compensated codes track rail, skew and temperature at 1/3 against 1/2, so a code
-       opens or closes by 2 LSB at sf, fs or -40/85 C
+       moves by 2 LSB at sf, fs or -40/85 C
      - high
      - per-code sized series stacks
      - array bench ratio rows (pending), dnl
@@ -108,8 +109,8 @@ pending stands in ``signoff/pending`` with its best figure.
    * - R3-1
      - Trimmed bench refuses the -40/85 C points and the 40 samples in CI
      - high
-     - every point and sample in CI, cheaper measurements shown equal
-     - every trimmed row in the CI run (README, Results), rail_agreement
+     - every point and sample in CI, cheaper ways shown equal
+     - every trimmed row in CI, rail_agreement
    * - R3-2
      - Ramp replays captured states, so the logic never acts in the transient
      - medium
@@ -118,8 +119,8 @@ pending stands in ``signoff/pending`` with its best figure.
    * - R3-3
      - Power-down judged on the pre-flow netlist
      - high
-     - power decks on the routed netlist
-     - pd_current, supply_power
+     - power decks on the routed netlist, no buffer on CLK ahead of the clock gate
+     - pd_current (pending), supply_power
    * - R3-4
      - model_hysteresis_mv copies the rising thresholds
      - low

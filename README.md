@@ -5,8 +5,8 @@ tiq5 is a 5-bit threshold-inverter-quantization (TIQ) flash ADC, a hard macro on
 360-560 mV from a 10 kOhm source, at 1 MS/s in bursts, from one supply of 1.08-1.32 V over
 -40 to 85 C, after one production trim of the comparators' rail at 27 C and 1.2 V. Codes come out
 in parallel (CODE[4:0]) and serially, LSB first (DOUT, SYNC). Every block is transistors; the TIQ
-array is drawn and every converter bench runs on its extraction. Several rows of the
-specification are not met or not measured yet: the table below, and `signoff/pending`.
+array is drawn and every converter bench runs on its extraction. The rows not met yet are in
+the tables below and in `signoff/pending`.
 
 ```
 VIN ─10k─[S/H: TG + dummies + C_H]─ VH ─► TIQ array (31 × two inverters, on VREG) ─A,B─► 31 DCVSL level shifters
@@ -20,54 +20,98 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 
 ## Results
 
-Figures from the CI run of 2026-12-25 04:53 (`.ci/run` on a clean clone of commit 3d4e234,
-corners tt, ss_cold, ff_hot, sf, fs, the TIQ array extracted; SIGNOFF OPEN, exit 0, every
-failing item on the pending list, all 8 planted faults caught, 76 minutes) unless another run is
-named; the CI run of 2026-12-25 09:54 (a clean clone of commit 6efdf6e, SIGNOFF OPEN, exit 0, 75
-minutes) printed the same figures to the last digit (its values.csv equal to that run's). The figures of the trimmed bench at -40 and 85 C and of its 40 mismatch samples come from
-`signoff sim` runs named in each row, which CI did not run then. CI now runs every point and
-sample of that bench, and its figures there are not yet recorded here. The datasheet (`docs/datasheet.md`) has every row with its
-run; `signoff/pending` lists what is not met or not measured.
+The figures below come from the CI run of 2026-12-25 19:41 (`.ci/run` on a clean clone of commit
+a32faa0 in a fresh folder, 8 cores, exit 0, 68 minutes) unless another run is named. Its verdict
+is SIGNOFF OPEN: every item that failed stands on the pending list (`signoff/pending`) with its
+figure. The specification's benches took 60 minutes (3574 s), every locked row at every `at`
+point and sample, and the planted faults 7 minutes (443 s). The drawn array's own sign-off in the
+same run ended SIGNOFF PASS. Corners are tt, ss_cold, ff_hot, sf and fs, and every converter
+bench simulates the TIQ array's extraction.
+
+The locked rows of the specification are listed below.
 
 | row | limit | figure |
 |---|---|---|
-| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met at all 15 points: 0.05 (fs, 1.2 V) to 0.45 LSB (ss_cold, 1.2 V); trim codes tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23; offset before trim tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB |
-| mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | not run in CI; met at all 30 points: -1.30 (fs, -40 C) to +1.82 LSB (sf, 85 C) (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58) |
-| DNL (dnl) | ±0.8 LSB | met at the 15 points at 27 C: 0.02 (tt) to 0.20 LSB (ss_cold); at -40/85 C (not in CI) at most 0.46 LSB (ff_hot, 85 C; the run above) |
-| missing codes (missing_codes) | 0 | none at the 15 points at 27 C, nor at the 30 at -40/85 C (the run above); narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at sf, -40 C |
-| mismatch yield, ss_cold (mismatch_yield) | ≥ 38/40 | not run in CI; met: 40 of 40 samples free of missing codes, narrowest code 1.1-3.7 mV, largest \|DNL\| 0.41-0.82 LSB (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold --samples 40 -j 3`, 2026-12-25 03:05-04:27) |
+| mid-scale offset, 27 C (offset_27c) | ±0.75 LSB | met at all 15 points: 0.05 (fs, 1.32 V) to 0.44 LSB (sf, 1.08 V) |
+| mid-scale offset, -40/85 C (offset_temp) | ±4 LSB | met at all 30 points: -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V) |
+| DNL (dnl) | ±0.8 LSB | met at all 45 points: 0.02 (tt, 27 C, 1.32 V) to 0.46 LSB (ff_hot, 85 C, 1.08 V) |
+| missing codes (missing_codes) | 0 | none at any of the 45 points; narrowest code 4.40 mV (sf, -40 C) |
+| mismatch yield, ss_cold (mismatch_yield) | ≥ 38 of 40 | met: 40 of 40 samples free of missing codes; largest \|DNL\| 0.36-0.92 LSB, narrowest code 0.48-4.00 mV, trim codes 15-17 |
 | phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot) |
-| supply power, tt (supply_power) | ≤ 500 uW | met: 65.1 uW (54.2 uA: regulator with the array 48.1, logic 5.10, level shifters 1.07) |
-| power-down current, ff_hot (pd_current) | ≤ 2 uA | met: 1.91 uA (logic 1.67) |
-| ramp codes in order (ramp_in_order) | 1 | met at all five corners with the logic converting in the same transient: 132 conversions at tt, 115 at ss_cold, 154 at ff_hot, 124 at sf, 139 at fs, all 32 codes in order (`make sim` at tt, `signoff sim signoff/tiq5.toml ramp --corner C` at the others, 2026-12-25 18:27-18:55) |
-| serial word = parallel code (serial_matches) | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame, no co-simulation error (the same runs) |
-| model agreement (model_agreement) | ≤ 0.25 LSB | met at all five corners: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
-| INL, stretch (inl) | ±0.5 LSB | the model's long ramp: 0.11 (tt), 0.25 (fs), 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 follow temperature more than code 16 |
-| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there |
+| supply power, tt (supply_power) | ≤ 500 uW | met: 67.2 uW (56.0 uA: regulator with the array 48.1, logic 6.71, level shifters 1.23) |
+| power-down current, ff_hot (pd_current) | ≤ 2 uA | **missed**: 2.069 uA (logic 1.829) on the routed logic |
+| ramp codes in order (ramp_in_order) | 1 | met at all five corners with the logic acting: 115 (ss_cold) to 154 (ff_hot) conversions, all 32 codes |
+| serial word = parallel code (serial_matches) | 1 | met at all five corners: every word framed by SYNC equal to CODE |
+| model agreement (model_agreement) | ≤ 0.25 LSB | met: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
+| INL, stretch (inl) | ±0.5 LSB | 0.11 (tt), 0.25 (fs) and 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed |
+| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf and fs; 2.2 us at tt (input 0.545 V), missed |
 
-Own rows of the same run. Met: hysteresis (DC sweeps both ways, 27 C, 1.08 and 1.32 V)
-0-0.0002 LSB (and at -40/85 C, outside CI: 0-0.016 LSB at ss_cold and ff_hot, `signoff sim`,
-2026-12-25 04:04-04:45; 0-0.0001 LSB at tt, sf and fs, `signoff sim`, 09:24-09:53); trim picks alike through the serial words and on the static plant at tt
-and ss_cold; settling within the track phase after full-scale steps 0.04-0.22 mV rising and
-0.11-0.27 mV falling (limit 0.625 mV); the regulator back within 1 mV 310-596 ns after the array's
-load steps (limit 750 ns); the logic's power 6.12 uW at tt (budget 10 uW); the logic's testbench
-0 failures and its gate-level reset test 0; the logic's routed layout (the kit's OpenROAD flow):
-0 router violations, worst setup slack 4.33 ns (slow) and 4.61 ns (fast), hold 0.199 and
-0.051 ns, 162 cells; comparator noise (an estimate from .noise) 489-1140 uV rms (limit
-1562 uV). Missed: first code after a full-scale step wrong in 4 of 6 cases at ss_cold and 1 at fs;
-the array alone (extracted): narrowest code 4.44 mV at ss_cold (limit 4.5), rail and temperature
-tracking by code, T16 drift 0.14-0.15 mV/K, input capacitance up to 6.0 pF (limit 4.3), sigma(T_k)
-1.10 mV (limit 1.0); line regulation 0.39-1.31 mV and dropout 0.17-2.75 mV (limit 0.5 mV, missed
-at four corners); the logic's share of the power-down current 1.67 uA (plan 0.6 uA). The drawn
-array alone (`signoff run signoff/tiq_array.toml` in the same run): SIGNOFF PASS, DRC clean, LVS
-455 devices, the capacitance extraction, the planted substrate-tie fault caught. The run took 76
-minutes against the 40 allowed (signoff/pending, ci-time): 67 for the specification's benches,
-whose longest single runs were the power deck (43 minutes) and bench arraymc, which ran last
-(13 minutes), and 9 for the faults. The run of 09:54 took 75 (66 and 9): signoff started the
-benches in the order of the rows, so the power deck (39 minutes) began 17 minutes in and arraymc
-53 minutes in. With arraymc and steps leading the own rows (CI run of 2026-12-25 11:13, commit
-79a7558, SIGNOFF OPEN, exit 0, the same figures) it took 77 (68 and 8): arraymc began 44 minutes
-in, but the power deck took 44 minutes.
+The project's own rows, from the same run, are listed below.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| first code after a full-scale step (first_code_after_step) | 0 wrong | 4 of 6 wrong at ss_cold, 1 of 6 at fs, 0 elsewhere | missed |
+| hysteresis, 27 C, 1.08 and 1.32 V (hysteresis) | ≤ 0.1 LSB | 0-0.0002 LSB | met |
+| rail and comparators against the whole core (rail_agreement) | ≤ 0.05 LSB | 0.0076 (ss_cold) to 0.040 LSB (ff_hot) | met |
+| trim picks alike, serial and static (static_plant_pick) | 1 | tt and ss_cold | met |
+| model's transition order, tt (model_order) | 0 | 0 | met |
+| settling in the track phase (settle_up, settle_down) | ≤ 0.625 mV | rising 0.04-0.22 mV, falling 0.11-0.27 mV | met |
+| VREG after the array's load steps (regulator_load_step) | ≤ 750 ns | 310 (ss_cold) to 596 ns (ff_hot) | met |
+| line regulation (line_regulation) | ≤ 0.5 mV | 0.39 (ss_cold) to 1.31 mV (ff_hot) | missed at four corners |
+| dropout (dropout) | ≤ 0.5 mV | 0.17 (ss_cold) to 2.75 mV (ff_hot) | missed at four corners |
+| the logic's power, tt (logic_power) | ≤ 10 uW | 8.05 uW | met |
+| the logic's share of power-down current (pd_logic_share) | ≤ 0.6 uA | 1.83 uA | missed |
+| comparator noise, an estimate (comparator_noise) | ≤ 1562 uV | 489 (ss_cold) to 1140 uV rms (ff_hot) | met |
+| logic testbench and gate-level reset test (logic_failures, logic_gate_failures) | 0 | 0 and 0 | met |
+| routed logic (flow rows) | slack ≥ 0, 0 violations, ≤ 200 cells | setup 4.33/4.61 ns, hold 0.215/0.056 ns (slow/fast), 0 violations, 154 cells | met |
+| array alone: narrowest code (array_narrowest) | ≥ 4.5 mV | 4.44 (ss_cold) to 5.48 mV (tt) | missed at ss_cold |
+| array alone: dT16/dVREG (array_sensitivity) | 0.50-0.56 | 0.511-0.553 | met |
+| array alone: code order (array_code_order) | 0 | 0 | met |
+| array alone: dT_k/dVREG against code 16's (array_sens_ratio_low/high) | 0.9-1.1 | 0.873-1.330 | missed |
+| array alone: dT_k/dTemp against code 16's (array_tc_ratio_low/high) | 0.9-1.1 | -0.02 to 3.59 | missed |
+| array alone: T16 drift (array_t16_drift) | ≤ 0.1 mV/K | 0.136-0.150 mV/K | missed |
+| array alone: span growth 27 to 85 C (array_span_growth) | ≤ 15% | 13.7-14.8% | met |
+| array alone: current at tt (array_current) | ≤ 60 uA | 44.7 uA | met |
+| array alone: input capacitance (array_input_cap) | ≤ 4.3 pF | 3.11 (ss_cold) to 6.02 pF (ff_hot) | missed at four corners |
+| array alone: sigma(T_k), 200 samples (array_sigma) | ≤ 1.0 mV | 1.10 mV (code 1) | missed |
+| specified comparator (topology rows) | gaps 0 mV, s ≥ 0.45 | gaps 56.4 and 26.7 mV, s 0.21 | missed, by design |
+
+Each planted fault is a patch that the sign-off applies to a copy (`tests/faults/`). All ten were
+caught in the same run, as listed below.
+
+| fault | caught by |
+|---|---|
+| trim_reversed_direction, trim_doubled_step | the trim tests ("trim code off the boundary") |
+| trim_absent_read, trim_garbled_read | the trim tests (absent or garbled read taken as a code) |
+| regulator_rz_shorted | phase_margin, 41.3-54.6 deg at all five corners |
+| logic_msb_first | logic_failures, 824 failures |
+| logic_sync_no_reset | logic_gate_failures, 19 failures |
+| array_swapped_16_17 | array_code_order, 6 at all five corners |
+| array_swapped_16_17_model | model_order, 1 at tt |
+| substrate_tie_at_ends (the drawn array's sign-off) | the kit's DRC, LU.b at 179 places |
+
+Each bench's cost in that run is given below in core-minutes (each run from its command file to
+its last file), with its longest single run.
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| trimmed | 85 | 248 | 15.5 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
+| ramp | 5 | 46 | 10.2 min (ff_hot) |
+| steps | 5 | 44 | 9.6 min (ss_cold) |
+| wake | 5 | 26 | 6.3 min (ss_cold) |
+| model | 5 | 24 | 8.5 min (ss_cold) |
+| settle | 5 | 16 | 3.4 min (ss_cold) |
+| power | 1 | 14 | 14.2 min (tt) |
+| arraymc | 1 | 11 | 10.9 min (ss_cold) |
+| trimcheck | 2 | 9 | 5.3 min (ss_cold) |
+| array, loadstep, loop, line, noise | 25 | 24 | 1.9 min |
+| powerdown | 1 | 4 | 4.2 min (ff_hot) |
+| flow, logic, topology | 3 | 1 | 1.1 min |
+
+They add up to 467 core-minutes, and the last of them ended 60 minutes into the specification's
+part of the run. The trimmed bench's slowest point ran 15.5 minutes there, against 13.8 minutes
+alone (`signoff sim`, 2026-12-25 17:40-17:54), which is over the 15 minutes aimed at for a run
+(signoff/pending, ci-time).
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)
@@ -76,8 +120,11 @@ in, but the power deck took 44 minutes.
 
 The static transfer with its DNL is the trimmed bench's DC sweep at tt, 27 C, 1.32 V
 (`benches/make_plots.py` on the run of `signoff sim signoff/tiq5.toml trimmed --at temp=27 --at
-vdd=1.32`, 2026-12-24 22:10). The sampled transfer plot is the ramp bench's run at tt, with the logic in the transient (`make sim`,
-2026-12-25 18:27-18:35).
+vdd=1.32`, 2026-12-24 22:10). The sampled transfer is the ramp at tt with the logic acting, drawn
+by `make sim` on a clean clone of commit a1e9529 (2026-12-25 19:16-19:25, 9 minutes, exit 0). Its
+T16 of 465.11 mV lies about 2 mV above the trimmed bench's sampled T16 at tt (0.40 LSB, so about
+462.5 mV). Part of that is the ramp's step of 0.25 LSB a conversion, and the rest has not been
+looked into.
 
 ## Set-up and use
 
@@ -89,7 +136,10 @@ IHP SG13G2 kit under `$PDK_ROOT`):
     make test    # the tests: pytest, the sign-off runs (the drawn array, the converter), then
                  # the pending list
 
-`make test` is what CI runs (`.ci/run`, which installs what it uses first). Also:
+`make sim` builds the logic, the logic's routed netlist, the array's layout and its extraction
+before it simulates. On a clean clone of commit a1e9529 it ran through in 9 minutes
+(2026-12-25 19:16-19:25). `make test` is what CI runs (`.ci/run`, which installs what it uses
+first), about 70 minutes on 8 cores. Also:
 `make layout` (the array's GDS and extraction), `make model` (the model's Icarus build, which
 bench `model` runs), `make array-mc` (200 fixed-seed mismatch samples
 of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two processes). The datasheet
@@ -143,7 +193,13 @@ is `docs/datasheet.md`.
   transient, and over the input), the switch from 10 kOhm (its time constant and pedestal). With the product's logic it is trimmed by the trim procedure
   (460 mV) and ramped 300-620 mV at 1 MS/s, 100 conversions an LSB (INL from CODE[4:0]); its
   static transitions are compared with the whole core's DC sweep at the same TRIM.
-- Decks `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's
+- **Power** (decks `power` and `powerdown`): the whole macro with the logic as routed by the
+  kit's OpenROAD flow (its 154 cells with the clock tree below the clock gate, fill cells left
+  out), converted to the kit's standard-cell transistors by `flow/netlist_spice.py` with each
+  routed net's extracted capacitance. Deck `power` averages the supply current over two
+  conversions at tt, one after a rising and one after a falling full-scale step. Deck
+  `powerdown` averages it over 4-5 us with PD high and CLK running.
+- Decks `loop`, `loadstep`, `line`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's
   own testbench (bench `logic`).
 - **Logic flow** (bench `flow`, `make flow`): the kit's OpenROAD flow on ihp-sg13g2 places and
   routes the logic (both Liberty corners repaired in one session, port budgets from the registers'

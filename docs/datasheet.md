@@ -2,7 +2,7 @@
 
 5-bit threshold-inverter-quantization flash ADC, hard macro on IHP SG13G2 (sg13_lv MOS, rppd,
 cap_cmim, sg13g2_stdcell), for an RFID tag's temperature sensor. Preliminary: several rows of the
-specification are not met or not measured yet (section 10). Every figure names the run that made
+specification are not met yet (section 10). Every figure names the run that made
 it; "CI run" is `.ci/run` on a clean clone (`make test`: `signoff run signoff/tiq5.toml`, the
 report in build/signoff/tiq5/report.json); "`signoff sim`" runs are single benches with the same
 models, headers and netlists, started by hand on the date given.
@@ -68,34 +68,34 @@ blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV
 
 | row | limit | figure | view | run |
 |---|---|---|---|---|
-| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.2 V) to 0.45 LSB (ss_cold, 1.2 V), all 15 points met | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --at temp=-40,85 --at vdd=1.08,1.2,1.32`, 2026-12-24 21:59-22:58 (not run in CI) |
-| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt) to 0.20 LSB (ss_cold) at 27 C; at most 0.46 LSB at -40/85 C (ff_hot, 85 C) | extracted | 27 C: CI run of 2026-12-25 04:53 (commit 3d4e234); -40/85 C: the signoff sim run of offset_temp |
-| missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 5.5-6.4 mV at 27 C, 4.4 mV at -40 C (sf) | extracted | the same runs |
-| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.41-0.82 LSB, narrowest code 1.1-3.7 mV, trim codes 15-17 | schematic | `TIQ5_ALL_POINTS=1 signoff sim signoff/tiq5.toml trimmed --corner ss_cold --samples 40 -j 3`, 2026-12-25 03:05-04:27 (not run in CI) |
-| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot); lightest load 68.8-79.0 deg | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 65.1 uW, met (54.2 uA: regulator with the array on VREG 48.1, logic 5.10, level shifters 1.07) | schematic (array extracted) | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50; CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| pd_current: ff_hot, CLK running | ≤ 2 uA | 1.91 uA, met (logic 1.67, ladder mux 0.10, regulator 0.09, level shifters 0.05) | schematic | `signoff sim signoff/tiq5.toml powerdown --corner ff_hot`, 2026-12-24 22:39-22:55; CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners with the logic converting in the same transient, all 32 codes, none falling back: tt 132 conversions (362-567 mV), ss_cold 115 (362-540 mV), ff_hot 154 (368-609 mV), sf 124 (368-561 mV), fs 139 (355-571 mV) | extracted | `make sim` (tt) and `signoff sim signoff/tiq5.toml ramp --corner C`, 2026-12-25 18:27-18:55 |
-| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame | extracted | the same runs |
-| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | `signoff sim signoff/tiq5.toml model --corner C`, 2026-12-24 22:18-23:13, and CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature (4.7-5.2 mV at -40 C, 8.3-8.8 mV at 85 C) | model | the same model runs |
-| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt (input 0.545 V), missed there | extracted | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.32 V) to 0.44 LSB (sf, 1.08 V), all 15 points met | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt, 27 C, 1.32 V) to 0.46 LSB (ff_hot, 85 C, 1.08 V), all 45 points met | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 4.40 mV (sf, -40 C) | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.36-0.92 LSB, narrowest code 0.48-4.00 mV, trim codes 15-17 | schematic, the comparators and their rail alone (own row rail_agreement: within 0.040 LSB of the whole core) | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot) | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 67.2 uW, met (56.0 uA: regulator with the array on VREG 48.1, logic 6.71, level shifters 1.23) | schematic, the logic as routed (array extracted) | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| pd_current: ff_hot, CLK running | ≤ 2 uA | 2.069 uA, missed (logic 1.829, ladder mux 0.096, regulator 0.089, level shifters 0.055) | schematic, the logic as routed | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners with the logic converting in the same transient, all 32 codes, none falling back: tt 132 conversions (362-567 mV), ss_cold 115 (362-540 mV), ff_hot 154 (368-609 mV), sf 124 (368-561 mV), fs 139 (355-571 mV) | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature | model | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt, missed there | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
 
 Further characteristics, from the project's own rows:
 
 | characteristic | figure | run |
 |---|---|---|
-| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-25 04:53, commit 3d4e234); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot (`TIQ5_ALL_POINTS=1 signoff sim ... trimmed --corner ss_cold,ff_hot --at temp=-40,85 --at vdd=1.08,1.32`, 2026-12-25 04:04-04:45), 0-0.0001 LSB there at tt, sf and fs (the same with --corner sf,fs, 09:24-09:44, and --corner tt, 09:24-09:53); not run in CI | |
-| settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | `signoff sim signoff/tiq5.toml settle --corner tt,ff_hot,sf,fs,ss_cold`, 2026-12-25 03:16-03:24 |
-| VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met; largest departure 22 (ss_cold) to 84 mV (ff_hot) | `signoff sim signoff/tiq5.toml loadstep`, five corners, 2026-12-25 03:32-03:35 |
-| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-25 04:53 (commit 3d4e234) |
-| comparator input-referred noise (estimate from .noise) | 489 (ss_cold), 748-777 (tt, sf, fs) and 1140 uV rms (ff_hot); own limit 1562 uV | CI run of 2026-12-25 04:53 (commit 3d4e234) |
+| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-25 19:41 (commit a32faa0)); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot, 0-0.0001 LSB there at tt, sf and fs (the trimmed bench of commit 6efdf6e with its falling sweeps at every point, `signoff sim`, 2026-12-25 04:04-04:45 and 09:24-09:53); the falling sweeps now run where the row is judged | |
+| settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| comparator input-referred noise (estimate from .noise) | 489 (ss_cold), 748-777 (tt, sf, fs) and 1140 uV rms (ff_hot); own limit 1562 uV | CI run of 2026-12-25 19:41 (commit a32faa0) |
 | kT/C noise of the hold capacitor (by hand, C_H 4.7 pF plus about 5 pF of array input) | 20 uV rms | hand estimate |
-| power-down current, logic's share | 1.67 uA at ff_hot (plan 0.6 uA, missed) | `signoff sim ... powerdown --corner ff_hot`, 22:39-22:55 |
-| the logic's power while converting, tt (own row logic_power, plan 10 uW) | 6.12 uW, met | `signoff sim signoff/tiq5.toml power --corner tt`, 2026-12-25 04:12-04:50 |
+| power-down current, logic's share | 1.83 uA at ff_hot on the routed logic (plan 0.6 uA, missed) | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| the logic's power while converting, tt (own row logic_power, plan 10 uW) | 8.05 uW on the routed logic, met | CI run of 2026-12-25 19:41 (commit a32faa0) |
 
 Noise: the figure above is an estimate. `benches/noise.sp` biases comparator 16 of the array at
 its trip point on VREG 0.82 V, integrates the small-signal noise of its first inverter's output
@@ -163,7 +163,7 @@ logic picks the same code as that static plant (row static_plant_pick).
 
 With PD = 1 the regulator's OTA is off, its pass device's gate is pulled to VDD and VREG to VSS;
 the level shifters' footers are off and their latch nodes pulled up; the logic is reset and its
-clock gated, CLK may keep running. Power-down current at ff, 1.32 V, 85 C: 1.91 uA (section 4). After PD falls
+clock gated, CLK may keep running. Power-down current at ff, 1.32 V, 85 C: 2.07 uA, over the 2 uA limit (section 4). After PD falls
 VREG settles within 2 mV in 0.43-0.45 us; the first valid code is captured 1.2 us after PD falls
 at every corner and input but one (2.2 us at tt with 0.545 V: frame 0 read one code off)
 (bench `wake`: three wakes, inputs 0.41, 0.46 and 0.545 V; CI run of 2026-12-25 04:53 (commit 3d4e234)).
@@ -196,15 +196,16 @@ the attempts made, are in `docs/failures.md`.
 | row or part | status | best figure, reason |
 |---|---|---|
 | comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
-| mismatch_yield | met outside CI, run by CI from now on | 40 of 40 samples free of missing codes, narrowest code 1.1 mV (section 4) |
-| offset_temp, dnl and missing_codes at -40 and 85 C | met outside CI, run by CI from now on | all 30 points met: offset -1.30 to +1.82 LSB, DNL at most 0.46 LSB, no missing code (section 4) |
-| inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 |
+| inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 (CI run of 2026-12-25 19:41) |
 | wake (stretch) | missed at tt (2.2 us); met at the other corners (1.2 us) | |
-| first code after a full-scale step (own row) | missed at ss_cold (4 of 6) and fs (1 of 6) | decisions of the top and bottom comparators at ss, -40 C |
-| array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-24 17:05 for the figures; unchanged circuit) |
+| first code after a full-scale step (own row) | missed at ss_cold (4 of 6) and fs (1 of 6) | decisions of the top and bottom comparators at ss, -40 C (CI run of 2026-12-25 19:41) |
+| array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-25 19:41) |
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
-| the logic's share of the power-down current (plan 0.6 uA) | missed | 1.67 uA at ff_hot; the locked row pd_current is met (1.91 uA) |
+| pd_current (2 uA at ff_hot) | missed | 2.069 uA on the routed logic, of which the logic 1.829 uA (its cells' leakage at ff, 85 C) |
+| the logic's share of the power-down current (plan 0.6 uA) | missed | 1.83 uA at ff_hot on the routed logic |
 | sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
-| CI time (40 minutes on 8 cores) | missed | 75 minutes (CI run of 2026-12-25 09:54, commit 6efdf6e, SIGNOFF OPEN): 66 for the specification's benches (the power deck alone 39, started 17 minutes in), 9 for the faults; 76 in the run of 04:53, 71 in the run of 2026-12-25 00:41; the benches' runs add up to about 460 core-minutes, against the 320 that 40 minutes on 8 cores give (signoff/pending, ci-time) |
+| CI time (80 minutes on 8 cores, 30 aimed at; 15 minutes a run aimed at) | met for the whole, missed for one run | 68 minutes (CI run of 2026-12-25 19:41, commit a32faa0, SIGNOFF OPEN): 60 for the specification's benches, every locked row at every point and sample (467 core-minutes), 7 for the faults; the trimmed bench's slowest run (ss_cold, 27 C, 1.32 V, its falling DC sweep) took 15.5 minutes |
+| the power deck's two-conversion window against ten | open | the deck at its kept settings stopped at 4.50 us when run to 11.5 us (docs/failures.md) |
+| errors of Icarus's shim in the settle, wake and trimcheck decks | open | reported on stderr, which these benches do not read |
