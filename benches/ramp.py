@@ -26,7 +26,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tiq5 import deck, part, serial, transfer  # noqa: E402
 from tiq5.deck import CLK_NS, EVENT_DELAY_NS, FRAME_NS, TRACK_NS  # noqa: E402
-from tiq5.ngspice import Session, SpiceError  # noqa: E402
+from tiq5.ngspice import Session, ShimErrors, SpiceError  # noqa: E402
 from tiq5.part import say  # noqa: E402
 from tiq5.plant import PD_RELEASE, Transient  # noqa: E402
 
@@ -129,36 +129,6 @@ def switch_timing(s, vdd, captures):
         errors += 0 if good else 1
         inputs.append(vh[bisect.bisect_left(tv, ends[0][0])] * 1e3)
     return inputs, errors
-
-
-class ShimErrors:
-    """fd 2 into a file while the co-simulation runs: Icarus's VPI shim prints its errors there
-    (a time reversal), not through ngspice. The file is copied to stderr afterwards."""
-
-    MARKS = ("error", "time reversal")
-
-    def __init__(self, path):
-        self.path = path
-        self.errors = []
-
-    def __enter__(self):
-        sys.stderr.flush()
-        self.saved = os.dup(2)
-        self.file = open(self.path, "w+")
-        os.dup2(self.file.fileno(), 2)
-        return self
-
-    def __exit__(self, *exc):
-        sys.stderr.flush()
-        os.dup2(self.saved, 2)
-        os.close(self.saved)
-        self.file.seek(0)
-        text = self.file.read()
-        self.file.close()
-        sys.stderr.write(text)
-        self.errors = [line for line in text.splitlines()
-                       if any(m in line.lower() for m in self.MARKS) and "traceback" not in line.lower()]
-        return False
 
 
 def convert(env, trim_code):

@@ -88,3 +88,30 @@ def test_endpoint_inl():
     assert abs(inl[16] - 1.0) < 1e-9 and abs(inl[15]) < 1e-9
     t = {k: 1.1 * transfer.ideal_mv(k) for k in range(1, 32)}       # gain alone: no INL
     assert max(abs(x) for x in transfer.inl_endpoint(t).values()) < 1e-9
+
+
+def test_aimed_inputs_sit_half_an_lsb_inside_each_code():
+    th = ideal()
+    th[2] = th[1] + 8.0                     # code 2 8 mV wide
+    th[30] = th[29] + 4.0                   # code 30 only 4 mV wide
+    t = transfer.transitions(sweep(th))
+    aimed = transfer.aimed_inputs(t, [0, 2, 30, 31])
+    s = sweep(th)
+    for code, mv in aimed:
+        assert transfer.code_at(s, mv) == code
+    got = dict()
+    for code, mv in aimed:
+        got.setdefault(code, []).append(mv)
+    assert abs(got[2][0] - (th[1] + 3.125)) < 0.15 and abs(got[2][1] - (th[2] - 3.125)) < 0.15
+    assert len(got[30]) == 1 and abs(got[30][0] - (th[29] + 2.0)) < 0.15
+    assert got[0][0] == min(360.0, t[1] - 6.25) and got[31][1] == max(560.0, t[31] + 6.25)
+
+
+def test_aimed_inputs_refuse_a_missing_transition():
+    th = ideal()
+    t = transfer.transitions(sweep(th, hi=500.0))
+    try:
+        transfer.aimed_inputs(t, [31])
+    except ValueError:
+        return
+    raise AssertionError("a missing T31 gave inputs")

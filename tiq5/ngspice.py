@@ -7,6 +7,7 @@ Every line ngspice prints is kept; a line that reports an error makes the next c
 import ctypes as C
 import ctypes.util
 import os
+import sys
 
 _SendChar = C.CFUNCTYPE(C.c_int, C.c_char_p, C.c_int, C.c_void_p)
 _SendStat = C.CFUNCTYPE(C.c_int, C.c_char_p, C.c_int, C.c_void_p)
@@ -112,3 +113,33 @@ class Session:
         if not v:
             raise SpiceError(f"vector {name} is empty")
         return v[-1]
+
+
+class ShimErrors:
+    """fd 2 into a file while the co-simulation runs: Icarus's VPI shim prints its errors there
+    (a time reversal), not through ngspice. The file is copied to stderr afterwards."""
+
+    MARKS = ("error", "time reversal")
+
+    def __init__(self, path):
+        self.path = path
+        self.errors = []
+
+    def __enter__(self):
+        sys.stderr.flush()
+        self.saved = os.dup(2)
+        self.file = open(self.path, "w+")
+        os.dup2(self.file.fileno(), 2)
+        return self
+
+    def __exit__(self, *exc):
+        sys.stderr.flush()
+        os.dup2(self.saved, 2)
+        os.close(self.saved)
+        self.file.seek(0)
+        text = self.file.read()
+        self.file.close()
+        sys.stderr.write(text)
+        self.errors = [line for line in text.splitlines()
+                       if any(m in line.lower() for m in self.MARKS) and "traceback" not in line.lower()]
+        return False

@@ -442,3 +442,10 @@ class RailDC:
         self.up = sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, rail.workdir,
                         levels=[0.5 * v for v in vreg])
         self.down = None
+
+
+def static_window(core, vdd, temp, trim, lo_mv, hi_mv):
+    """The static transfer of a rising DC sweep from lo_mv to hi_mv (StaticDC's step), as a
+    list of (VH mV, code)."""
+    vh, waves = core.dc_sweep(vdd, temp, trim, lo_mv, hi_mv, StaticDC.STEP)
+    return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, core.workdir)[0]

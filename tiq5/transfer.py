@@ -11,6 +11,7 @@ more). A transition that never happens inside the window is None.
 """
 LSB_MV = 6.25
 CODES = 32
+SHARED_MV = 0.5             # a code this much over an LSB wide gets one aimed input
 
 
 def ideal_mv(k):
@@ -35,6 +36,13 @@ def transitions(sweep):
                     break
                 prev = v
     return t
+
+
+def transitions_inside(sweep):
+    """transitions() of a sweep over part of the range: a transition at or below the code that
+    the sweep starts in is outside it, and is None."""
+    t = transitions(sweep)
+    return {k: (v if k > sweep[0][1] else None) for k, v in t.items()}
 
 
 def missing_codes(sweep):
@@ -89,3 +97,37 @@ def largest_gap_lsb(a, b):
             raise ValueError(f"transition {k} is missing from {'the first' if x is None else 'the second'} transfer")
         gaps.append(abs(x - y))
     return max(gaps) / LSB_MV
+
+
+def code_at(sweep, mv):
+    """The code of a rising sweep at input mv: that of its last point at or below mv."""
+    code = None
+    for v, c in sweep:
+        if v > mv:
+            break
+        code = c
+    return code
+
+
+def aimed_inputs(t, codes, lo_mv=360.0, hi_mv=560.0):
+    """Inputs aimed at the part's own transitions t (from a rising sweep): for each code, half an
+    LSB inside it from each of its transitions. A code up to an LSB and SHARED_MV wide gets one
+    input, its middle, which serves both transitions. Codes 0 and 31 have one transition; their
+    other input is the range end (lo_mv, hi_mv), or a whole LSB inside the code where the range
+    end lies closer to the transition than that. Returns [(code, mv)]; raises ValueError where a
+    transition that is needed is missing."""
+    half = LSB_MV / 2
+    out = []
+    for c in codes:
+        need = [k for k in (c, c + 1) if 1 <= k < CODES]
+        if any(t.get(k) is None for k in need):
+            raise ValueError(f"code {c}: transition missing in the static sweep")
+        if c == 0:
+            out += [(c, min(lo_mv, t[1] - LSB_MV)), (c, t[1] - half)]
+        elif c == CODES - 1:
+            out += [(c, t[c] + half), (c, max(hi_mv, t[c] + LSB_MV))]
+        elif t[c + 1] - t[c] <= LSB_MV + SHARED_MV:
+            out.append((c, (t[c] + t[c + 1]) / 2))
+        else:
+            out += [(c, t[c] + half), (c, t[c + 1] - half)]
+    return out
