@@ -218,7 +218,7 @@ The design review's findings and the check that covers each are in `doc/design_r
 | `tb/` | the logic's testbench and its gate-level reset test, the vector bench that decodes comparator states with the RTL encoder, and the model's bench (`tiq5_model_tb`: conversions, static sweep, long ramp) |
 | `flow/` | `orfs.sh` with `orfs/` (configuration, SDC, tracks, post-tree repair, timing report): the logic through the kit's OpenROAD flow; `netlist_spice.py`: the routed netlist as the kit's standard-cell transistors with each net's extracted capacitance, for the power benches; `synth.tcl`: synthesis by Yosys alone, for the logic bench's gate-level test |
 | `tiq5/` | Python: the trim procedure, the ngspice runner (libngspice), the decks, the plants (static, sampled, through the logic) and the static ramp, the transfer analysis, the RTL-encoder decoder |
-| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model`, `arraymc` (commands); `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (bench `arraymc`, `make array-mc`); `make_sim.py` (`make sim`) |
+| `benches/` | `trimmed`, `trimcheck`, `ramp`, `steps`, `model`, `arraymc`, `decision` (commands); `loop`, `loadstep`, `line`, `power`, `powerdown`, `wake`, `settle`, `array`, `topology` (decks); `logic`, `flow` (commands, no corners); `array_mc.py` (bench `arraymc`, `make array-mc`); `make_sim.py` (`make sim`) |
 | `layout/` | the TIQ array's layout, a klayout.db script on the kit's PCells (`tiq_array.py`), the merge of each unit's fingers into one device in its extraction (`tiq_array_fingers.py`), its picture (`tiq_array_png.py`) |
 | `tests/` | pytest (trim procedure on a fake plant, transfer analysis), its cases, and the planted bugs (`tests/faults/`): four in the trim procedure, comparators 16 and 17 swapped, R_z shorted, the serial word MSB first, a substrate tie removed |
 | `signoff/` | the sign-off configurations, the locked limits' copy, the pending list |

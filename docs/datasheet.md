@@ -199,6 +199,7 @@ the attempts made, are in `docs/failures.md`.
 | inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 (CI run of 2026-12-25 19:41) |
 | wake (stretch) | missed at tt (2.2 us); met at the other corners (1.2 us) | |
 | first code after a full-scale step (own row) | missed at ss_cold (4 of 6) and fs (1 of 6) | decisions of the top and bottom comparators at ss, -40 C (CI run of 2026-12-25 19:41) |
+| decision time, half an LSB after a full-scale step (own row decision_time, 500 ns) | missed at ss_cold and sf | 4.51 us at ss_cold (k = 31, codes 18-31 over 500 ns) and 509 ns at sf (k = 31, TRIM 8); 81-301 ns at tt, ff_hot and fs (`signoff sim signoff/tiq5.toml decision`, 2026-12-25 23:00-23:09): the top PMOS is deep in weak inversion at ss, -40 C and on sf's low rail |
 | array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-25 19:41) |
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
 | pd_current (2 uA at ff_hot) | missed | 2.069 uA on the routed logic, of which the logic 1.829 uA (its cells' leakage at ff, 85 C) |

@@ -82,6 +82,41 @@ blocks now).
   the trip current, 13 nA at k = 31 at ss, -40 C (0.40 uA at tt); the hold phase needs about 20
   times more, which at |VGS| = 0.27 V for the top PMOS costs tens of um2 of gate a comparator
   against the input-capacitance budget. Open (row first_code_after_step at ss_cold).
+- **Decision time with the level shifters** (row decision_time, limit 500 ns; bench `decision`:
+  the extracted array split into its 31 comparators, each on its own input source, with the level
+  shifters, 8 fF on every A_k and B_k and VREG from the rail; `signoff sim signoff/tiq5.toml
+  decision --corner CORNER`). Before any change (2026-12-25 22:07-22:28, VREG at TRIM 16) the
+  largest time was 354.7 ns at tt, 94.6 at ff_hot, 360.6 at sf and 352.8 at fs, and 5272 ns at
+  ss_cold (k = 31, rising step), where every code takes 244-5272 ns and codes 14 and 16-31 miss.
+  The first inverter's output A must swing about VREG/2 on gm times 3.125 mV. C at A and its parts
+  (scratch AC at 10 MHz with A held at VREG/2, ss, -40 C, VREG 0.82 V, 22:10): 32.1 fF at k = 31,
+  of which the PMOS 11.7, the NMOS stack 1.2, the booster 3.9, the wire estimate 8.0 and the
+  shifter's A input (a 0.8/1 um gate) 10.7 fF; 37.5 fF at k = 16 and 32.5 fF at k = 1. Attempts:
+  (1) the shifter's A input at 0.3/1 um (about 6.7 fF off A): 4509.6 ns at ss_cold (bench,
+  22:23-22:27), every code 7-14% faster (k = 1 268 ns; codes 18-31 over 500 ns). Hysteresis of
+  one comparator and its shifter from DC sweeps up and down in 0.01 mV steps (scratch, k = 1, 16,
+  31, 22:30-22:31): 0.10 mV at ss, -40 C, VREG 0.72 V (0.06-0.09 mV before) and 0.03-0.07 mV at
+  fs and sf, 27 C, VREG 0.72 V, 1.32 V (none before), none at tt and ff_hot. Kept.
+  (2) A shorter PMOS at the top code, W solved again for T31 at tt: k = 31 at 16.17/0.25 um in
+  place of 20.675/0.505 um, 4092 ns rising and 3608 falling against 4325 and 3863 with the same
+  shifter (scratch single comparator with its shifter, ss_cold, 22:20), 5% faster, with 4.0 um2
+  of gate in place of 10.4. The shorter PMOS has a higher |VT|, so most of the width comes back.
+  Not kept: the top codes' lengths set their rail and temperature tracking (array rows), which a
+  new grading would move for 5%.
+  (3) More trip current at the top code: k = 31 with both devices twice and four times as wide (the
+  finger count scaled too, so the finger width and its VT stay; W_p solved again): 606 and
+  1086 nA at tt (366 before), 3396 and 2927 ns rising at ss_cold (scratch, 22:22), while the
+  comparator's own input capacitance at tt grew from 149 to 293 and 581 fF. Not kept: the
+  PMOS's drain grows with the current, so four times the current buys 1.5 times the speed, and
+  the array's input capacitance is already over its budget.
+  Cause: the top PMOS runs at |VGS| = VREG - T31 = 0.30 V at ss, -40 C, deep in weak inversion
+  (13 nA), so half an LSB moves about 1.5 nA. Even with the wire and the shifter off A (13-17 fF
+  left) k = 31 would take about 2.2-2.8 us; 500 ns needs about ten times the current at the same
+  capacitance. With VREG at each part's own trim code (bench as kept, 2026-12-25 23:00-23:09) the
+  largest time is 4509.6 ns at ss_cold (TRIM 16), 300.7 at tt (16), 81.2 at ff_hot (15), 214.6 at
+  fs (23) and 509.0 ns at sf (TRIM 8, VREG 0.774 V; k = 31 falling, the only code over 500 ns),
+  572.6 ns there with the shifter as it was (23:09-23:11). At sf the low trim leaves the top PMOS
+  at |VGS| = 0.22 V. Open (signoff/pending).
 - **Kinks between codes**: 2.4 mV codes at ss_cold (code 20; array bench, `signoff sim
   signoff/tiq5.toml array --corner ss_cold`, 2026-12-24 15:58, on the sizes before revision 2) and 3.75 mV at
   ff_hot (code 2). Causes: the finger count followed the width (ng = W/5 um rounded up), and this
@@ -186,6 +221,9 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   switch gated by the other latch node (block bench: at most 8.9 ns).
 - **0.7 mV hysteresis at ss_cold, VREG 0.72 V,** once the A stack used L = 0.2 um: its VT is too
   high at -40 C to beat P2 at A of about 0.35 V. Fix: the A stack at L = 0.5 um (lower VT in this kit).
+- **The A input's gate loaded the comparator's slow node** (bench `decision`, ss_cold): the 0.8/1 um
+  A pull-down was 10.7 of the 32.1 fF on A at k = 31. Fix: 0.3/1 um, 7-14% faster decisions, with
+  hysteresis still within 0.1 mV (TIQ array, decision time with the level shifters).
 
 - **The core stopped with 'timestep too small' at the first shifter flip** (issue: a core that
   simulates). A quasi-static ramp of tiq5_core alone (TRK held, TRIM 16, no logic, 300 -> 620 ->
@@ -306,6 +344,12 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
 
 ## Logic and benches
 
+- **The decision bench's first runs held VREG at TRIM 16 at every corner** (2026-12-25 22:07-22:40),
+  but the parts trim to 16 at tt and ss_cold only (15 at ff_hot, 8 at sf and 23 at fs in the CI run
+  of 2026-12-25 19:41), so VREG was off by up to 50 mV at sf and fs. Fix: the bench runs the trim
+  procedure's search itself on the comparators and their rail at 27 C and 1.2 V (23 at fs, as in
+  CI) and takes VREG at that code at the corner. Its operating points at some codes pass through
+  a singular-matrix warning before they converge, which the bench no longer takes as a failure.
 - **The d_cosim bridge to Icarus passes a port wider than 32 bits as all zeros** (ngspice 45):
   a single 33-bit input vector {CLK, PD, T[31:1]} left the logic in reset in a first converter
   run. Fix: two input ports, ctl[1:0] and t[31:1] (rtl/tiq5_logic_cosim.sv).
