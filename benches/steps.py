@@ -5,8 +5,8 @@
 # The inputs are aimed at the part's own static transfer, taken in the same run at the row's
 # point: half an LSB inside each test code from each of its transitions (tiq5.transfer,
 # aimed_inputs). Each input follows one conversion at the far end of 300-620 mV, so the comparators
-# of the codes between must all flip within the frame. The row's parameter `group` splits the
-# codes over two runs.
+# of the codes between must all flip within the frame; a wrong first code is followed by a second
+# conversion of the same input. The row's parameter `group` splits the codes over two runs.
 import os
 import sys
 
@@ -21,6 +21,7 @@ GROUPS = {
     2: ([16, 29, 30, 31], (430.0, 620.0)),
 }
 LO_MV, HI_MV, MID_MV = 300.0, 620.0, 460.0
+AIM_STEP_MV = 0.2           # the inputs sit 3.125 mV from the transitions found
 
 
 def main():
@@ -32,27 +33,27 @@ def main():
     core, result = part.trimmed(env, "steps")
 
     # static transfer at this point
-    static = plant.static_window(core, env.vdd, env.temp, result.code, lo, hi)
+    static = plant.static_window(core, env.vdd, env.temp, result.code, lo, hi, AIM_STEP_MV)
     inputs = transfer.aimed_inputs(transfer.transitions_inside(static), codes)
 
     core.start(env.vdd, env.temp, result.code)
-    mismatches = sampled_off = worst = 0
+    mismatches = late = worst = 0
     with open(os.path.join(env.dir, "steps.csv"), "w") as f:
         f.write("code,input_mv,static,from_mv,first,second\n")
         for code, mv in inputs:
             expected = transfer.code_at(static, mv)
             far = HI_MV if mv < MID_MV else LO_MV
             core.convert(far)
-            first, second = core.convert(mv), core.convert(mv)
+            first, second = core.convert(mv), ""
             if first != expected:
                 mismatches += 1
                 worst = max(worst, abs(first - expected))
-            if second != expected:
-                sampled_off += 1
+                second = core.convert(mv)
+                late += second != expected
             f.write(f"{code},{mv:.3f},{expected},{far:.0f},{first},{second}\n")
 
     say("mismatches", mismatches)
-    say("second_off", sampled_off)
+    say("second_also_wrong", late)
     say("worst_code_error", worst)
 
 

@@ -25,12 +25,13 @@ from tiq5.plant import PD_RELEASE, Transient  # noqa: E402
 
 US = 1e-6
 MID_INPUTS = [410.0, 460.0, 545.0]
-PERIOD = 43 * CLK_NS * 1e-9             # one wake: 4.375 us awake, 1 us in power-down
-AWAKE_FOR = 35 * CLK_NS * 1e-9
+PERIOD = 35 * CLK_NS * 1e-9             # one wake: 3.375 us awake, 1 us in power-down
+AWAKE_FOR = 27 * CLK_NS * 1e-9
 FIRST_CAPTURE = 1.2 * US                # the tenth CLK edge after PD falls
-CAPTURES = 4
+CAPTURES = 3                            # 1.2, 2.2 and 3.2 us: a third differing capture fails
 CODE_NODES = ["c4_d", "c3_d", "c2_d", "c1_d", "c0_d"]
 WINDOWS = [(300.0, 420.0), (470.0, 620.0)]
+AIM_STEP_MV = 0.2           # the inputs sit 3.125 mV from the transitions found
 BAND = 0.002                            # V, VREG's settling band
 
 
@@ -40,7 +41,7 @@ def static_transitions(env):
     core, result = part.trimmed(env, "wake_static")
     t = {}
     for lo, hi in WINDOWS:
-        window = plant.static_window(core, env.vdd, env.temp, result.code, lo, hi)
+        window = plant.static_window(core, env.vdd, env.temp, result.code, lo, hi, AIM_STEP_MV)
         found = transfer.transitions_inside(window)
         t.update({k: v for k, v in found.items() if v is not None and k not in t})
     for k in (1, 2, 30, 31):

@@ -444,8 +444,8 @@ class RailDC:
         self.down = None
 
 
-def static_window(core, vdd, temp, trim, lo_mv, hi_mv):
-    """The static transfer of a rising DC sweep from lo_mv to hi_mv (StaticDC's step), as a
-    list of (VH mV, code)."""
-    vh, waves = core.dc_sweep(vdd, temp, trim, lo_mv, hi_mv, StaticDC.STEP)
+def static_window(core, vdd, temp, trim, lo_mv, hi_mv, step_mv=StaticDC.STEP):
+    """The static transfer of a rising DC sweep from lo_mv to hi_mv, as a list of (VH mV,
+    code)."""
+    vh, waves = core.dc_sweep(vdd, temp, trim, lo_mv, hi_mv, step_mv)
     return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, core.workdir)[0]

@@ -667,6 +667,33 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   settle_down from 0.1406 to 0.1440 mV. Both decks keep trtol 1: the settling figures are read
   to 0.01 mV and the saving is about 1.5 minutes of a CI run.
 
+- **The steps bench's inputs missed the part's own codes** (design review R3-6). Aimed at the ideal
+  code centres, its top inputs lay in other codes at ss_cold, where T31 is 526 mV: 544.4 mV read
+  31 settled, not 29. The bench now takes a rising static transfer in the same run (DC, 0.2 mV)
+  and puts each input half an LSB inside codes 0, 1, 2, 15, 16, 29, 30 and 31 from their own
+  transitions, each after a conversion at the far end of 300-620 mV. Run before any circuit
+  change (`signoff sim signoff/tiq5.toml steps --corner C --at half=1,2`, 16 inputs a corner,
+  2026-12-25 22:01-22:56): no first code wrong at tt, ff_hot, sf and fs; at ss_cold 9 of 16, all
+  after the held input had settled: codes 15 and 16 (451.15 and 456.45 mV, falling from 620 mV)
+  read one high, and codes 29, 30 and 31 (519.1, 523.8, 529.4 mV, rising from 300 mV) read 26,
+  27 and 27, and still 28, 28 and 29 in the second conversion. The fs miss of the earlier bench
+  (code 31 read 29, then 30) was an input 0.45 mV above fs's own T30 (556.43 mV), not a slow decision. The
+  runs took 9-18 minutes on a loaded machine, so the codes are split over two runs by the row's
+  parameter `group`, and a code no more than 0.5 mV wider than an LSB gets one input at its
+  middle (group 1 at ss_cold: 694 s, group 2: 800 s, 22:57-23:11).
+- **The wake bench woke only into mid-range inputs** (design review R3-7). It is now a command
+  bench that trims the part, finds its T1, T2, T30 and T31 by DC, and adds four wakes half an LSB
+  either side of T1 and T31 to the three mid-range ones (0.41, 0.46, 0.545 V), in one transient
+  with the logic's RTL (`signoff sim signoff/tiq5.toml wake --corner C`, 2026-12-25 22:57-23:20).
+  At ss_cold the wake into code 30 (523.8 mV, 2.4 mV under T31) read 31, 31, then 30: first valid
+  code 3.2 us. The others read 1.2 us at every corner, but 0.545 V (0.8 mV under T29 at tt) reads
+  2.2 us at tt and sf. Two failures on the way: an `alter` of PD mid-transient, a step with no
+  edge, stopped ff_hot with 'timestep too small' at 10.05 us (PD and the input are now PWL sources
+  with 2 and 5 ns edges, as in the deck before); and windows that began above a transition gave
+  that transition as the window's first point (sf, untrimmed, T2 read 480 mV). Fix: only
+  transitions above the window's first code count (tiq5.transfer, transitions_inside), and the
+  part is trimmed first.
+
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
 - **The model bench's DC sweeps stopped at once: 'Voltage source ... named "VH" is not in the
