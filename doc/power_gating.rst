@@ -20,8 +20,9 @@ without losing anything. The macro therefore gets three small hand-written parts
   asynchronous reset is still asserted while VDDL rises after PD falls, and every flip-flop comes
   up in its reset state.
 - Output clamps: always-on cells on VDD between the logic's outputs and the core and pins, which
-  give the power-down levels while PD is high: TRK = 1, TRKB = 0, CODE = 0, DOUT = 0, SYNC = 0.
-  With PD low they pass the logic's outputs.
+  give the power-down levels while PDL is high: TRK = 1, TRKB = 0, CODE = 0, DOUT = 0, SYNC = 0.
+  With PDL low they pass the logic's outputs. The clamps are released by PDL rather than PD, so
+  that the logic's outputs, which are undefined while VDDL rises, never reach the pins.
 
 The ports, the timing of a frame, the encoder and the wake sequence of the logic are unchanged.
 The clamps add one cell delay to TRK and TRKB. The RTL, the logic bench, the gate-level reset test
@@ -36,8 +37,9 @@ The added parts and their signals are listed below.
 Signal     Domain       Function
 =========  ===========  ==========================================================================
 VDDL       switched     the logic's supply, from VDD through the header, floating low in PD
-PD         VDD          header gate and clamp control
-PDL        VDD          PD after the reset hold, into the logic's PD pin
+PD         VDD          header gate, input of the reset hold
+PDL        VDD          PD after the reset hold, into the logic's PD pin and the OR clamp
+PDLB       VDD          PDL inverted, into the AND clamps
 TRK_L ...  VDDL         the logic's outputs, into the clamps
 =========  ===========  ==========================================================================
 

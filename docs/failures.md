@@ -623,6 +623,56 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   settle_down from 0.1406 to 0.1440 mV. Both decks keep trtol 1: the settling figures are read
   to 0.01 mV and the saving is about 1.5 minutes of a CI run.
 
+## Logic supply switch (cells/tiq5_adc.spice)
+
+- **pd_current missed on the routed logic, because its cells leak while PD only gates the clock**.
+  2.0693 uA at ff_hot, of which the logic 1.829, the ladder and mux 0.096, the regulator 0.089 and
+  the level shifters 0.055 uA (`signoff sim signoff/tiq5.toml powerdown --corner ff_hot`,
+  2026-12-25 22:07-22:11, 242 s, the same as the CI run of 19:41). Fix: the logic runs on a
+  switched rail VDDL behind a PMOS header with its gate on PD. Its PD pin is fed from a reset hold
+  (PDL is PD OR PD delayed by six sg13g2_dlygate4sd3_1), and always-on clamps (sg13g2_or2_1 on TRK,
+  sg13g2_and2_1 on the other eight outputs) hold the power-down levels while PDL is high. Then
+  0.6418 uA, of which the logic 0.4015 (the header's off current 0.2736, the always-on cells
+  0.1279), the ladder and mux 0.096, the regulator 0.089, the level shifters 0.055 (same command,
+  23:11-23:13, 116 s). Rows pd_current, pd_current_margin (1.5 uA) and pd_logic_share are met.
+  With four delay cells it read 0.6178 uA (22:22-22:24).
+- **Header width** (scratch decks of the routed logic alone on VDDL, CLK 8 MHz, sixteen inputs
+  stepped at 1.2 us, 0.25 ns maximum step, not kept, 2026-12-25 22:07-22:22). The drop at the
+  largest clock edge was 149 mV at tt with 10 um (peak 0.67 mA, 393 s), 57 mV at ss_cold with
+  40 um and 35 mV at ss_cold with 80 um (peak 1.09 mA, 168 s). 40 um at tt read 74 mV (peak
+  1.42 mA). The header's off current at ff, 85 C and 1.32 V is 146 nA for 40 um (a DC operating
+  point). Kept: 80 um. Every word captured in these decks was right (codes 24 and 8).
+- **One 80 um device with 32 fingers (ng=32) gave no operating point at ss_cold** ('timestep too
+  small' at the initial point, node vddl, 22:18). Fix: 32 copies of a 2.5 um finger (m=32).
+- **With the header on, the power deck stops at CLK's falling edges** (open). At its former
+  settings (trapezoidal, KLU, reltol 5e-5) it stopped at 0.81295 us, node vin (`signoff sim ...
+  power --corner tt`, 22:23-22:25), and the powerup deck at ff_hot at 1.31292 us (22:25-22:29).
+  Scratch decks of the logic alone with a 40 um header stopped at 0.688, 0.813 and 0.938 us (node
+  vddl) with the trapezoidal rule at reltol 5e-5 (also with abstol 1e-10) and with gear at reltol
+  1e-4, while a 40 Ohm resistor in the header's place ran through. They ran through with the
+  trapezoidal rule at reltol 1e-5 (108 s) and 2e-5 (106 s) and with gear at reltol 5e-5 (120 s)
+  (22:27-22:58). The header sits at a Vds of microvolts with some 25 mS of conductance. In the
+  power deck, reltol 1e-5 was still running after 15.5 minutes (22:39-22:54, stopped), over the
+  15 minutes allowed for a run, and gear at reltol 5e-5 stopped at 1.56281 us, node vin, a
+  falling CLK edge (22:59-23:09, 603 s). The trapezoidal rule at reltol 2e-5 was still running after 24
+  minutes (23:11-23:35, stopped). supply_power and logic_power are not measured with the header.
+- **No operating point at ss_cold with the logic unpowered** (the powerup deck at reltol 1e-5,
+  22:32-22:34: gmin stepping, source stepping and the transient operating point all failed). The
+  macro before the change converged at the same point and settings in 8 s, and so did the macro
+  with the header's gate held low. A .nodeset on VDDL, reltol 5e-5 and a small NMOS holding VDDL at
+  VSS in power-down did not help (22:35-22:39), and starting with PD low left the flip-flops
+  without a state and failed too. Fix in the powerup deck only: every node starts at 0 V (uic)
+  with VDD ramped up in 10 ns, as at power-on with PD high, and settles for 0.3 us before the
+  release. At reltol 1e-5 the deck was still running at ss_cold after 24 minutes (22:39-23:03,
+  stopped); with gear at reltol 5e-5 it stopped at the release itself, 0.3 us (23:04-23:08);
+  at reltol 2e-5 it was still running at ff_hot after 21 minutes (23:14-23:35, stopped). No run
+  of the deck with six delay cells has finished.
+- **The release at ff_hot, four delay cells** (the powerup deck before its power-on start, at
+  trapezoidal, reltol 5e-5, `signoff sim ... powerup --corner ff_hot`, 22:25-22:29, stopped at
+  1.31292 us). PD crossed VDD/2 at 300.50 ns, VDDL reached 90% of VDD 0.22 ns later and PDL fell
+  through VDD/2 1.45 ns after PD, a margin of 1.23 ns. DOUT and SYNC stayed below 0.32 mV up to
+  the stop. The hold now has six cells.
+
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
 - **The model bench's DC sweeps stopped at once: 'Voltage source ... named "VH" is not in the
