@@ -29,12 +29,11 @@ CLD dout 0 5f
 CLS sync 0 5f
 VPD pd 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
 VIN vsrc 0 pwl(0 0.36 1.5u 0.36 1.505u 0.56 2.500u 0.56 2.505u 0.36 3.500u 0.36)
-* trapezoidal with KLU, reltol 2e-5 and a 2 ns maximum step: looser settings stopped at CLK edges
-* with the routed logic and its header (Design failures, Logic and benches; Logic supply switch)
-.option reltol=2e-5 klu
+* trapezoidal with KLU, reltol 5e-5 and a 2 ns maximum step: looser settings stopped on NaN
+* solutions at CLK edges with the routed logic (Design failures, Logic and benches)
+.option reltol=5e-5 klu
 .control
-save v(code0) v(code1) v(code2) v(code3) v(code4) vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v.xadc.vsup_aon#branch v(vdd)
-+ v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
+save vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v(vdd)
 tran 1n 3.5u 0 2n
 
 * two conversions
@@ -43,42 +42,15 @@ meas tran i_sh avg i(v.xadc.xcore.vsup_sh) from=1.5u to=3.5u
 meas tran i_ls avg i(v.xadc.xcore.vsup_ls) from=1.5u to=3.5u
 meas tran i_reg avg i(v.xadc.xcore.vsup_reg) from=1.5u to=3.5u
 meas tran i_lad avg i(v.xadc.xcore.vsup_lad) from=1.5u to=3.5u
-meas tran i_sw avg i(v.xadc.vsup_log) from=1.5u to=3.5u
-meas tran i_aon avg i(v.xadc.vsup_aon) from=1.5u to=3.5u
+meas tran i_log avg i(v.xadc.vsup_log) from=1.5u to=3.5u
 let supply_uw = -iavg * v(vdd)[0] * 1e6
 let idd_ua = -iavg * 1e6
 let sh_ua = i_sh * 1e6
 let ls_ua = i_ls * 1e6
 let reg_ua = i_reg * 1e6
 let ladder_mux_ua = i_lad * 1e6
-let logic_sw_ua = i_sw * 1e6
-let logic_aon_ua = i_aon * 1e6
-let logic_ua = logic_sw_ua + logic_aon_ua
-let logic_uw = (i_sw + i_aon) * v(vdd)[0] * 1e6
-print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_sw_ua logic_aon_ua logic_uw
-
-* words on the switched rail: the codes captured at 1.5 and 2.5 us against the comparators' outputs
-* 5 ns before each capture edge
-let half = v(vdd)[0] / 2
-let word_errors = 0
-foreach edge 1.5e-6 2.5e-6
-  let t_before = $edge - 5e-9
-  let t_after = $edge + 50e-9
-  let ones = 0
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    meas tran tk find v(xadc.t$k) at=$&t_before
-    let ones = ones + (tk gt half)
-  end
-  let code = 0
-  let weight = 1
-  foreach k 0 1 2 3 4
-    meas tran ck find v(code$k) at=$&t_after
-    let code = code + weight * (ck gt half)
-    let weight = weight * 2
-  end
-  echo capture at $edge s: code $&code, comparators high $&ones
-  let word_errors = word_errors + (code ne ones)
-end
-print word_errors
+let logic_ua = i_log * 1e6
+let logic_uw = i_log * v(vdd)[0] * 1e6
+print supply_uw idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_uw
 .endc
 .end

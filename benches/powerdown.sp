@@ -28,7 +28,7 @@ VPD pd 0 dc {vdd}
 VIN vsrc 0 dc 0.56
 .option method=gear reltol=1e-4
 .control
-save vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v.xadc.vsup_aon#branch v(vdd)
+save vdd#branch v.xadc.xcore.vsup_sh#branch v.xadc.xcore.vsup_ls#branch v.xadc.xcore.vsup_reg#branch v.xadc.xcore.vsup_lad#branch v.xadc.vsup_log#branch v(vdd)
 * the 4-5 us window at a 20 ns maximum step reads what 15-20 us read at 5 ns (Design failures,
 * Logic and benches)
 tran 1n 5u 0 20n
@@ -39,16 +39,13 @@ meas tran i_sh avg i(v.xadc.xcore.vsup_sh) from=4u to=5u
 meas tran i_ls avg i(v.xadc.xcore.vsup_ls) from=4u to=5u
 meas tran i_reg avg i(v.xadc.xcore.vsup_reg) from=4u to=5u
 meas tran i_lad avg i(v.xadc.xcore.vsup_lad) from=4u to=5u
-meas tran i_sw avg i(v.xadc.vsup_log) from=4u to=5u
-meas tran i_aon avg i(v.xadc.vsup_aon) from=4u to=5u
+meas tran i_log avg i(v.xadc.vsup_log) from=4u to=5u
 let idd_ua = -iavg * 1e6
 let sh_ua = i_sh * 1e6
 let ls_ua = i_ls * 1e6
 let reg_ua = i_reg * 1e6
 let ladder_mux_ua = i_lad * 1e6
-let logic_sw_ua = i_sw * 1e6
-let logic_aon_ua = i_aon * 1e6
-let logic_ua = logic_sw_ua + logic_aon_ua
-print idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua logic_sw_ua logic_aon_ua
+let logic_ua = i_log * 1e6
+print idd_ua sh_ua ls_ua reg_ua ladder_mux_ua logic_ua
 .endc
 .end

@@ -11,9 +11,8 @@ CELL = """\
 .subckt ls_cell A B T F PDB VDD VSS
 * B pull-down of N1; L 0.5u for a lower VT: sinks tens of uA at B = VREG/2 against P1
 XMB  N1 B  F   VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1 m=1
-* A pull-down of N2; L 1u: low VT to beat P2 at A = VREG/2 on a falling input (no hysteresis);
-* 0.3u wide, not 0.8u: its gate loads the comparator's slow first-inverter output A
-XMA  N2 A  F   VSS sg13_lv_nmos w=0.3u  l=1u    ng=1 m=1
+* A pull-down of N2; L 1u: low VT to beat P2 at A = VREG/2 on a falling input (no hysteresis)
+XMA  N2 A  F   VSS sg13_lv_nmos w=0.8u  l=1u    ng=1 m=1
 * P1, cross-coupled pull-up of N1: long and narrow, loses to XMB at B = VREG/2 at ss, 1.32 V
 XP1  N1 N2 VDD VDD sg13_lv_pmos w=0.15u l=4u    ng=1 m=1
 * P2, cross-coupled pull-up of N2: weaker than P1, so XMA pulls N2 low before B decides

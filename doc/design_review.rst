@@ -129,23 +129,24 @@ pending stands in ``signoff/pending`` with its best figure.
    * - R3-5
      - End comparators too slow for the frame at ss_cold
      - high
-     - not yet fixed
-     - first_code_after_step (pending)
+     - shifter's A input narrowed, shorter or wider top devices: none kept; ten times the current
+       is out of reach, so the datasheet lists the conversions to discard
+     - decision_time, first_code_after_step (both pending)
    * - R3-6
      - Steps bench aims at ideal code centres
      - medium
-     - not yet fixed
-     - steps bench (pending)
+     - inputs half an LSB inside each code of the part's own static transfer, same run
+     - steps bench, first_code_after_step
    * - R3-7
      - Wake tried at mid inputs only
      - medium
-     - not yet fixed
-     - wake (pending)
+     - four more wakes either side of the part's own T1 and T31
+     - wake (stretch)
    * - R3-8
      - Power-down margin under 0.1 uA at ff_hot on the pre-flow netlist
      - high
-     - not yet fixed
-     - pd_current_margin (pending)
+     - logic supply switch built (0.642 uA) and withdrawn: the power deck did not run with it
+     - pd_current_margin, pd_current, pd_logic_share (pending)
    * - R3-9
      - ``make sim`` on a fresh clone lacks the array's extraction
      - high
@@ -156,3 +157,67 @@ pending stands in ``signoff/pending`` with its best figure.
      - high
      - per-code stacks kept
      - topology bench, array-topology (pending)
+
+2. Review of the logic supply switch
+====================================
+
+The change that switches the logic's supply off in power-down (Logic supply switch) was reviewed
+by a reviewer who had no part in it, from the specification, the plan and the change alone. Its
+findings and the checks that were to cover them are listed below. The change was withdrawn after
+its power deck failed to run through, so none of these checks runs now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SW-1
+     - No bench switches the new parts: the wake bench runs the RTL, powerdown holds PD high
+     - high
+     - powerup deck on the whole macro with the routed logic as transistors
+     - powerup deck, no run finished (change withdrawn)
+   * - SW-2
+     - Clamps released by PD while VDDL still rises, so TRK may dip with TRKB low
+     - medium
+     - clamps released by PDL, after the reset hold
+     - powerup deck, no run finished (change withdrawn)
+   * - SW-3
+     - A hold that delays both PD edges lets a short PD pulse dip VDDL with no reset
+     - medium
+     - PDL is PD OR delayed PD: asserted at once, released late
+     - powerup deck, no run finished (change withdrawn)
+   * - SW-4
+     - The delayed release can move the first capture by one CLK
+     - low
+     - first valid code measured on the transistors
+     - powerup deck, no run finished (change withdrawn)
+   * - SW-5
+     - A 10 um header drops 143 mV at a clock edge at tt
+     - medium
+     - 80 um header (35 mV at ss_cold)
+     - header decks (Design failures, Logic supply switch; change withdrawn)
+   * - SW-6
+     - The 1.5 uA budget had no breakdown of header, hold and clamps
+     - low
+     - shares printed apart
+     - powerdown with the switch, shares apart (change withdrawn)
+   * - SW-7
+     - pd_logic_share would see only the switched part
+     - low
+     - always-on cells on their own 0 V source, counted in the logic's share
+     - powerdown with the switch (change withdrawn)
+   * - SW-8
+     - A clamp input floating with VDDL off could draw crowbar current
+     - low
+     - the control input is each clamp's series device
+     - powerdown with the switch, always-on share 0.13 uA (change withdrawn)
+   * - SW-9
+     - The RTL, the logic bench and the reset test cannot see VDDL
+     - medium
+     - stated in the design note; the transistor decks prove the hold
+     - powerup deck, no run finished (change withdrawn)
+

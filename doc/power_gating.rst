@@ -5,6 +5,12 @@
 Logic supply switch
 ===================
 
+This change was built, reviewed and measured (power-down current 0.642 uA at ff, 1.32 V, 85 C)
+and then withdrawn: the whole macro's power deck at tt did not run through with it, so neither
+its function under the header's drop nor the supply power could be shown. The macro keeps the
+logic on VDD. The records of its runs are in the project's design
+failures (Logic supply switch).
+
 1. Change
 ---------
 
@@ -14,19 +20,22 @@ the reset. In power-down the logic's state is reset anyway, so its supply can be
 without losing anything. The macro therefore gets three small hand-written parts in
 ``cells/tiq5_adc.spice`` around the routed logic, which itself is unchanged:
 
-- A header switch: a PMOS from VDD to the logic's own rail VDDL, gate on PD. It is off while PD is
+- A header switch: a PMOS of 80 um from VDD to the logic's own rail VDDL, gate on PD. It is off while PD is
   high.
-- A reset hold: the logic's PD input is PD delayed by always-on cells, so that the logic's
-  asynchronous reset is still asserted while VDDL rises after PD falls, and every flip-flop comes
-  up in its reset state.
+- A reset hold: the logic's PD input PDL is PD OR PD delayed by six always-on delay cells, so it
+  rises with PD at once and falls only after VDDL has risen. The logic's asynchronous reset is
+  then still asserted while VDDL rises, and every flip-flop comes up in its reset state.
 - Output clamps: always-on cells on VDD between the logic's outputs and the core and pins, which
   give the power-down levels while PDL is high: TRK = 1, TRKB = 0, CODE = 0, DOUT = 0, SYNC = 0.
   With PDL low they pass the logic's outputs. The clamps are released by PDL rather than PD, so
   that the logic's outputs, which are undefined while VDDL rises, never reach the pins.
 
-The ports, the timing of a frame, the encoder and the wake sequence of the logic are unchanged.
-The clamps add one cell delay to TRK and TRKB. The RTL, the logic bench, the gate-level reset test
-and the flow run on ``tiq5_logic`` as before.
+The ports, the timing of a frame and the encoder are unchanged. The clamps add one cell delay to
+TRK and TRKB, and the hold delays the logic's release by a few nanoseconds, which can move the
+first capture by one CLK period when PD falls just before a CLK edge. The RTL, the logic bench,
+the gate-level reset test and the flow run on ``tiq5_logic`` as before, and none of them sees
+VDDL: only the transistor-level decks of the whole macro (power, powerdown, powerup) show the
+header, the hold and the clamps at work.
 
 2. Signals
 ----------

@@ -161,12 +161,54 @@ logic picks the same code as that static plant (row static_plant_pick).
 
 ## 7. Power-down and wake
 
-With PD = 1 the regulator's OTA is off, its pass device's gate is pulled to VDD and VREG to VSS;
-the level shifters' footers are off and their latch nodes pulled up; the logic is reset and its
-clock gated, CLK may keep running. Power-down current at ff, 1.32 V, 85 C: 2.07 uA, over the 2 uA limit (section 4). After PD falls
-VREG settles within 2 mV in 0.43-0.45 us; the first valid code is captured 1.2 us after PD falls
-at every corner and input but one (2.2 us at tt with 0.545 V: frame 0 read one code off)
-(bench `wake`: three wakes, inputs 0.41, 0.46 and 0.545 V; CI run of 2026-12-25 04:53 (commit 3d4e234)).
+With PD = 1 the regulator's OTA is off, its pass device's gate is pulled to VDD and VREG to VSS,
+and the level shifters' footers are off with their latch nodes pulled up. The logic is reset
+and its clock gated, and CLK may keep running. Power-down current at ff, 1.32 V, 85 C is
+2.07 uA, over the 2 uA limit (section 4). After PD falls VREG settles within 2 mV in
+0.34-0.47 us.
+
+The first valid code after PD falls, for each wake input, is listed below (bench `wake`: the
+trimmed part, three mid-range inputs and four either side of its own T1 and T31; `signoff sim
+signoff/tiq5.toml wake --corner C`, 2026-12-25 22:57-23:20).
+
+| corner | 0.41 V | 0.46 V | 0.545 V | T1 - 3.1 mV | T1 + 3.1 mV | T31 - 3.1 mV | T31 + 3.1 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 us | 1.2 us | 2.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
+| ss_cold | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 3.2 us | 1.2 us |
+| ff_hot | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
+| sf | 1.2 us | 1.2 us | 2.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
+| fs | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
+
+At tt and sf, 0.545 V lies within 1 mV of T29, where the first conversion reads one code high.
+
+### 7.1 Conversions to discard
+
+At ss, 1.08 V, -40 C the comparators of the upper codes decide slowly: with half an LSB of
+overdrive, comparator k takes up to 550 ns (k <= 17) and up to 5.27 us (k = 31) after a
+full-scale step (bench `decision`, 2026-12-25 22:23-22:28). A conversion is right once the held
+input has been within half an LSB of its value for that long, and a code can hang on the
+comparator below it (rising step) or above it (falling step). The user must therefore discard
+conversions at that corner as listed below. The counts take the held input to be within half an
+LSB of its value 600 ns into the first frame, which the steps bench bears out for codes 15 and
+16. At tt, ff_hot and fs every comparator decides within 355 ns (TRIM 16, 22:07-22:14) and no
+conversion is discarded. At sf the top comparator takes 573 ns at its own trim, so the first
+conversion after a step that ends within half an LSB of T31 can read one code off.
+
+| code of the input after a full-scale step (ss, 1.08 V, -40 C) | conversions to discard |
+|---|---|
+| 0-11 | none |
+| 12-23 | 1 |
+| 24-26 | 2 |
+| 27-28 | 3 |
+| 29 | 4 |
+| 30-31 | 5 |
+
+After a wake from power-down into codes 30-31 at ss_cold, the first two conversions may read
+one code high (first valid code 3.2 us, table above). The steps bench shows the same behaviour
+in the converter: at ss_cold, inputs half an LSB inside codes 29, 30 and 31 after a rising step
+from 300 mV read 26-28 in the first conversion and 28-29 in the second, and inputs in codes 15
+and 16 after a falling step from 620 mV read one code high once (`signoff sim signoff/tiq5.toml
+steps --corner ss_cold --at group=1,2`, 2026-12-25 22:57-23:29).
 
 ## 8. Static transfer
 
@@ -197,9 +239,10 @@ the attempts made, are in `docs/failures.md`.
 |---|---|---|
 | comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
 | inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 (CI run of 2026-12-25 19:41) |
-| wake (stretch) | missed at tt (2.2 us); met at the other corners (1.2 us) | |
-| first code after a full-scale step (own row) | missed at ss_cold (4 of 6) and fs (1 of 6) | decisions of the top and bottom comparators at ss, -40 C (CI run of 2026-12-25 19:41) |
-| decision time, half an LSB after a full-scale step (own row decision_time, 500 ns) | missed at ss_cold and sf | 4.51 us at ss_cold (k = 31, codes 18-31 over 500 ns) and 509 ns at sf (k = 31, TRIM 8); 81-301 ns at tt, ff_hot and fs (`signoff sim signoff/tiq5.toml decision`, 2026-12-25 23:00-23:09): the top PMOS is deep in weak inversion at ss, -40 C and on sf's low rail |
+| wake (stretch) | missed at ss_cold (3.2 us), tt and sf (2.2 us) | section 7 |
+| first code after a full-scale step (own row) | missed at ss_cold | 5 of 11 first codes wrong there, none at the other corners (inputs aimed at the part's own transitions; `signoff sim signoff/tiq5.toml steps`, 2026-12-25 22:01-23:11); section 7.1 lists the conversions to discard |
+| decision time, half an LSB after a full-scale step (own row decision_time, 500 ns) | missed at ss_cold and sf | 5.27 us at ss_cold (k = 31) and 573 ns at sf (k = 31, TRIM 8); 95-355 ns at tt, ff_hot and fs (`signoff sim signoff/tiq5.toml decision`, 2026-12-25 22:07-23:11): the top PMOS is deep in weak inversion at ss, -40 C and on sf's low rail; three attempts, none kept |
+| pd_current_margin (own row, 1.5 uA at ff_hot) | missed | 2.069 uA; the logic's supply switch read 0.642 uA but was withdrawn, because the power deck did not run through with it (one attempt of three) |
 | array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-25 19:41) |
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
 | pd_current (2 uA at ff_hot) | missed | 2.069 uA on the routed logic, of which the logic 1.829 uA (its cells' leakage at ff, 85 C) |
@@ -209,4 +252,4 @@ the attempts made, are in `docs/failures.md`.
 | the macro's layout beyond the TIQ array | not drawn | |
 | CI time (80 minutes on 8 cores, 30 aimed at; 15 minutes a run aimed at) | met for the whole, missed for one run | 68 minutes (CI run of 2026-12-25 19:41, commit a32faa0, SIGNOFF OPEN): 60 for the specification's benches, every locked row at every point and sample (467 core-minutes), 7 for the faults; the trimmed bench's slowest run (ss_cold, 27 C, 1.32 V, its falling DC sweep) took 15.5 minutes |
 | the power deck's two-conversion window against ten | open | the deck at its kept settings stopped at 4.50 us when run to 11.5 us (docs/failures.md) |
-| errors of Icarus's shim in the settle, wake and trimcheck decks | open | reported on stderr, which these benches do not read |
+| errors of Icarus's shim in the settle and trimcheck decks | open | reported on stderr, which these benches do not read (the ramp and wake benches read it) |

@@ -96,7 +96,8 @@ blocks now).
   22:23-22:27), every code 7-14% faster (k = 1 268 ns; codes 18-31 over 500 ns). Hysteresis of
   one comparator and its shifter from DC sweeps up and down in 0.01 mV steps (scratch, k = 1, 16,
   31, 22:30-22:31): 0.10 mV at ss, -40 C, VREG 0.72 V (0.06-0.09 mV before) and 0.03-0.07 mV at
-  fs and sf, 27 C, VREG 0.72 V, 1.32 V (none before), none at tt and ff_hot. Kept.
+  fs and sf, 27 C, VREG 0.72 V, 1.32 V (none before), none at tt and ff_hot. Not kept: with it
+  the power deck stopped at 0.876 us, node vin (Logic supply switch, the power deck's runs).
   (2) A shorter PMOS at the top code, W solved again for T31 at tt: k = 31 at 16.17/0.25 um in
   place of 20.675/0.505 um, 4092 ns rising and 3608 falling against 4325 and 3863 with the same
   shifter (scratch single comparator with its shifter, ss_cold, 22:20), 5% faster, with 4.0 um2
@@ -113,10 +114,11 @@ blocks now).
   (13 nA), so half an LSB moves about 1.5 nA. Even with the wire and the shifter off A (13-17 fF
   left) k = 31 would take about 2.2-2.8 us; 500 ns needs about ten times the current at the same
   capacitance. With VREG at each part's own trim code (bench as kept, 2026-12-25 23:00-23:09) the
-  largest time is 4509.6 ns at ss_cold (TRIM 16), 300.7 at tt (16), 81.2 at ff_hot (15), 214.6 at
-  fs (23) and 509.0 ns at sf (TRIM 8, VREG 0.774 V; k = 31 falling, the only code over 500 ns),
-  572.6 ns there with the shifter as it was (23:09-23:11). At sf the low trim leaves the top PMOS
-  at |VGS| = 0.22 V. Open (signoff/pending).
+  largest time with attempt (1) is 4509.6 ns at ss_cold (TRIM 16), 300.7 at tt (16), 81.2 at
+  ff_hot (15), 214.6 at fs (23) and 509.0 ns at sf (TRIM 8, VREG 0.774 V; k = 31 falling, the
+  only code over 500 ns), and 572.6 ns at sf with the shifter as it is (23:09-23:11). At sf the
+  low trim leaves the top PMOS at |VGS| = 0.22 V. Open (signoff/pending), with none of the three
+  attempts kept.
 - **Kinks between codes**: 2.4 mV codes at ss_cold (code 20; array bench, `signoff sim
   signoff/tiq5.toml array --corner ss_cold`, 2026-12-24 15:58, on the sizes before revision 2) and 3.75 mV at
   ff_hot (code 2). Causes: the finger count followed the width (ng = W/5 um rounded up), and this
@@ -221,9 +223,10 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   switch gated by the other latch node (block bench: at most 8.9 ns).
 - **0.7 mV hysteresis at ss_cold, VREG 0.72 V,** once the A stack used L = 0.2 um: its VT is too
   high at -40 C to beat P2 at A of about 0.35 V. Fix: the A stack at L = 0.5 um (lower VT in this kit).
-- **The A input's gate loaded the comparator's slow node** (bench `decision`, ss_cold): the 0.8/1 um
-  A pull-down was 10.7 of the 32.1 fF on A at k = 31. Fix: 0.3/1 um, 7-14% faster decisions, with
-  hysteresis still within 0.1 mV (TIQ array, decision time with the level shifters).
+- **The A input's gate loads the comparator's slow node** (bench `decision`, ss_cold): the 0.8/1 um
+  A pull-down is 10.7 of the 32.1 fF on A at k = 31. Tried: 0.3/1 um, 7-14% faster decisions, with
+  hysteresis still within 0.1 mV (TIQ array, decision time with the level shifters). Not kept,
+  because the power deck did not run through with it. Open.
 
 - **The core stopped with 'timestep too small' at the first shifter flip** (issue: a core that
   simulates). A quasi-static ramp of tiq5_core alone (TRK held, TRIM 16, no logic, 300 -> 620 ->
@@ -694,7 +697,7 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   transitions above the window's first code count (tiq5.transfer, transitions_inside), and the
   part is trimmed first.
 
-## Logic supply switch (cells/tiq5_adc.spice)
+## Logic supply switch (attempt at pd_current_margin, not kept)
 
 - **pd_current missed on the routed logic, because its cells leak while PD only gates the clock**.
   2.0693 uA at ff_hot, of which the logic 1.829, the ladder and mux 0.096, the regulator 0.089 and
@@ -705,7 +708,7 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   sg13g2_and2_1 on the other eight outputs) hold the power-down levels while PDL is high. Then
   0.6418 uA, of which the logic 0.4015 (the header's off current 0.2736, the always-on cells
   0.1279), the ladder and mux 0.096, the regulator 0.089, the level shifters 0.055 (same command,
-  23:11-23:13, 116 s). Rows pd_current, pd_current_margin (1.5 uA) and pd_logic_share are met.
+  23:11-23:13, 116 s): rows pd_current, pd_current_margin (1.5 uA) and pd_logic_share met there.
   With four delay cells it read 0.6178 uA (22:22-22:24).
 - **Header width** (scratch decks of the routed logic alone on VDDL, CLK 8 MHz, sixteen inputs
   stepped at 1.2 us, 0.25 ns maximum step, not kept, 2026-12-25 22:07-22:22). The drop at the
@@ -743,6 +746,26 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   1.31292 us). PD crossed VDD/2 at 300.50 ns, VDDL reached 90% of VDD 0.22 ns later and PDL fell
   through VDD/2 1.45 ns after PD, a margin of 1.23 ns. DOUT and SYNC stayed below 0.32 mV up to
   the stop. The hold now has six cells.
+
+- **Not kept: the power deck does not run through with the switch, nor with the narrowed
+  level-shifter input** (`ngspice -b` on copies of the deck that `signoff sim ... power --corner tt`
+  composed, 2026-12-25 23:40-00:40). Every setting stopped with 'timestep too small' at node vin
+  at a CLK edge: the trapezoidal rule at reltol 5e-5 (0.75 us; with 1.35 and 5.4 pF on VDDL,
+  0.75 and 0.875 us; with 200 fF on vin, 1.44 us; with vntol 1e-5 and 5e-5, 1.56 and 2.44 us;
+  with itl4 100, 0.375 us; with xmu 0.4, 1 ns; with a 1 ns maximum step, 0.81 us), at reltol
+  1e-4 (0.69 us, 1.0 us with vntol 1e-5), 3e-4 and 1e-3 (0.30 us); gear at reltol 1e-4 (1.19 us,
+  1.0 us with vntol 5e-5), 5e-5 with 1 pF on vin (1.0 us) and 1e-3 (0.375 us); gear at first
+  order ran at a seventh of the speed and stopped too with vntol 1e-5. A 40 Ohm resistor in the
+  header's place stopped at 63.5 ns, and so did the switch with its clamps bypassed (62.5 ns).
+  At reltol 2e-5 and 1e-5 runs went past 15 and 24 minutes without reaching 3.5 us, and so did
+  the committed deck's setting of reltol 5e-5 with vntol 5e-5 (stopped after 22 minutes). The
+  macro before the switch but with the narrowed level-shifter input stopped at 0.876 us, node
+  vin, at the settings that ran through in the CI run of 2026-12-25 19:41 (`signoff sim ... power
+  --corner tt` on a scratch clone, 00:15-00:19). The deck is fragile at node vin on any change of
+  the netlist, and no setting was found that runs the switch through in a run's time. Both
+  changes are withdrawn: the macro is again the one of that CI run, pd_current is missed at 2.069
+  uA and pd_current_margin is pending with this one attempt. Next: find the cause at node vin (the
+  sample switch in track at a drain-source voltage near zero) before the switch is tried again.
 
 ## Real-number model (rtl/tiq5_model.sv, bench `model`)
 
