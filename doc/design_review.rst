@@ -8,7 +8,7 @@ tiq5 design review
 The plan was reviewed before any circuit existed (DR1-DR8), again after the first cut
 (R2-1 to R2-4, DR9-DR13) and after the converter had landed (R3-1 to R3-10). The table below
 gives each failing case, its severity, the fix, and the check that covers it. Every row and
-bench named here ran in the CI run of 2026-12-25 19:41 (README, Results). A check marked
+bench named here ran in the CI run of 2026-12-26 00:39 (README, Results). A check marked
 pending stands in ``signoff/pending`` with its best figure.
 
 .. list-table::

@@ -20,11 +20,11 @@ CLK (8 MHz, 8 cycles a conversion) ───────────────
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 19:41 (`.ci/run` on a clean clone of commit
-a32faa0 in a fresh folder, 8 cores, exit 0, 68 minutes) unless another run is named. Its verdict
+The figures below come from the CI run of 2026-12-26 00:39 (`.ci/run` on a clean clone of commit
+eeb555b in a fresh folder, 8 cores, exit 0, 79 minutes) unless another run is named. Its verdict
 is SIGNOFF OPEN: every item that failed stands on the pending list (`signoff/pending`) with its
-figure. The specification's benches took 60 minutes (3574 s), every locked row at every `at`
-point and sample, and the planted faults 7 minutes (443 s). The drawn array's own sign-off in the
+figure. The specification's benches took 71 minutes (4232 s), every locked row at every `at`
+point and sample, and the planted faults 7 minutes (414 s). The drawn array's own sign-off in the
 same run ended SIGNOFF PASS. Corners are tt, ss_cold, ff_hot, sf and fs, and every converter
 bench simulates the TIQ array's extraction.
 
@@ -44,13 +44,14 @@ The locked rows of the specification are listed below.
 | serial word = parallel code (serial_matches) | 1 | met at all five corners: every word framed by SYNC equal to CODE |
 | model agreement (model_agreement) | ≤ 0.25 LSB | met: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
 | INL, stretch (inl) | ±0.5 LSB | 0.11 (tt), 0.25 (fs) and 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed |
-| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf and fs; 2.2 us at tt (input 0.545 V), missed |
+| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ff_hot and fs; 2.2 us at tt and sf (input 0.545 V, within 1 mV of T29) and 3.2 us at ss_cold (input 2.4 mV under the part's own T31), missed |
 
 The project's own rows, from the same run, are listed below.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| first code after a full-scale step (first_code_after_step) | 0 wrong | 4 of 6 wrong at ss_cold, 1 of 6 at fs, 0 elsewhere | missed |
+| first code after a full-scale step, inputs half an LSB inside codes 0, 1, 2, 15, 16, 29, 30, 31 from the part's own transitions (first_code_after_step) | 0 wrong | 1 of 6 (group 1) and 4 of 5 (group 2) wrong at ss_cold, none at tt, ff_hot, sf and fs | missed at ss_cold |
+| largest decision time, half an LSB after a full-scale step (decision_time) | ≤ 500 ns | 96 (ff_hot), 255 (fs), 355 (tt), 573 (sf) and 5272 ns (ss_cold, k = 31) | missed at ss_cold and sf |
 | hysteresis, 27 C, 1.08 and 1.32 V (hysteresis) | ≤ 0.1 LSB | 0-0.0002 LSB | met |
 | rail and comparators against the whole core (rail_agreement) | ≤ 0.05 LSB | 0.0076 (ss_cold) to 0.040 LSB (ff_hot) | met |
 | trim picks alike, serial and static (static_plant_pick) | 1 | tt and ss_cold | met |
@@ -61,6 +62,7 @@ The project's own rows, from the same run, are listed below.
 | dropout (dropout) | ≤ 0.5 mV | 0.17 (ss_cold) to 2.75 mV (ff_hot) | missed at four corners |
 | the logic's power, tt (logic_power) | ≤ 10 uW | 8.05 uW | met |
 | the logic's share of power-down current (pd_logic_share) | ≤ 0.6 uA | 1.83 uA | missed |
+| power-down current with a quarter in hand (pd_current_margin) | ≤ 1.5 uA | 2.069 uA | missed |
 | comparator noise, an estimate (comparator_noise) | ≤ 1562 uV | 489 (ss_cold) to 1140 uV rms (ff_hot) | met |
 | logic testbench and gate-level reset test (logic_failures, logic_gate_failures) | 0 | 0 and 0 | met |
 | routed logic (flow rows) | slack ≥ 0, 0 violations, ≤ 200 cells | setup 4.33/4.61 ns, hold 0.215/0.056 ns (slow/fast), 0 violations, 154 cells | met |
@@ -95,23 +97,23 @@ its last file), with its longest single run.
 
 | bench | runs | core-minutes | longest run |
 |---|---|---|---|
-| trimmed | 85 | 248 | 15.5 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
-| ramp | 5 | 46 | 10.2 min (ff_hot) |
-| steps | 5 | 44 | 9.6 min (ss_cold) |
-| wake | 5 | 26 | 6.3 min (ss_cold) |
-| model | 5 | 24 | 8.5 min (ss_cold) |
-| settle | 5 | 16 | 3.4 min (ss_cold) |
-| power | 1 | 14 | 14.2 min (tt) |
-| arraymc | 1 | 11 | 10.9 min (ss_cold) |
-| trimcheck | 2 | 9 | 5.3 min (ss_cold) |
-| array, loadstep, loop, line, noise | 25 | 24 | 1.9 min |
-| powerdown | 1 | 4 | 4.2 min (ff_hot) |
+| trimmed | 90 | 260 | 15.9 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
+| steps | 10 | 87 | 11.7 min (ss_cold, group 2) |
+| ramp | 5 | 48 | 11.0 min (ff_hot) |
+| wake | 5 | 42 | 11.1 min (ss_cold) |
+| model | 5 | 27 | 9.3 min (ss_cold) |
+| power | 1 | 15 | 14.6 min (tt) |
+| settle | 5 | 14 | 3.0 min (ss_cold) |
+| decision | 5 | 14 | 4.7 min (ss_cold) |
+| arraymc | 1 | 11 | 11.1 min (ss_cold) |
+| trimcheck | 2 | 9 | 5.2 min (ss_cold) |
+| array, loadstep, loop, line, noise | 25 | 23 | 2.0 min |
+| powerdown | 1 | 4 | 4.4 min (ff_hot) |
 | flow, logic, topology | 3 | 1 | 1.1 min |
 
-They add up to 467 core-minutes, and the last of them ended 60 minutes into the specification's
-part of the run. The trimmed bench's slowest point ran 15.5 minutes there, against 13.8 minutes
-alone (`signoff sim`, 2026-12-25 17:40-17:54), which is over the 15 minutes aimed at for a run
-(signoff/pending, ci-time).
+They add up to 555 core-minutes, and the last of them ended 71 minutes into the specification's
+part of the run. The trimmed bench's slowest point ran 15.9 minutes there, over the 15 minutes
+aimed at for a run (signoff/pending, ci-time).
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)

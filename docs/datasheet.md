@@ -68,34 +68,34 @@ blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV
 
 | row | limit | figure | view | run |
 |---|---|---|---|---|
-| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.32 V) to 0.44 LSB (sf, 1.08 V), all 15 points met | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt, 27 C, 1.32 V) to 0.46 LSB (ff_hot, 85 C, 1.08 V), all 45 points met | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 4.40 mV (sf, -40 C) | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.36-0.92 LSB, narrowest code 0.48-4.00 mV, trim codes 15-17 | schematic, the comparators and their rail alone (own row rail_agreement: within 0.040 LSB of the whole core) | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot) | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 67.2 uW, met (56.0 uA: regulator with the array on VREG 48.1, logic 6.71, level shifters 1.23) | schematic, the logic as routed (array extracted) | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| pd_current: ff_hot, CLK running | ≤ 2 uA | 2.069 uA, missed (logic 1.829, ladder mux 0.096, regulator 0.089, level shifters 0.055) | schematic, the logic as routed | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners with the logic converting in the same transient, all 32 codes, none falling back: tt 132 conversions (362-567 mV), ss_cold 115 (362-540 mV), ff_hot 154 (368-609 mV), sf 124 (368-561 mV), fs 139 (355-571 mV) | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature | model | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ss_cold, ff_hot, sf, fs; 2.2 us at tt, missed there | extracted | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| offset_27c: mid-scale offset after trim, 27 C, 1.08/1.2/1.32 V | ±0.75 LSB | 0.05 (fs, 1.32 V) to 0.44 LSB (sf, 1.08 V), all 15 points met | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| offset_temp: mid-scale offset at -40 and 85 C | ±4 LSB | -1.30 (fs, -40 C, 1.32 V) to +1.82 LSB (sf, 85 C, 1.08 V), all 30 points met | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| dnl: largest \|DNL\|, codes 1-30, every point | ±0.8 LSB | 0.02 (tt, 27 C, 1.32 V) to 0.46 LSB (ff_hot, 85 C, 1.08 V), all 45 points met | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 4.40 mV (sf, -40 C) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.36-0.92 LSB, narrowest code 0.48-4.00 mV, trim codes 15-17 | schematic, the comparators and their rail alone (own row rail_agreement: within 0.040 LSB of the whole core) | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 67.2 uW, met (56.0 uA: regulator with the array on VREG 48.1, logic 6.71, level shifters 1.23) | schematic, the logic as routed (array extracted) | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| pd_current: ff_hot, CLK running | ≤ 2 uA | 2.069 uA, missed (logic 1.829, ladder mux 0.096, regulator 0.089, level shifters 0.055) | schematic, the logic as routed | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners with the logic converting in the same transient, all 32 codes, none falling back: tt 132 conversions (362-567 mV), ss_cold 115 (362-540 mV), ff_hot 154 (368-609 mV), sf 124 (368-561 mV), fs 139 (355-571 mV) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| serial_matches: every serial word equals its parallel code | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature | model | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ff_hot and fs; 2.2 us at tt and sf, 3.2 us at ss_cold, missed there (section 7) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
 
 Further characteristics, from the project's own rows:
 
 | characteristic | figure | run |
 |---|---|---|
-| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-25 19:41 (commit a32faa0)); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot, 0-0.0001 LSB there at tt, sf and fs (the trimmed bench of commit 6efdf6e with its falling sweeps at every point, `signoff sim`, 2026-12-25 04:04-04:45 and 09:24-09:53); the falling sweeps now run where the row is judged | |
-| settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| comparator input-referred noise (estimate from .noise) | 489 (ss_cold), 748-777 (tt, sf, fs) and 1140 uV rms (ff_hot); own limit 1562 uV | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| hysteresis (rising less falling transition, DC sweeps) | 0-0.0002 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-26 00:39 (commit eeb555b)); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot, 0-0.0001 LSB there at tt, sf and fs (the trimmed bench of commit 6efdf6e with its falling sweeps at every point, `signoff sim`, 2026-12-25 04:04-04:45 and 09:24-09:53); the falling sweeps now run where the row is judged | |
+| settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| comparator input-referred noise (estimate from .noise) | 489 (ss_cold), 748-777 (tt, sf, fs) and 1140 uV rms (ff_hot); own limit 1562 uV | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | kT/C noise of the hold capacitor (by hand, C_H 4.7 pF plus about 5 pF of array input) | 20 uV rms | hand estimate |
-| power-down current, logic's share | 1.83 uA at ff_hot on the routed logic (plan 0.6 uA, missed) | CI run of 2026-12-25 19:41 (commit a32faa0) |
-| the logic's power while converting, tt (own row logic_power, plan 10 uW) | 8.05 uW on the routed logic, met | CI run of 2026-12-25 19:41 (commit a32faa0) |
+| power-down current, logic's share | 1.83 uA at ff_hot on the routed logic (plan 0.6 uA, missed) | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| the logic's power while converting, tt (own row logic_power, plan 10 uW) | 8.05 uW on the routed logic, met | CI run of 2026-12-26 00:39 (commit eeb555b) |
 
 Noise: the figure above is an estimate. `benches/noise.sp` biases comparator 16 of the array at
 its trip point on VREG 0.82 V, integrates the small-signal noise of its first inverter's output
@@ -168,8 +168,8 @@ and its clock gated, and CLK may keep running. Power-down current at ff, 1.32 V,
 0.34-0.47 us.
 
 The first valid code after PD falls, for each wake input, is listed below (bench `wake`: the
-trimmed part, three mid-range inputs and four either side of its own T1 and T31; `signoff sim
-signoff/tiq5.toml wake --corner C`, 2026-12-25 22:57-23:20).
+trimmed part, three mid-range inputs and four either side of its own T1 and T31; CI run of
+2026-12-26 00:39, commit eeb555b).
 
 | corner | 0.41 V | 0.46 V | 0.545 V | T1 - 3.1 mV | T1 + 3.1 mV | T31 - 3.1 mV | T31 + 3.1 mV |
 |---|---|---|---|---|---|---|---|
@@ -185,12 +185,12 @@ At tt and sf, 0.545 V lies within 1 mV of T29, where the first conversion reads 
 
 At ss, 1.08 V, -40 C the comparators of the upper codes decide slowly: with half an LSB of
 overdrive, comparator k takes up to 550 ns (k <= 17) and up to 5.27 us (k = 31) after a
-full-scale step (bench `decision`, 2026-12-25 22:23-22:28). A conversion is right once the held
+full-scale step (bench `decision`, CI run of 2026-12-26 00:39). A conversion is right once the held
 input has been within half an LSB of its value for that long, and a code can hang on the
 comparator below it (rising step) or above it (falling step). The user must therefore discard
 conversions at that corner as listed below. The counts take the held input to be within half an
 LSB of its value 600 ns into the first frame, which the steps bench bears out for codes 15 and
-16. At tt, ff_hot and fs every comparator decides within 355 ns (TRIM 16, 22:07-22:14) and no
+16. At tt, ff_hot and fs every comparator decides within 355 ns (same run) and no
 conversion is discarded. At sf the top comparator takes 573 ns at its own trim, so the first
 conversion after a step that ends within half an LSB of T31 can read one code off.
 
@@ -206,9 +206,8 @@ conversion after a step that ends within half an LSB of T31 can read one code of
 After a wake from power-down into codes 30-31 at ss_cold, the first two conversions may read
 one code high (first valid code 3.2 us, table above). The steps bench shows the same behaviour
 in the converter: at ss_cold, inputs half an LSB inside codes 29, 30 and 31 after a rising step
-from 300 mV read 26-28 in the first conversion and 28-29 in the second, and inputs in codes 15
-and 16 after a falling step from 620 mV read one code high once (`signoff sim signoff/tiq5.toml
-steps --corner ss_cold --at group=1,2`, 2026-12-25 22:57-23:29).
+from 300 mV read 26-27 in the first conversion and 28-29 in the second, and inputs in codes 15
+and 16 after a falling step from 620 mV read one code high once (bench `steps`, same run).
 
 ## 8. Static transfer
 
@@ -238,18 +237,18 @@ the attempts made, are in `docs/failures.md`.
 | row or part | status | best figure, reason |
 |---|---|---|
 | comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
-| inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 (CI run of 2026-12-25 19:41) |
+| inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 (CI run of 2026-12-26 00:39) |
 | wake (stretch) | missed at ss_cold (3.2 us), tt and sf (2.2 us) | section 7 |
-| first code after a full-scale step (own row) | missed at ss_cold | 5 of 11 first codes wrong there, none at the other corners (inputs aimed at the part's own transitions; `signoff sim signoff/tiq5.toml steps`, 2026-12-25 22:01-23:11); section 7.1 lists the conversions to discard |
-| decision time, half an LSB after a full-scale step (own row decision_time, 500 ns) | missed at ss_cold and sf | 5.27 us at ss_cold (k = 31) and 573 ns at sf (k = 31, TRIM 8); 95-355 ns at tt, ff_hot and fs (`signoff sim signoff/tiq5.toml decision`, 2026-12-25 22:07-23:11): the top PMOS is deep in weak inversion at ss, -40 C and on sf's low rail; three attempts, none kept |
+| first code after a full-scale step (own row) | missed at ss_cold | 5 of 11 first codes wrong there, none at the other corners (inputs aimed at the part's own transitions; CI run of 2026-12-26 00:39); section 7.1 lists the conversions to discard |
+| decision time, half an LSB after a full-scale step (own row decision_time, 500 ns) | missed at ss_cold and sf | 5.27 us at ss_cold (k = 31) and 573 ns at sf (k = 31, TRIM 8); 96-355 ns at tt, ff_hot and fs (CI run of 2026-12-26 00:39): the top PMOS is deep in weak inversion at ss, -40 C and on sf's low rail; three attempts, none kept |
 | pd_current_margin (own row, 1.5 uA at ff_hot) | missed | 2.069 uA; the logic's supply switch read 0.642 uA but was withdrawn, because the power deck did not run through with it (one attempt of three) |
-| array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-25 19:41) |
+| array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-26 00:39) |
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
 | pd_current (2 uA at ff_hot) | missed | 2.069 uA on the routed logic, of which the logic 1.829 uA (its cells' leakage at ff, 85 C) |
 | the logic's share of the power-down current (plan 0.6 uA) | missed | 1.83 uA at ff_hot on the routed logic |
 | sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
-| CI time (80 minutes on 8 cores, 30 aimed at; 15 minutes a run aimed at) | met for the whole, missed for one run | 68 minutes (CI run of 2026-12-25 19:41, commit a32faa0, SIGNOFF OPEN): 60 for the specification's benches, every locked row at every point and sample (467 core-minutes), 7 for the faults; the trimmed bench's slowest run (ss_cold, 27 C, 1.32 V, its falling DC sweep) took 15.5 minutes |
+| CI time (80 minutes on 8 cores, 30 aimed at; 15 minutes a run aimed at) | met for the whole, missed for one run | 79 minutes (CI run of 2026-12-26 00:39, commit eeb555b, SIGNOFF OPEN): 71 for the specification's benches, every locked row at every point and sample (555 core-minutes), 7 for the faults; the trimmed bench's slowest run (ss_cold, 27 C, 1.32 V, its falling DC sweep) took 15.9 minutes |
 | the power deck's two-conversion window against ten | open | the deck at its kept settings stopped at 4.50 us when run to 11.5 us (docs/failures.md) |
 | errors of Icarus's shim in the settle and trimcheck decks | open | reported on stderr, which these benches do not read (the ramp and wake benches read it) |
