@@ -9,6 +9,8 @@ k is the first input at which the code reaches k or more; for a falling sweep it
 just above the first point at which the code falls below k (the last input that still gave k or
 more). A transition that never happens inside the window is None.
 """
+from . import serial
+
 LSB_MV = 6.25
 CODES = 32
 SHARED_MV = 0.5             # a code this much over an LSB wide gets one aimed input
@@ -101,12 +103,7 @@ def largest_gap_lsb(a, b):
 
 def code_at(sweep, mv):
     """The code of a rising sweep at input mv: that of its last point at or below mv."""
-    code = None
-    for v, c in sweep:
-        if v > mv:
-            break
-        code = c
-    return code
+    return serial.level(sweep, mv)
 
 
 def aimed_inputs(t, codes, lo_mv=360.0, hi_mv=560.0):

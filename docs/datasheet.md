@@ -165,7 +165,7 @@ With PD = 1 the regulator's OTA is off, its pass device's gate is pulled to VDD 
 and the level shifters' footers are off with their latch nodes pulled up. The logic is reset
 and its clock gated, and CLK may keep running. Power-down current at ff, 1.32 V, 85 C is
 2.07 uA, over the 2 uA limit (section 4). After PD falls VREG settles within 2 mV in
-0.34-0.47 us.
+0.40-0.47 us (the latest over seven wakes at each corner, same CI run as below).
 
 The first valid code after PD falls, for each wake input, is listed below (bench `wake`: the
 trimmed part, three mid-range inputs and four either side of its own T1 and T31; CI run of
