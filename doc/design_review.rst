@@ -6,7 +6,7 @@ tiq5 design review
 ===========
 
 The plan was reviewed before any circuit existed (DR1-DR8), again after the first cut
-(R2-1 to R2-4, DR9-DR13) and after the converter had landed (R3-1 to R3-10). The table below
+(R2-1 to R2-4, DR9-DR13) and after the converter had landed (R3-1 to R3-11). The table below
 gives each failing case, its severity, the fix, and the check that covers it. Every row and
 bench named here ran in the CI run of 2026-12-26 00:39 (README, Results). A check marked
 pending stands in ``signoff/pending`` with its best figure.
@@ -157,6 +157,13 @@ pending stands in ``signoff/pending`` with its best figure.
      - high
      - per-code stacks kept
      - topology bench, array-topology (pending)
+   * - R3-11
+     - Datasheet's wake, supply-power and power-down figures hold under narrower conditions than
+       stated
+     - low
+     - conditions named: 1 us power-down before each later wake, input stepping 360/560 mV, CLK
+       with 1 ns edges
+     - wake (stretch), supply_power, pd_current (pending)
 
 2. Review of the logic supply switch
 ====================================

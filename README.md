@@ -38,13 +38,13 @@ The locked rows of the specification are listed below.
 | missing codes (missing_codes) | 0 | none at any of the 45 points; narrowest code 4.40 mV (sf, -40 C) |
 | mismatch yield, ss_cold (mismatch_yield) | ≥ 38 of 40 | met: 40 of 40 samples free of missing codes; largest \|DNL\| 0.36-0.92 LSB, narrowest code 0.48-4.00 mV, trim codes 15-17 |
 | phase margin (phase_margin) | ≥ 55 deg | met: 68.3 (ss_cold) to 77.6 deg (ff_hot) |
-| supply power, tt (supply_power) | ≤ 500 uW | met: 67.2 uW (56.0 uA: regulator with the array 48.1, logic 6.71, level shifters 1.23) |
-| power-down current, ff_hot (pd_current) | ≤ 2 uA | **missed**: 2.069 uA (logic 1.829) on the routed logic |
+| supply power, tt (supply_power) | ≤ 500 uW | met: 67.2 uW with the input stepping between 360 and 560 mV at each conversion (56.0 uA: regulator with the array 48.1, logic 6.71, level shifters 1.23); a held mid-range input draws more |
+| power-down current, ff_hot (pd_current) | ≤ 2 uA | **missed**: 2.069 uA with CLK running with 1 ns edges (logic 1.829) on the routed logic |
 | ramp codes in order (ramp_in_order) | 1 | met at all five corners with the logic acting: 115 (ss_cold) to 154 (ff_hot) conversions, all 32 codes |
 | serial word = parallel code (serial_matches) | 1 | met at all five corners: every word framed by SYNC equal to CODE |
 | model agreement (model_agreement) | ≤ 0.25 LSB | met: 0.025 (ss_cold, tt) to 0.078 LSB (sf) |
 | INL, stretch (inl) | ±0.5 LSB | 0.11 (tt), 0.25 (fs) and 0.32 LSB (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed |
-| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ff_hot and fs; 2.2 us at tt and sf (input 0.545 V, within 1 mV of T29) and 3.2 us at ss_cold (input 2.4 mV under the part's own T31), missed |
+| first valid code, stretch (wake) | ≤ 2 us | 1.2 us at ff_hot and fs; 2.2 us at tt and sf (input 0.545 V, within 1 mV of T29) and 3.2 us at ss_cold (input 2.4 mV under the part's own T31) after a 1 us power-down, later after a longer one, missed |
 
 The project's own rows, from the same run, are listed below.
 

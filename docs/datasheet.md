@@ -74,13 +74,13 @@ blocks schematics; "model" for the real-number model) and the run. LSB = 6.25 mV
 | missing_codes over 300-620 mV, every point | 0 | none at any of the 45 points; narrowest code 4.40 mV (sf, -40 C) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | mismatch_yield: samples free of missing codes, ss, -40 C, 1.08 V | ≥ 38 of 40 | 40 of 40, met; largest \|DNL\| 0.36-0.92 LSB, narrowest code 0.48-4.00 mV, trim codes 15-17 | schematic, the comparators and their rail alone (own row rail_agreement: within 0.040 LSB of the whole core) | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | phase_margin: regulator, array as load | ≥ 55 deg | 68.3 (ss_cold) to 77.6 deg (ff_hot) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
-| supply_power, tt, converting at 1 MS/s | ≤ 500 uW | 67.2 uW, met (56.0 uA: regulator with the array on VREG 48.1, logic 6.71, level shifters 1.23) | schematic, the logic as routed (array extracted) | CI run of 2026-12-26 00:39 (commit eeb555b) |
-| pd_current: ff_hot, CLK running | ≤ 2 uA | 2.069 uA, missed (logic 1.829, ladder mux 0.096, regulator 0.089, level shifters 0.055) | schematic, the logic as routed | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| supply_power, tt, converting at 1 MS/s, the input stepping between 360 and 560 mV at each conversion | ≤ 500 uW | 67.2 uW, met (56.0 uA: regulator with the array on VREG 48.1, logic 6.71, level shifters 1.23); a held mid-range input draws more | schematic, the logic as routed (array extracted) | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| pd_current: ff_hot, CLK running with 1 ns edges | ≤ 2 uA | 2.069 uA, missed (logic 1.829, ladder mux 0.096, regulator 0.089, level shifters 0.055) | schematic, the logic as routed | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | ramp_in_order: slow sampled ramp gives every code in order | 1 | met at all five corners with the logic converting in the same transient, all 32 codes, none falling back: tt 132 conversions (362-567 mV), ss_cold 115 (362-540 mV), ff_hot 154 (368-609 mV), sf 124 (368-561 mV), fs 139 (355-571 mV) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | serial_matches: every serial word equals its parallel code | 1 | met at all five corners: every word equal to its CODE, TRK and TRKB tracking 750 ns in every frame | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | model_agreement: model against the transistors' transitions | ≤ 0.25 LSB | 0.025 (ss_cold) to 0.078 LSB (sf), met at all five corners | model, extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | inl (stretch): endpoint fit over a long ramp | ±0.5 LSB | 0.11 (tt), 0.25 (fs), 0.32 (sf) met; 1.50 (ss_cold) and 2.63 LSB (ff_hot) missed: the codes above 16 widen with temperature | model | CI run of 2026-12-26 00:39 (commit eeb555b) |
-| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ff_hot and fs; 2.2 us at tt and sf, 3.2 us at ss_cold, missed there (section 7) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
+| wake (stretch): first valid code after PD falls | ≤ 2 us | 1.2 us at ff_hot and fs; 2.2 us at tt and sf, 3.2 us at ss_cold after a 1 us power-down (later after a longer one), missed there (section 7) | extracted | CI run of 2026-12-26 00:39 (commit eeb555b) |
 
 Further characteristics, from the project's own rows:
 
@@ -162,19 +162,21 @@ logic picks the same code as that static plant (row static_plant_pick).
 ## 7. Power-down and wake
 
 With PD = 1 the regulator's OTA is off, its pass device's gate is pulled to VDD and VREG to VSS,
-and the level shifters' footers are off with their latch nodes pulled up. The logic is reset
-and its clock gated, and CLK may keep running. Power-down current at ff, 1.32 V, 85 C is
-2.07 uA, over the 2 uA limit (section 4). After PD falls VREG settles within 2 mV in
-0.40-0.47 us (the latest over seven wakes at each corner, same CI run as below).
+and the level shifters' footers are off with their latch nodes pulled up. The logic is reset and
+its clock gated, and CLK may keep running. Power-down current at ff, 1.32 V, 85 C, with CLK running
+with 1 ns edges, is 2.07 uA, over the 2 uA limit (section 4). Slower CLK edges draw more, because
+the cells ahead of the clock gate keep switching with CLK. After PD falls VREG settles within 2 mV
+in 0.40-0.47 us (the latest over seven wakes at each corner, same CI run as below).
 
 The first valid code after PD falls, for each wake input, is listed below (bench `wake`: the
 trimmed part, three mid-range inputs and four either side of its own T1 and T31; CI run of
-2026-12-26 00:39, commit eeb555b).
+2026-12-26 00:39, commit eeb555b). The seven wakes run in one transient in the order of the
+columns, and each wake after the first follows the previous one after 1 us of power-down.
 
 | corner | 0.41 V | 0.46 V | 0.545 V | T1 - 3.1 mV | T1 + 3.1 mV | T31 - 3.1 mV | T31 + 3.1 mV |
 |---|---|---|---|---|---|---|---|
 | tt | 1.2 us | 1.2 us | 2.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
-| ss_cold | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 3.2 us | 1.2 us |
+| ss_cold | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 3.2 us after a 1 us power-down; later after a longer one | 1.2 us |
 | ff_hot | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
 | sf | 1.2 us | 1.2 us | 2.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
 | fs | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us | 1.2 us |
@@ -203,11 +205,13 @@ conversion after a step that ends within half an LSB of T31 can read one code of
 | 29 | 4 |
 | 30-31 | 5 |
 
-After a wake from power-down into codes 30-31 at ss_cold, the first two conversions may read
-one code high (first valid code 3.2 us, table above). The steps bench shows the same behaviour
-in the converter: at ss_cold, inputs half an LSB inside codes 29, 30 and 31 after a rising step
-from 300 mV read 26-27 in the first conversion and 28-29 in the second, and inputs in codes 15
-and 16 after a falling step from 620 mV read one code high once (bench `steps`, same run).
+After a wake from power-down into codes 30-31 at ss_cold, the first conversions read one code high:
+two after a 1 us power-down (first valid code 3.2 us, table above), and more after a longer one, so
+that the first valid code comes later than 3.2 us, failing the stretch row. The steps bench shows
+the same behaviour in the converter: at ss_cold, inputs half an LSB inside codes 29, 30 and 31
+after a rising step from 300 mV read 26-27 in the first conversion and 28-29 in the second, and
+inputs in codes 15 and 16 after a falling step from 620 mV read one code high once (bench `steps`,
+same run).
 
 ## 8. Static transfer
 
@@ -238,13 +242,13 @@ the attempts made, are in `docs/failures.md`.
 |---|---|---|
 | comparator topology of the specification (one NMOS and one PMOS width, L_p alone, one or two diode-connected PMOS) | out of reach, by analysis | L_p 0.13-20 um spans 411-493 mV, one diode 316-355 mV, two 262-289 mV: gaps of 56.4 and 26.7 mV that no L_p reaches, dT/dVREG 0.21-0.60 (bench `topology`, tt); the array uses per-k sized series stacks |
 | inl (stretch, model) | missed at ss_cold and ff_hot | 1.50 and 2.63 LSB: the codes above 16 follow temperature more than code 16 (CI run of 2026-12-26 00:39) |
-| wake (stretch) | missed at ss_cold (3.2 us), tt and sf (2.2 us) | section 7 |
+| wake (stretch) | missed at ss_cold (3.2 us after a 1 us power-down, later after a longer one), tt and sf (2.2 us) | section 7 |
 | first code after a full-scale step (own row) | missed at ss_cold | 5 of 11 first codes wrong there, none at the other corners (inputs aimed at the part's own transitions; CI run of 2026-12-26 00:39); section 7.1 lists the conversions to discard |
 | decision time, half an LSB after a full-scale step (own row decision_time, 500 ns) | missed at ss_cold and sf | 5.27 us at ss_cold (k = 31) and 573 ns at sf (k = 31, TRIM 8); 96-355 ns at tt, ff_hot and fs (CI run of 2026-12-26 00:39): the top PMOS is deep in weak inversion at ss, -40 C and on sf's low rail; three attempts, none kept |
 | pd_current_margin (own row, 1.5 uA at ff_hot) | missed | 2.069 uA; the logic's supply switch read 0.642 uA but was withdrawn, because the power deck did not run through with it (one attempt of three) |
 | array rows of the plan (narrowest code 4.5 mV at ss_cold, rail and temperature tracking by code, T16 drift 0.1 mV/K, input capacitance 4.3 pF) | missed | narrowest 4.44 mV at ss_cold; dT_k/dVREG 0.87-1.33 of code 16's; dT_k/dTemp -0.02 to 3.6 of code 16's; T16 drift 0.14-0.15 mV/K; input capacitance up to 6.0 pF (CI run of 2026-12-26 00:39) |
 | line regulation and dropout (own rows, 0.5 mV) | missed at four corners | line 0.57-1.31 mV, dropout 0.69-2.75 mV at tt, sf, fs, ff_hot: the 5T OTA's gain |
-| pd_current (2 uA at ff_hot) | missed | 2.069 uA on the routed logic, of which the logic 1.829 uA (its cells' leakage at ff, 85 C) |
+| pd_current (2 uA at ff_hot) | missed | 2.069 uA with CLK running with 1 ns edges, on the routed logic, of which the logic 1.829 uA (its cells' leakage and the switching ahead of the clock gate at ff, 85 C) |
 | the logic's share of the power-down current (plan 0.6 uA) | missed | 1.83 uA at ff_hot on the routed logic |
 | sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
