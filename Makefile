@@ -1,4 +1,6 @@
-# tiq5: 5-bit TIQ flash ADC on IHP SG13G2.
+# ==================================================================================================
+# Makefile -- build, simulation and test targets of tiq5
+# ==================================================================================================
 #   make sim    the main job: the whole converter at typical, trimmed; transitions, offset, DNL,
 #               and a PNG of the transfer (docs/transfer_tt.png)
 #   make test   the tests: pytest, the sign-off runs (the drawn array, the converter), the pending list

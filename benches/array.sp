@@ -1,7 +1,8 @@
 * Bench array: the TIQ array alone, its input swept by DC, on rails set by the bench
-* ----------------------------------------------------------------------------------------------
-* array.sp: own rows of the array (design review DR1, DR2, DR5, DR9-DR12)
-* ----------------------------------------------------------------------------------------------
+* ==================================================================================================
+* benches/array.sp -- the TIQ array alone, DC sweeps on set rails
+* ==================================================================================================
+* Own rows of the array (design review DR1, DR2, DR5, DR9-DR12)
 * at the corner's temperature: VH swept in 0.25 mV steps at VREG 0.72, 0.82 and 0.92 V (TRIM 0,
 *   mid-code, TRIM 31) -> array_0.72.txt, array_0.82.txt, array_0.92.txt
 * the same process at VREG 0.82 V and -40, 27, 85 C -> array_t-40.txt, array_t27.txt, array_t85.txt

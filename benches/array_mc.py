@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
-# array_mc.py: mismatch of the TIQ array alone at ss, -40 C, VREG 0.82 V; sigma(T_k) per code
-# (design review DR9). `make array-mc`, or bench `arraymc` (one process, in signoff's run folder).
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# benches/array_mc.py -- mismatch of the TIQ array alone, sigma(T_k) per code
+# ==================================================================================================
+# At ss, -40 C, VREG 0.82 V (design review DR9). `make array-mc`, or bench `arraymc` (one
+# process, in signoff's run folder).
 import math
 import os
 import subprocess

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
-# array_post.py: figures of the array bench from its DC sweeps and small-signal points
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# benches/array_post.py -- figures of the array bench from its sweeps
+# ==================================================================================================
+# From its DC sweeps and small-signal points
 # sweep files (wrdata): VH, i(vr), VH, v(b1), ..., VH, v(b31); transition k = the VH at which
 # B_k first rises through VREG/2 (linear between the 0.25 mV points)
 import os

@@ -1,7 +1,8 @@
 #!/bin/sh
-# ------------------------------------------------------------------------------------------------
-# flow.sh: bench `flow` (command, no corners), tiq5_logic through the kit's OpenROAD flow
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# benches/flow.sh -- bench `flow`: the logic through the OpenROAD flow
+# ==================================================================================================
+# Command bench, no corners
 # Prints failures (steps that failed or did not run, figures missing), the slack at the slow and
 # fast corners, the detailed router's violations and the cells; exits non-zero on any failure.
 set -u

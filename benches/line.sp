@@ -1,6 +1,7 @@
-* ------------------------------------------------------------------------------------------------
-* line.sp -- bench `line`: regulator line regulation, the array's peak current from VREG, dropout
-* ------------------------------------------------------------------------------------------------
+* Bench line: regulator line regulation, the array's peak current from VREG, dropout
+* ==================================================================================================
+* benches/line.sp -- regulator line regulation, array peak current, dropout
+* ==================================================================================================
 .param tb=1 vh=0.46 iex=0
 * TRIM pins at VDD level: they follow the swept supply
 VDD vdd 0 dc {vdd}

@@ -1,7 +1,8 @@
-* ------------------------------------------------------------------------------------------------
-* loadstep.sp -- bench `loadstep`: the regulator's answer to the array's load steps (design
-* review DR3: the load-step run beside the loop's phase margin)
-* ------------------------------------------------------------------------------------------------
+* Bench loadstep: the regulator's answer to the array's load steps
+* ==================================================================================================
+* benches/loadstep.sp -- regulator response to the array's load steps
+* ==================================================================================================
+* Design review DR3: the load-step run beside the loop's phase margin
 * Regulator, ladder, sample switch and TIQ array as in the converter, the switch held in track:
 * the sensor's output steps in 1 ns from 300 to 620 mV at 1 us, back to 300 mV at 3 us and to
 * 460 mV (mid-scale) at 5 us, and VH follows through 10 kOhm (tau about 100 ns), so the array's

@@ -1,6 +1,7 @@
-* ------------------------------------------------------------------------------------------------
-* loop.sp -- bench `loop`: the regulator's loop gain with the TIQ array as its load (phase_margin)
-* ------------------------------------------------------------------------------------------------
+* Bench loop: the regulator's loop gain with the TIQ array as its load (phase_margin)
+* ==================================================================================================
+* benches/loop.sp -- regulator loop gain with the TIQ array as load
+* ==================================================================================================
 * Loop broken at FB: 1 GH closes it at DC, the AC signal enters the OTA's FB input through 1 F,
 * the return is read on the ladder's side; Crep copies the OTA input's capacitance (about 0.1 pF).
 * Cases: TRIM 0 and 31, array input at 300, 360, 460, 560, 620 mV (its current is the load).

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# benches/make_sim.py -- the main job: trimmed converter and ramp at tt
+# ==================================================================================================
 """The main job (`make sim`): the whole converter at typical, trimmed, and a slow sampled ramp
 through it, with the sign-off's own models and netlists (`signoff sim ... ramp --corner tt`);
 prints its transitions, offset and DNL as the ramp gives them (the input moves 1.56 mV a

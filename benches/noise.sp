@@ -1,6 +1,8 @@
 * Bench noise: input-referred noise of comparator 16, an estimate for the datasheet
-* ----------------------------------------------------------------------------------------------
-* noise.sp: the TIQ array alone on VREG 0.82 V (mid-code rail), VH held at comparator 16's trip
+* ==================================================================================================
+* benches/noise.sp -- input-referred noise of comparator 16, an estimate
+* ==================================================================================================
+* The TIQ array alone on VREG 0.82 V (mid-code rail), VH held at comparator 16's trip
 *   point (found by a DC sweep: A16 through VREG/2); the noise of A16 integrated 1 kHz-10 GHz
 *   (the first inverter's own bandwidth bounds it), referred to VH by the low-frequency gain
 *   (AC at 1 kHz): an estimate; the sample switch's kT/C on C_H plus the array's input (about

@@ -1,4 +1,7 @@
 * Bench power: supply power while converting at 1 MS/s (the specification's supply_power row).
+* ==================================================================================================
+* benches/power.sp -- supply power while converting at 1 MS/s
+* ==================================================================================================
 * The whole macro (tiq5_adc: the analog core and the routed logic as the kit's standard-cell
 * transistors), CLK at 8 MHz, TRIM 16. PD falls at 0.3 us; the logic captures at 1.5 us and every
 * microsecond after. The input alternates 360 / 560 mV, switching at the start of each track

@@ -1,4 +1,7 @@
 * Bench powerdown: supply current in power-down with CLK running (the pd_current row, DR4).
+* ==================================================================================================
+* benches/powerdown.sp -- supply current in power-down with CLK running
+* ==================================================================================================
 * The whole macro (tiq5_adc, the routed logic as the kit's standard-cell transistors), PD = 1 from
 * the start, CLK at 8 MHz, input at 560 mV. The current is read from the transient once it has
 * settled: the average over 4-5 us, as a positive number, and each block's share.

@@ -1,4 +1,7 @@
 * Bench settle: the sample switch settles from the sensor's 10 kOhm within the track phase
+* ==================================================================================================
+* benches/settle.sp -- sample switch settling within the track phase
+* ==================================================================================================
 * (design review DR8). The whole core, TRK and TRKB from the logic's RTL (d_cosim); the input
 * steps full scale, 300 -> 620 mV at the start of one track phase (2.5 us) and 620 -> 300 mV at
 * the start of the next (3.5 us). PD falls at 0.3 us, so the logic captures at 1.5, 2.5, 3.5 us

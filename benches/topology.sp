@@ -1,9 +1,10 @@
 * Bench topology: the specification's TIQ comparator as worded, alone, at tt
-* ----------------------------------------------------------------------------------------------
-* topology.sp: one NMOS size and one PMOS width for all k, L_p 0.13-20 um; groups with 0, 1 and
+* ==================================================================================================
+* benches/topology.sp -- the specification's TIQ comparator as worded
+* ==================================================================================================
+* One NMOS size and one PMOS width for all k, L_p 0.13-20 um; groups with 0, 1 and
 * 2 diode-connected PMOS in series above the PMOS; minimum second inverter (architecture:
 * tiq_array, the revised note; the array departs from this comparator)
-* ----------------------------------------------------------------------------------------------
 * trip point: each comparator closes its own loop, VH = V0 + 2 (VREG/2 - B); V0 = 450, 335 and
 *   275 mV by group, plus 0.5, 0.31, 0.21 times (VREG - 0.82 V); one operating point gives
 *   every threshold, off by (V0 - T)/(2 x the comparator's gain)

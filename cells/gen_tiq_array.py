@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# gen_tiq_array.py: writes cells/tiq_array.spice from the sizing table cells/tiq_array_sizes.json
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# cells/gen_tiq_array.py -- writes cells/tiq_array.spice from its sizing table
+# ==================================================================================================
 # python3 cells/gen_tiq_array.py; the netlist is generated: edit the table or this script.
 # Table: per k, Nn x Wn/Ln (pull-down units), Np x Wp/Lp (pull-up units), ngn/ngp fingers.
 # Its lengths, finger counts and unit counts follow rules (below); Wn and Wp were then solved per k
@@ -31,7 +31,10 @@ def cmp_subckt(k, c):
     L.append(f".ends tiq_cmp{k}")
     return L
 def write(table, fn):
-    L = ["* tiq_array: 31 threshold-inverter (TIQ) comparators of the tiq5 flash ADC, IHP SG13G2, sg13_lv MOS only.",
+    L = ["* ==================================================================================================",
+         "* cells/tiq_array.spice -- 31 threshold-inverter (TIQ) comparators",
+         "* ==================================================================================================",
+         "* IHP SG13G2, sg13_lv MOS only.",
          "* Port order fixed by the block brief: VH VREG VSS A1..A31 B1..B31. Both inverters run on VREG/VSS.",
          "* Comparator k trips (B_k crosses VREG/2) at 360 + 6.25*k mV on VREG = 0.82 V (tt, 27 C).",
          "* First inverter: pull-down = series stack of Nn NMOS units Wn/Ln; pull-up = series stack of Np PMOS units Wp/Lp.",

@@ -1,4 +1,7 @@
-* regulator.spice -- VREG LDO for the tiq5 TIQ array (IHP SG13G2, sg13_lv devices only)
+* ==================================================================================================
+* cells/regulator.spice -- VREG regulator for the TIQ array
+* ==================================================================================================
+* IHP SG13G2, sg13_lv devices only
 * 5T OTA (NMOS pair, PMOS mirror, resistor tail) -> PMOS pass VDD->VREG, Miller Cc with nulling Rz
 * from VREG to the pass gate, C_OUT on VREG. FB (ladder tap) goes to the diode side of the mirror:
 * that input is the inverting one of the whole loop, because the PMOS pass stage inverts.

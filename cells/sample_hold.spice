@@ -1,4 +1,6 @@
-* sample_hold -- tiq5 input sample-and-hold (IHP SG13G2, sg13_lv devices)
+* ==================================================================================================
+* cells/sample_hold.spice -- input sample-and-hold (IHP SG13G2, sg13_lv devices)
+* ==================================================================================================
 * CMOS transmission gate VIN->VH (on while TRK=1), dummies (0.8x, see below) on the VH side
 * clocked on the opposite phases to absorb the switch's channel charge and gate
 * feedthrough, and a MIM hold capacitor C_H from VH to VSS. The TIQ array's input

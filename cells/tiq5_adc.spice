@@ -1,6 +1,8 @@
-* tiq5_adc: the whole macro, instances only: the analog core and the synthesised logic
-* (tiq5_logic, the kit's standard cells). The logic takes VDD through a 0 V source of its own
-* (i(v.x<adc>.vsup_log)) for the power benches' shares.
+* ==================================================================================================
+* cells/tiq5_adc.spice -- the whole macro, instances only
+* ==================================================================================================
+* The analog core and the synthesised logic (tiq5_logic, the kit's standard cells). The logic
+* takes VDD through a 0 V source of its own (i(v.x<adc>.vsup_log)) for the power benches' shares.
 .subckt tiq5_adc VDD VSS VIN VREF CLK PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CODE0 CODE1 CODE2 CODE3 CODE4 DOUT SYNC
 VSUP_LOG VDD VDD_LOG dc 0
 XCORE VDD VSS VIN VREF PD TRK TRKB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4

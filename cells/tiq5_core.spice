@@ -1,7 +1,9 @@
-* tiq5_core: the analog core of tiq5, instances only (sample switch, TIQ array, level shifters,
-* regulator, trim ladder). Each block takes VDD through a 0 V source of its own, so that the
-* power and power-down benches can print each block's share of the supply current
-* (i(v.x<core>.vsup_sh) and so on); they add no element to the circuit.
+* ==================================================================================================
+* cells/tiq5_core.spice -- the analog core of tiq5, instances only
+* ==================================================================================================
+* Sample switch, TIQ array, level shifters, regulator and trim ladder. Each block takes VDD through
+* a 0 V source of its own, so that the power and power-down benches can print each block's share
+* of the supply current (i(v.x<core>.vsup_sh) and so on); they add no element to the circuit.
 .subckt tiq5_core VDD VSS VIN VREF PD TRK TRKB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10
 + T11 T12 T13 T14 T15 T16 T17 T18 T19 T20

@@ -1,4 +1,6 @@
-* tiq5_rail: the core's comparators and their rail, no level shifters
+* ==================================================================================================
+* cells/tiq5_rail.spice -- the core's comparators and their rail, no level shifters
+* ==================================================================================================
 * Instances only, with the core's wire loads. A comparator's state is B_k against VREG/2.
 .subckt tiq5_rail VDD VSS VIN VREF PD TRK TRKB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREG
 + B1 B2 B3 B4 B5 B6 B7 B8 B9 B10

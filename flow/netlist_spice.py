@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# flow/netlist_spice.py -- routed logic as the kit's standard-cell transistors
+# ==================================================================================================
 """Turns tiq5_logic as a Yosys JSON (the OpenROAD flow's routed netlist read by Yosys) into a
 SPICE subcircuit of the kit's standard cells, for the transistor-level power and power-down benches.
 

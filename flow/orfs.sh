@@ -1,7 +1,8 @@
 #!/bin/sh
-# ------------------------------------------------------------------------------------------------
-# orfs.sh: tiq5_logic through the kit's OpenROAD flow (ihp-sg13g2), synthesis to routed layout
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# flow/orfs.sh -- tiq5_logic from synthesis to routed layout
+# ==================================================================================================
+# The kit's OpenROAD flow on ihp-sg13g2
 # usage: sh flow/orfs.sh [WORK]   (default build/orfs; emptied first)
 # WORK/steps.txt: one line a step, `STEP ok` or `STEP failed`; WORK/figures.txt from report.tcl.
 # Exits non-zero if a step failed.

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# flow/synth.tcl -- synthesis of tiq5_logic for the gate-level test
+# ==================================================================================================
 # Synthesis of tiq5_logic onto sg13g2_stdcell (typical library), for the logic bench's
 # gate-level test. Run by benches/logic.sh: `yosys -c flow/synth.tcl` with LIB (the kit's
 # typical Liberty) and OUT (the build folder) in the environment.

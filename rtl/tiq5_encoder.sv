@@ -1,4 +1,6 @@
-// tiq5_encoder: 31-level thermometer -> Gray code, bubble-tolerant.
+// =================================================================================================
+// rtl/tiq5_encoder.sv -- 31-level thermometer to Gray code, bubble-tolerant
+// =================================================================================================
 //
 // Stage 1, bubble correction: each thermometer bit is replaced by the majority of itself and its
 // two neighbours (t[0] is taken as 1 and t[32] as 0). A single bubble anywhere, flipped either

@@ -1,4 +1,7 @@
-// tiq5_gray2bin: 5-bit Gray code -> binary, b4 = g4, b(i) = b(i+1) ^ g(i).
+// =================================================================================================
+// rtl/tiq5_gray2bin.sv -- 5-bit Gray code to binary
+// =================================================================================================
+// b4 = g4, b(i) = b(i+1) ^ g(i).
 // Used by tiq5_logic on its one capture register, and by the vector bench that decodes static
 // comparator states for the transfer analysis, so both give the same code for the same T[31:1].
 `timescale 1ns / 1ps

@@ -1,4 +1,6 @@
-// tiq5_logic: the converter's logic on sg13g2_stdcell (VDD domain).
+// =================================================================================================
+// rtl/tiq5_logic.sv -- the converter's logic on sg13g2_stdcell (VDD domain)
+// =================================================================================================
 //
 // Frame = 8 CLK cycles (1 us at 8 MHz), counted by cnt:
 //   cycles 0-5  TRK = 1 (track), cycles 6-7 TRK = 0 (hold);

@@ -1,5 +1,7 @@
-// tiq5_logic_cosim: tiq5_logic behind vectors for ngspice's d_cosim (Icarus). The d_cosim instance
-// lists the nodes of each port in port order, MSB first:
+// =================================================================================================
+// rtl/tiq5_logic_cosim.sv -- tiq5_logic behind vectors for ngspice's d_cosim
+// =================================================================================================
+// Icarus. The d_cosim instance lists the nodes of each port in port order, MSB first:
 //   ctl = {CLK, PD}, t = {T[31], ..., T[1]}, out = {TRK, TRKB, CODE[4], ..., CODE[0], DOUT, SYNC}
 // The inputs are two ports, not one: Icarus's d_cosim bridge (ivlng) passes a port of more than
 // 32 bits as all zeros (seen with ngspice 45: a 33-bit input vector left the logic in reset).

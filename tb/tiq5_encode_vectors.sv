@@ -1,3 +1,6 @@
+// =================================================================================================
+// tb/tiq5_encode_vectors.sv -- static comparator states through the logic's encoder
+// =================================================================================================
 // Decodes static comparator states with the logic's own encoder: tiq5_encoder (bubble
 // correction, thermometer -> Gray) and tiq5_gray2bin, the very modules tiq5_logic registers and
 // converts. Used by the transfer analysis (tiq5/encoder.py) so that transitions, DNL and missing

@@ -1,5 +1,8 @@
-// Testbench of tiq5_logic (Icarus, -g2012). Prints one line per failed check and, at the end,
-// `checks = N` and `failures = N`. Cases:
+// =================================================================================================
+// tb/tiq5_logic_tb.sv -- testbench of tiq5_logic
+// =================================================================================================
+// Icarus, -g2012. Prints one line per failed check and, at the end, `checks = N` and
+// `failures = N`. Cases:
 //   1. every clean thermometer level 0..31 through a whole frame: CODE and the serial word;
 //   2. every single bubble (each level, each of the 31 bits flipped): the code moves by <= 1;
 //   3. TRK/TRKB over the frame: track in cycles 0-5, hold in 6-7, complementary;

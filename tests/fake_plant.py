@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tests/fake_plant.py -- a fake converter for the trim tests
+# ==================================================================================================
 """A fake converter for the trim procedure's tests: an ideal 5-bit transfer whose mid-scale
 transition moves with the rail, a stale first word after every change, and optional faults."""
 from tiq5.trim import LSB_MV, TRIM_MAX

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tests/test_rail.py -- tests of the rail's measurements
+# ==================================================================================================
 """The rail's measurements: crossings against a moving level, its static trim plant, the rail
 against core figure, and the trimmed bench's offset bisection and corner lookup."""
 import importlib.util

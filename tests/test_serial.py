@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tests/test_serial.py -- tests of the CODE, DOUT and SYNC readers
+# ==================================================================================================
 """Reading CODE, DOUT and SYNC from an eprint listing, and the ramp's two figures."""
 import pytest
 

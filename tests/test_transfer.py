@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tests/test_transfer.py -- tests of the transfer analysis
+# ==================================================================================================
 """Transfer analysis: transitions, DNL, missing codes, with codes from the RTL encoder."""
 import os
 

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tests/test_trim.py -- tests of the trim procedure on a fake plant
+# ==================================================================================================
 """Tests of the trim procedure on a fake plant. The four planted bugs of tests/faults/ (reversed
 search direction, doubled step, absent read taken as a code, garbled read taken as a code) each
 make one of these fail with the message the sign-off's fault entry expects."""

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tiq5/__init__.py -- shared Python of the tiq5 benches
+# ==================================================================================================
 """tiq5: the shared Python of the tiq5 converter's benches.
 
 ngspice.py  libngspice driven from Python: one session, one circuit, one mismatch draw

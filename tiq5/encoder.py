@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tiq5/encoder.py -- comparator states to codes by the RTL encoder
+# ==================================================================================================
 """Static comparator states -> output codes, by the logic's own RTL encoder.
 
 The transfer analysis must judge the codes the converter would give. A DC sweep cannot clock the

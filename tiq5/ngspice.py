@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tiq5/ngspice.py -- libngspice driven from Python
+# ==================================================================================================
 """libngspice driven from Python through ctypes: one ngspice session per process.
 
 A session loads one deck; alterparam + reset and alter keep the session's mismatch draw (the same

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tiq5/transfer.py -- static transfer: transitions, offset, DNL, missing codes
+# ==================================================================================================
 """The static transfer of the converter: transitions, offset, DNL, missing codes.
 
 Definitions (the specification, Definitions used by the checks): LSB = 6.25 mV; transition k

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# tiq5/trim.py -- the production trim procedure
+# ==================================================================================================
 """The production trim of tiq5: one search per part, at 27 C and 1.2 V.
 
 The input is held at 460 mV (mid-scale: the 15/16 transition T16 should sit there). Raising TRIM

@@ -1,6 +1,7 @@
-# ------------------------------------------------------------------------------------------------
-# config.mk: the design configuration of tiq5_logic for the kit's OpenROAD flow (ihp-sg13g2)
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# flow/orfs/config.mk -- tiq5_logic's configuration for the OpenROAD flow
+# ==================================================================================================
+# The kit's OpenROAD flow on ihp-sg13g2
 ORFS_CFG := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 TIQ5_ROOT := $(abspath $(ORFS_CFG)/../..)
 

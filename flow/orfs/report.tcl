@@ -1,6 +1,7 @@
-# ------------------------------------------------------------------------------------------------
-# report.tcl: tiq5_logic's routed layout at the slow and fast corners (OpenSTA, one session)
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# flow/orfs/report.tcl -- routed timing at the slow and fast corners
+# ==================================================================================================
+# OpenSTA, one session
 # env: RES, LOGS, REPORTS (the flow's results, logs, reports), SDC, FLOW_HOME. Prints `name = number`.
 set lib $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 define_corners slow fast
