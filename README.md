@@ -141,7 +141,7 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 `make sim` builds the logic, the logic's routed netlist, the array's layout and its extraction
 before it simulates. On a clean clone of commit a1e9529 it ran through in 9 minutes
 (2026-12-25 19:16-19:25). `make test` is what CI runs (`.ci/run`, which installs what it uses
-first), about 70 minutes on 8 cores. Also:
+first), 79 to 116 minutes on 8 cores in the CI runs of 2026-12-26 (`signoff/pending`, ci-time). Also:
 `make layout` (the array's GDS and extraction), `make model` (the model's Icarus build, which
 bench `model` runs), `make array-mc` (200 fixed-seed mismatch samples
 of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two processes). The datasheet
