@@ -144,7 +144,7 @@ def main():
     clock("trim and its sampled check")
     if (env.temp, env.vdd) == (TRIM_TEMP, TRIM_VDD):
         # untrimmed T16 about s x 6.45 mV a TRIM step above the pick's (s 0.50-0.56)
-        core.set_trim(trim.UNTRIMMED)
+        core.start(TRIM_VDD, TRIM_TEMP, trim.UNTRIMMED, awake=True)
         guess = trim.MID_MV + 0.53 * 6.45 * (trim.UNTRIMMED - result.code)
         t = t16_sampled(plant.SampledPlant(core), guess, BEFORE)
         say("offset_before_lsb", f"{trim.offset_lsb(t):.4f}")

@@ -110,6 +110,7 @@ def wakes(env, inputs, trim):
         f.write(text)
     s.load(path)
     s.cmd(deck.SAMPLED)
+    s.cmd(deck.XSPICE_TRTOL)            # the core deck's truncation tolerance, as in the ramp
     tr = Transient(s, ["v(xcore.vreg)"])
     tr.run_to(end)
 

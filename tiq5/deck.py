@@ -17,8 +17,8 @@ EVENT_DELAY_NS = 30.0         # d_cosim output delay with the event clock
 # (maxord 1) for the quasi-static ramps, whose latch flips gear-2 does not always get past.
 OPTIONS = ".option method=gear reltol=1e-4"
 # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, a truncation-error tolerance
-# seven times tighter than the core deck's (231 points a frame against 128 at tt). The ramp sets
-# it back to the default; it is a control variable, so it is set in the session before `tran`.
+# seven times tighter than the core deck's (231 points a frame against 128 at tt). The ramp and
+# the wake set it back to the default; it is a control variable, set in the session before `tran`.
 XSPICE_TRTOL = "set xtrtol=7"
 QUASI_STATIC = "option maxord=1"
 SAMPLED = "option maxord=2"
@@ -80,11 +80,18 @@ def vvp_path(run_dir):
     return "tiq5_logic_cosim.vvp"
 
 
-def _common(header, netlist, vin_mv, trim, pd):
+def _common(header, netlist, vin_mv, trim, pd, input_path=None):
     """Supplies, input, PD and TRIM (0/1 sources scaled by v(vdd), so that `alterparam vdd`
     moves them with the supply), the core, its TRK/TRKB drivers and the T loads. The input is
     VIN (DC) in series with a ramp: the integral of IRAMP on CRAMP (1 nF), so that altering IRAMP
-    starts, reverses or stops a ramp wherever the transient is (1 uA = 1 mV/us)."""
+    starts, reverses or stops a ramp wherever the transient is (1 uA = 1 mV/us). input_path (mV):
+    in place of VIN, the input follows these values as VPATH is swept over 0, 1, 2, ... (a DC
+    sweep along a path of any steps)."""
+    if input_path is None:
+        source = [f"VIN vsrc0 0 dc {vin_mv / 1000.0:.6f}"]
+    else:
+        table = ", ".join(f"{i}, {mv / 1000.0:.6f}" for i, mv in enumerate(input_path))
+        source = ["VPATH path 0 dc 0", f"BPATH vsrc0 0 v = pwl(v(path), {table})"]
     lines = [
         header.rstrip("\n"),
         f".include {netlist}",
@@ -92,7 +99,7 @@ def _common(header, netlist, vin_mv, trim, pd):
         f".include {STDCELLS}",
         "VDD vdd 0 dc {vdd}",
         "VREF vref 0 dc {vref}",
-        f"VIN vsrc0 0 dc {vin_mv / 1000.0:.6f}",
+    ] + source + [
         "IRAMP 0 rampw dc 0",
         "CRAMP rampw 0 1n",
         "RRAMP rampw 0 1e15",                     # a DC path for the integrator's node
@@ -116,11 +123,11 @@ def _common(header, netlist, vin_mv, trim, pd):
     return lines
 
 
-def core(header, netlist, vin_mv=460.0, trim=16, pd=1):
+def core(header, netlist, vin_mv=460.0, trim=16, pd=1, input_path=None):
     """The analog core without the logic. VMODE selects TRK: 1 held (track), 0 a frame pulse
     with the logic's timing (track 0-750 ns, hold 750-1000 ns of every microsecond)."""
     lines = ["* tiq5 core bench: the analog core, TRK held or from a frame pulse"]
-    lines += _common(header, netlist, vin_mv, trim, pd)
+    lines += _common(header, netlist, vin_mv, trim, pd, input_path)
     lines += [
         "VMODE mode01 0 dc 1",
         f"VTRKP trkp01 0 pulse(1 0 {TRACK_NS}n 1n 1n {FRAME_NS - TRACK_NS - 2}n {FRAME_NS}n)",

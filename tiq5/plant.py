@@ -3,6 +3,7 @@
 # one part (corner and mismatch draw) in one ngspice session, its deck loaded once.
 # ==================================================================================================
 import bisect
+import os
 import sys
 import time
 
@@ -59,9 +60,11 @@ class Core:
     start() begins a new transient (after `reset`) in power-down, whose operating point
     converges at once, and wakes it at PD_RELEASE; the rail is settled by WAKE."""
 
-    def __init__(self, session, workdir):
+    def __init__(self, session, workdir, path_deck=None, deck_file=None):
         self.s = session
         self.workdir = workdir
+        self.path_deck = path_deck      # input path (mV) -> the core deck with that input path
+        self.deck_file = deck_file      # the core deck the session loaded, for dc_path
         self.tr = None
 
     def _set_point(self, vdd, temp, trim):
@@ -115,6 +118,34 @@ class Core:
             # sits some 0.1 mV under the source at ff, the leakage through 10 kOhm)
             raise SpiceError(f"DC sweep gave {len(vh)} points, not {due}")
         return vh, [s.vec(f"v({t})") for t in T]
+
+    def dc_path(self, vdd, temp, trim, points_mv):
+        """A DC sweep along a path of inputs (mV, in order, steps of any size), PD low and TRK
+        held: the core deck with its input following the path is loaded in place of this one
+        (the same part: a corner's models hold no mismatch draw) and swept; then the core deck
+        is loaded again, since `alterparam` re-reads the last deck loaded. Returns VH and
+        T_1..T_31 at every point of the path. Ends any transient."""
+        if self.path_deck is None or self.deck_file is None:
+            raise SpiceError("no deck for a DC path: the core was made without path_deck")
+        deck_path = os.path.join(self.workdir, "path.cir")
+        with open(deck_path, "w") as f:
+            f.write(self.path_deck(points_mv))
+        s = self.s
+        self.tr = None
+        s.load(deck_path)
+        try:
+            self._set_point(vdd, temp, trim)
+            s.cmd("alter VPD dc=0")
+            s.cmd("save v(xcore.vh) " + " ".join(f"v({t})" for t in T))
+            s.cmd(f"dc vpath 0 {len(points_mv) - 1} 1")
+            vh = s.vec("v(xcore.vh)")
+            if len(vh) != len(points_mv):
+                raise SpiceError(f"DC path gave {len(vh)} points, not {len(points_mv)}")
+            return vh, [s.vec(f"v({t})") for t in T]
+        finally:
+            s.cmd("remcirc")                # the path's circuit
+            s.cmd("remcirc")                # the core's, which `alterparam` can no longer reset
+            s.load(self.deck_file)
 
     def set_trim(self, code):
         for i in range(5):
@@ -263,21 +294,56 @@ class StaticRamp:
 
 class StaticDC:
     """The static transfer by DC sweeps (the plan's method): TRK held, PD low, the input source
-    swept 300 -> 620 mV in 0.1 mV steps (and back if both), every analog block present; each
-    comparator's transition is the VH at which its T_k crosses VDD/2, interpolated in its step;
-    codes between crossings through the logic's RTL encoder. A DC sweep holds no lag: rising
-    less falling is the comparators' and shifters' own hysteresis."""
+    swept 300 -> 620 mV in 0.1 mV steps, every analog block present; each comparator's
+    transition is the VH at which its T_k crosses VDD/2, interpolated in its step; codes
+    between crossings through the logic's RTL encoder. Where both, the sweep comes back down
+    along a path (falling_path): the 0.1 mV grid within WINDOW of every rising transition, with
+    FINE_STEP steps within FINE of it, and one step across each stretch between windows, which
+    holds no rising transition. A whole falling sweep spends most of its time in Newton's
+    fallbacks at the flips, which the fine steps spare, and in Sparse's slowed factoring after
+    them (docs/failures.md); the falling crossings are read on the 0.1 mV grid alone, as the
+    rising ones. A DC sweep holds no lag: rising less falling is the comparators' and shifters'
+    own hysteresis; a falling transition outside its window lies in a step across a stretch, at
+    least WINDOW from the rising one."""
 
     LO, HI, STEP = 300.0, 620.0, 0.1
+    WINDOW = 1.0                # mV either side of a rising transition (hysteresis limit 0.625)
+    FINE, FINE_STEP = 0.2, 0.02
 
     def __init__(self, core, vdd, temp, trim, both=True):
         self.vdd, self.workdir = vdd, core.workdir
         self.up = self._half(core, vdd, temp, trim, self.LO, self.HI)
-        self.down = self._half(core, vdd, temp, trim, self.HI, self.LO) if both else None
+        self.down = None
+        if both:
+            rising = [v for k in range(1, 32) for v in self.up[1][k]]
+            path, grid = falling_path(self.HI, self.LO, rising, self.WINDOW, self.STEP,
+                                      self.FINE, self.FINE_STEP)
+            vh, waves = core.dc_path(vdd, temp, trim, path)
+            vh = [vh[i] for i in grid]
+            waves = [[w[i] for i in grid] for w in waves]
+            self.down = sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, self.workdir)
 
     def _half(self, core, vdd, temp, trim, lo, hi):
         vh, waves = core.dc_sweep(vdd, temp, trim, lo, hi, self.STEP)
         return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, self.workdir)
+
+
+def falling_path(hi_mv, lo_mv, centres_mv, window_mv, step_mv, fine_mv, fine_step_mv):
+    """A falling path from hi_mv to lo_mv: the points of the step_mv grid within window_mv of
+    a centre, the points of the fine_step_mv grid within fine_mv of it, and the two ends, in
+    falling order. Returns (path in mV, the indices of its points on the step_mv grid)."""
+    unit = 0.01                             # mV: both grids are whole multiples of it
+    step, fine = int(round(step_mv / unit)), int(round(fine_step_mv / unit))
+    lo_u, hi_u = int(round(lo_mv / unit)), int(round(hi_mv / unit))
+    points = {lo_u, hi_u}
+    for c in centres_mv:
+        c_u = c / unit
+        n = int(round(window_mv / step_mv))
+        points.update(step * (int(round(c_u / step)) + j) for j in range(-n, n + 1))
+        n = int(round(fine_mv / fine_step_mv))
+        points.update(fine * (int(round(c_u / fine)) + j) for j in range(-n, n + 1))
+    path = [u for u in sorted(points, reverse=True) if lo_u <= u <= hi_u]
+    return [u * unit for u in path], [i for i, u in enumerate(path) if u % step == 0]
 
 
 def sweep(tv, vh, waves, i0, i1, vdd, workdir, levels=None):

@@ -697,6 +697,46 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   transitions above the window's first code count (tiq5.transfer, transitions_inside), and the
   part is trimmed first.
 
+- **A CI run past 120 minutes, with the same figures as one of 79** (ci-time; the landing of
+  commit 1613842 was refused: its CI did not finish within 7200 s). The CI runs of 2026-12-26
+  15:07 and 16:59 took 102 and 116 minutes, and every one of their 300 figures equalled that of
+  the run of 00:39, which took 79. Their runs added up to 692 and 808 core-minutes against 555,
+  so each run went slower on the machine; eight ngspice runs side by side go as fast as one
+  (a 1001-point DC sweep of the core deck, 33-40 s alone and eight at a time, 21:05-21:10). Of
+  the 808 core-minutes (run of 16:59, each run from its first file to its last): trimmed 375,
+  steps 127, ramp 69, wake 63, model 35, settle 24, decision 22, power 19, arraymc 16,
+  trimcheck 15 and the rest 43. Work done twice or more, found there: (1) every command bench
+  trimmed its part itself, and a corner's part is the same in every run: 70 trims of five parts,
+  about 84 s each; (2) the trimmed bench ran a sixth run at each corner's own point for
+  rail_agreement alone, which repeated an at-point's whole work (33 core-minutes); (3) the
+  falling sweep of the hysteresis row, 620 -> 300 mV whole, took 206-1156 s of the ten runs that
+  make one (rising and falling: 1156 s at ss_cold, 27 C, 1.32 V, the CI run's longest run).
+  Fixes (scratch runs of 2026-12-26 21:25-22:05, `signoff sim signoff/tiq5.toml trimmed --corner
+  tt,ss_cold --samples 0` and `--corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.08,1.32`,
+  eight at a time): (1) a corner's part is trimmed once in a sign-off run, by the first run to
+  reach it; the others wait for its record and read it (tiq5/part.py, shared_trim, keyed by the
+  deck, the netlist and the trim's sources); a run that reads it spent 2-8 s on its trim against
+  65-98 s. (2) rail_agreement is three rows at the trimmed bench's points (tt, sf, fs at 27 C and
+  1.2 V; ss_cold at -40 C and 1.08 V; ff_hot at 85 C and 1.32 V), each corner at its own point
+  as before, so the bench has no run of its own there. (3) the falling sweep goes along a path:
+  the 0.1 mV grid within 1 mV of each rising transition, 0.02 mV steps within 0.2 mV of it, and
+  one step across each stretch between; its crossings are read on the 0.1 mV grid alone. At
+  tt, 27 C, 1.08 V a falling sweep took 76 s against 397 s for the whole one (a scratch deck,
+  21:50-21:52), and 254 s with 0.1 mV windows alone, whose flips still fell back to gmin
+  stepping. The static transfer (both halves) took 150-240 s at tt, ss_cold and ff_hot at 27 C,
+  1.08 and 1.32 V, against 206-565 s in the CI run of 16:59, but 699 s at ss_cold, 1.32 V
+  (against 1156 s; 455 s with windows alone): there eleven flips still fell back, two of them
+  as far as the transient operating point. The 20 trimmed runs that ended gave every figure of
+  that CI run to the printed digit, but the hysteresis at ss_cold, 27 C, 1.32 V: 0.0003 LSB
+  against 0.0002 (0.0000 with windows alone). (4) The wake bench runs at ngspice's default
+  trtol, as the ramp does (`set xtrtol=7`): at tt its transient took 293 s against 513 s, with
+  the same codes at every capture and VREG settled in 0.441 us against 0.442 (`signoff sim
+  signoff/tiq5.toml wake steps --corner tt,ss_cold --at group=2`, 22:02-22:10). Not kept: KLU. A rising sweep at tt, -40 C, 1.08 V took 122 s against 309 s with Sparse, and a falling
+  one at ss_cold, 27 C, 1.32 V 135 s against over ten minutes, with the same crossings to 0.0001
+  mV; but the falling sweep at tt, 27 C, 1.08 V had not ended after ten minutes with KLU, where
+  Sparse took 397 s (stopped; 21:17-21:32). `option klu` and `reset` in a running session keep
+  Sparse: the solver is chosen when a deck is read.
+
 ## Logic supply switch (attempt at pd_current_margin, not kept)
 
 - **pd_current missed on the routed logic, because its cells leak while PD only gates the clock**.
