@@ -1,7 +1,8 @@
 #!/bin/sh
 # ==================================================================================================
-# benches/logic.sh -- bench `logic` (command, no corners): the logic's testbenches in Icarus
+# benches/logic.sh -- bench `logic`: the logic's testbenches in Icarus
 # ==================================================================================================
+# A command bench with no corners.
 # RTL: tb/tiq5_logic_tb.sv on the RTL with the kit's cell model of the clock gate; prints
 #   `checks = N` and `failures = N`.
 # Gate level: the RTL under test synthesised by flow/synth.tcl into the

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# benches/make_plots.py -- the datasheet's plots from one run of bench `trimmed`: the static
-# transfer with its DNL (docs/static_transfer.png) and the trim search (docs/trim_search.png).
+# benches/make_plots.py -- the datasheet's plots from one trimmed run
 # ==================================================================================================
+# The static transfer with its DNL (docs/static_transfer.png) and the trim search
+# (docs/trim_search.png), from one run of bench `trimmed`.
 # usage: benches/make_plots.py RUN_FOLDER "run name"   (RUN_FOLDER holds static.csv, trim_reads.csv)
 import csv
 import os

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# benches/model.py -- bench `model` (command): the real-number model of the analog core
-# (rtl/tiq5_model.sv) built from this corner's block simulations, run with the product's logic in
-# Icarus, against the whole core's transistors at the same TRIM code.
+# benches/model.py -- bench `model`: the real-number model against the transistors
 # ==================================================================================================
+# The real-number model of the analog core (rtl/tiq5_model.sv) built from this corner's block
+# simulations, run with the product's logic in Icarus, against the whole core's transistors at
+# the same TRIM code.
 # Compared (agreement_lsb): for each k = 1..31, the model's static transition (switch held in
 # track, so no tracking error, as in a DC sweep; the input rising, so the comparator's rising
 # threshold) against the rising transition of the transistors' DC sweep (plant.StaticDC: the

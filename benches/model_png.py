@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# benches/model_png.py -- docs/model_tt.png from one run of bench `model`: the model's static
-# transitions less the transistors' (DC sweep), and the endpoint INL of the model's long ramp.
+# benches/model_png.py -- docs/model_tt.png from one run of bench `model`
 # ==================================================================================================
+# The model's static transitions less the transistors' (DC sweep), and the endpoint INL of the
+# model's long ramp.
 # python3 benches/model_png.py RUN_FOLDER "what made it"  (RUN_FOLDER holds model_agreement.csv)
 import csv
 import os

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# benches/ramp.py -- bench `ramp` (command): a trimmed part converting a slow ramp with its logic
+# benches/ramp.py -- bench `ramp`: a trimmed part converting a slow ramp
 # ==================================================================================================
 # The whole converter runs in one transient: the analog core as transistors and the logic's RTL
 # through d_cosim, TRK and TRKB from the logic through the kit's standard-cell drivers. CODE, DOUT

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# benches/trimcheck.py -- bench `trimcheck` (command): the trim procedure on the same part twice,
-# through the logic's serial words and on the static plant; both must pick the same TRIM code.
+# benches/trimcheck.py -- bench `trimcheck`: serial and static trims pick alike
 # ==================================================================================================
+# The trim procedure on the same part twice, through the logic's serial words and on the static
+# plant; both must pick the same TRIM code.
 # The serial read is the product's: the whole converter with the logic's RTL through d_cosim,
 # words from SYNC and DOUT. The static plant holds the switch in track and decodes the comparator
 # states at 460 mV with the RTL encoder; the trimmed, ramp and steps benches trim on it (with a

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# benches/trimmed.py -- bench `trimmed` (command): one part trimmed at 27 C and 1.2 V, then its
-# static transfer and its sampled mid-scale offset at the row's supply and temperature.
+# benches/trimmed.py -- bench `trimmed`: static transfer and offset after trim
 # ==================================================================================================
+# One part trimmed at 27 C and 1.2 V, then its static transfer and its sampled mid-scale offset
+# at the row's supply and temperature.
 import os
 import sys
 import time

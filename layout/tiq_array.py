@@ -1,6 +1,7 @@
 # ==================================================================================================
-# tiq_array.py: the TIQ array's layout (31 comparators and two dummies, IHP SG13G2), klayout.db
+# layout/tiq_array.py -- the TIQ array's layout in klayout.db
 # ==================================================================================================
+# 31 comparators and two dummies, IHP SG13G2.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/tiq_array.py [OUT.gds]
 # Sizes come from the generated netlist cells/tiq_array.spice. Units: um.
 import math

@@ -1,6 +1,7 @@
 # ==================================================================================================
-# tiq_array_fingers.py: the extracted TIQ array with each unit's fingers as one device, as drawn
+# layout/tiq_array_fingers.py -- each unit's fingers as one extracted device
 # ==================================================================================================
+# The extracted TIQ array with each unit's fingers as one device, as drawn.
 #   python3 layout/tiq_array_fingers.py build/extracted/tiq_array.spice build/tiq_array.extracted.spice
 # Magic extracts every gate of a multi-finger unit as its own transistor. Fingers in parallel (same
 # model, gate, bulk, length, finger width, source/drain pair) become one device with w summed and ng

@@ -1,6 +1,7 @@
 # ==================================================================================================
-# tiq_array_png.py: a picture of the drawn TIQ array's two ends (docs/tiq_array_layout.png)
+# layout/tiq_array_png.py -- a picture of the drawn array's two ends
 # ==================================================================================================
+# docs/tiq_array_layout.png.
 #   $PYTHON_EXE layout/tiq_array_png.py build/tiq_array.gds docs/tiq_array_layout.png
 # Top: the left dummy and comparators 1-5; below: comparators 26-31 and the right dummy.
 import os

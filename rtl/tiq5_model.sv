@@ -1,7 +1,8 @@
 // =================================================================================================
-// tiq5_model -- real-number model of tiq5's analog core (sample switch, TIQ array, level shifters,
-// regulator, trim ladder) from one corner's block simulations; data file written by bench `model`.
+// rtl/tiq5_model.sv -- real-number model of tiq5's analog core
 // =================================================================================================
+// The sample switch, TIQ array, level shifters, regulator and trim ladder, from one corner's
+// block simulations; data file written by bench `model`.
 // Equations (volts, nanoseconds):
 //   rail        VREG = V(TRIM) + dV_load(VH): the regulator and ladder at code TRIM with the array
 //               as load (VH 460 mV), and the load's term from VREG over VH at TRIM 16 (linear

@@ -1,6 +1,7 @@
 // =================================================================================================
-// tiq5_logic_gate_tb -- reset test of the synthesised logic with the kit's cell models (Icarus)
+// tb/tiq5_logic_gate_tb.sv -- gate-level reset test of the logic
 // =================================================================================================
+// The synthesised logic with the kit's cell models, in Icarus.
 // Prints one line per failed check, then `gate_checks = N` and `gate_failures = N`.
 // Unknowns: TRK TRKB CODE DOUT SYNC are checked 1 ns after every CLK edge from the end of the
 //   first CLK cycle on (PD high from time 0 with CLK running), through the wake and a second PD.

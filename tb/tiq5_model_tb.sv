@@ -1,7 +1,8 @@
 // =================================================================================================
-// tiq5_model_tb -- the real-number model of the analog core (rtl/tiq5_model.sv) with the product's
-// logic (rtl/tiq5_logic.sv) at 8 MHz: conversions at a held input, the static sweep, the long ramp.
+// tb/tiq5_model_tb.sv -- the real-number model with the product's logic
 // =================================================================================================
+// The model of the analog core (rtl/tiq5_model.sv) with the logic (rtl/tiq5_logic.sv) at 8 MHz:
+// conversions at a held input, the static sweep, the long ramp.
 // +data=PATH (the model's data file), +trim=N, +mode=convert|static|ramp:
 //   convert  +vin=MV +frames=N: "frame N vin MV code C" for each capture after wake
 //   static   +lo=MV +hi=MV +rate=MV_PER_US: the switch held in track (TRK = 1 into the model), the

@@ -1,5 +1,5 @@
 # ==================================================================================================
-# tests/test_part.py -- tests of the shared trim record and the falling path
+# tests/test_part.py -- tests of the shared trim and the falling path
 # ==================================================================================================
 """The trim record that the runs of one sign-off share (tiq5.part.shared_trim), and the falling
 path of the static transfer (tiq5.plant.falling_path)."""

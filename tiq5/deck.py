@@ -1,7 +1,8 @@
 # ==================================================================================================
-# tiq5/deck.py -- the decks that the command benches load into one ngspice session: the analog
-# core alone (static and sampled plants) and the whole converter with the logic's RTL (d_cosim).
+# tiq5/deck.py -- the decks that the command benches load
 # ==================================================================================================
+# Each into one ngspice session: the analog core alone (static and sampled plants) and the whole
+# converter with the logic's RTL (d_cosim).
 import os
 import re
 

@@ -1,7 +1,8 @@
 # ==================================================================================================
-# tiq5/part.py -- one part in one ngspice session: the core deck loaded at 27 C and 1.2 V (the
-# sign-off header's models and seed kept: the same part), and trimmed.
+# tiq5/part.py -- one part in one ngspice session, trimmed
 # ==================================================================================================
+# The core deck loaded at 27 C and 1.2 V (the sign-off header's models and seed kept: the same
+# part), and trimmed.
 import fcntl
 import hashlib
 import json

@@ -1,7 +1,8 @@
 # ==================================================================================================
-# tiq5/plant.py -- the converter in simulation, as the trim procedure and the measurements see it:
-# one part (corner and mismatch draw) in one ngspice session, its deck loaded once.
+# tiq5/plant.py -- the converter in simulation, as measurements see it
 # ==================================================================================================
+# As the trim procedure and the measurements see it: one part (corner and mismatch draw) in one
+# ngspice session, its deck loaded once.
 import bisect
 import os
 import sys

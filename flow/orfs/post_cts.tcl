@@ -1,7 +1,7 @@
 # ==================================================================================================
 # flow/orfs/post_cts.tcl -- port budgets, then the flow's timing repair
 # ==================================================================================================
-# Port budgets against the built tree (POST_CTS_TCL)
+# Run as POST_CTS_TCL, so the budgets meet the built tree
 set ::clock_tree_built 1
 source $::env(TIQ5_SDC)
 repair_timing_helper

@@ -168,17 +168,21 @@ is `docs/datasheet.md`.
   In the benches the words come from a static plant (switch held in track, the comparator states
   at 460 mV decoded by the logic's RTL encoder), and every pick is checked by two sampled
   conversions at 460 mV (at the pick and one step below); bench `trimcheck` shows that the
-  product's serial read through the logic picks the same code at tt and ss_cold.
+  product's serial read through the logic picks the same code at tt and ss_cold. A corner's
+  part is trimmed once in a sign-off run: the first run of any bench to reach it trims it, and
+  the others read its record (`tiq5/part.py`, shared_trim). A mismatch sample trims itself.
 - **Static transfer** (bench `trimmed`): the core with every analog block, the switch held in
   track, the input swept by DC 300 -> 620 mV in 0.1 mV steps (and back at 27 C, 1.08 and 1.32 V,
-  for the hysteresis row). Each transition is the held input where its T_k crosses VDD/2, and
+  for the hysteresis row, along the same 0.1 mV grid within 1 mV of each rising transition, with
+  0.02 mV steps within 0.2 mV of it, and one step across each stretch between). Each transition is the held input where its T_k crosses VDD/2, and
   the codes come from the states between crossings through the RTL encoder. The offset is T16
   found again in sampled mode (conversions with the logic's frame timing) by bisection within
   0.5 mV of the static T16 and its sampled shift. CI runs all 45 points. The 40 mismatch samples
   run the comparators and their rail alone (`cells/tiq5_rail.spice`: array, regulator and trim
   ladder with mismatch, switch held in track, no level shifters), trimmed by the same procedure,
-  and own row rail_agreement shows at every corner that this circuit's 31 transitions lie within
-  0.05 LSB of the whole core's at the same TRIM.
+  and own rows rail_agreement, rail_agreement_cold and rail_agreement_hot show at each corner's
+  own supply and temperature that this circuit's 31 transitions lie within 0.05 LSB of the whole
+  core's at the same TRIM.
 - **Ramp** (bench `ramp`): the part is trimmed at 27 C and 1.2 V in a process of its own, then
   the whole converter converts in one transient, the core as transistors and the logic's RTL
   through d_cosim (Icarus), with CLK from an event source and TRK and TRKB from the logic through
@@ -200,7 +204,7 @@ is `docs/datasheet.md`.
   out), converted to the kit's standard-cell transistors by `flow/netlist_spice.py` with each
   routed net's extracted capacitance. Deck `power` averages the supply current over two
   conversions at tt, one after a rising and one after a falling full-scale step. Deck
-  `powerdown` averages it over 4-5 us with PD high and CLK running.
+  `powerdown` averages it over 4-5 us with PD high and CLK running with 1 ns edges.
 - Decks `loop`, `loadstep`, `line`, `wake`, `settle`, `array`, `topology`, `noise`, and the logic's
   own testbench (bench `logic`).
 - **Logic flow** (bench `flow`, `make flow`): the kit's OpenROAD flow on ihp-sg13g2 places and
