@@ -110,7 +110,7 @@ pending stands in ``signoff/pending`` with its best figure.
      - Trimmed bench refuses the -40/85 C points and the 40 samples in CI
      - high
      - every point and sample in CI, cheaper ways shown equal
-     - every trimmed row in CI, rail_agreement
+     - every trimmed row in CI, rail_agreement, rail_agreement_cold, rail_agreement_hot
    * - R3-2
      - Ramp replays captured states, so the logic never acts in the transient
      - medium

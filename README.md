@@ -52,8 +52,8 @@ The project's own rows, from the same run, are listed below.
 |---|---|---|---|
 | first code after a full-scale step, inputs half an LSB inside codes 0, 1, 2, 15, 16, 29, 30, 31 from the part's own transitions (first_code_after_step) | 0 wrong | 1 of 6 (group 1) and 4 of 5 (group 2) wrong at ss_cold, none at tt, ff_hot, sf and fs | missed at ss_cold |
 | largest decision time, half an LSB after a full-scale step (decision_time) | ≤ 500 ns | 96 (ff_hot), 255 (fs), 355 (tt), 573 (sf) and 5272 ns (ss_cold, k = 31) | missed at ss_cold and sf |
-| hysteresis, 27 C, 1.08 and 1.32 V (hysteresis) | ≤ 0.1 LSB | 0-0.0002 LSB | met |
-| rail and comparators against the whole core (rail_agreement) | ≤ 0.05 LSB | 0.0076 (ss_cold) to 0.040 LSB (ff_hot) | met |
+| hysteresis, 27 C, 1.08 and 1.32 V (hysteresis) | ≤ 0.1 LSB | 0-0.0003 LSB (CI run of 2026-12-26 22:10; 0-0.0002 in the run of 00:39) | met |
+| rail and comparators against the whole core, each corner at its own point (rail_agreement, rail_agreement_cold, rail_agreement_hot) | ≤ 0.05 LSB | 0.0076 (ss_cold) to 0.040 LSB (ff_hot) | met |
 | trim picks alike, serial and static (static_plant_pick) | 1 | tt and ss_cold | met |
 | model's transition order, tt (model_order) | 0 | 0 | met |
 | settling in the track phase (settle_up, settle_down) | ≤ 0.625 mV | rising 0.04-0.22 mV, falling 0.11-0.27 mV | met |
@@ -92,28 +92,35 @@ caught in the same run, as listed below.
 | array_swapped_16_17_model | model_order, 1 at tt |
 | substrate_tie_at_ends (the drawn array's sign-off) | the kit's DRC, LU.b at 179 places |
 
-Each bench's cost in that run is given below in core-minutes (each run from its command file to
-its last file), with its longest single run.
+Each bench's cost is given below in core-minutes (each run from its command file to its last
+file), with its longest single run, from the CI run of 2026-12-26 22:10 (`.ci/run` on a clean
+clone of commit 4a3be19 in a fresh folder, 8 cores, exit 0, SIGNOFF OPEN, 102 minutes: 86
+for the specification's benches, 5164 s, and 15 for the faults, 882 s). Its figures
+are those of the run of 00:39 but one: the hysteresis at ss_cold, 27 C, 1.32 V, 0.0003 LSB
+against 0.0002.
 
 | bench | runs | core-minutes | longest run |
 |---|---|---|---|
-| trimmed | 90 | 260 | 15.9 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
-| steps | 10 | 87 | 11.7 min (ss_cold, group 2) |
-| ramp | 5 | 48 | 11.0 min (ff_hot) |
-| wake | 5 | 42 | 11.1 min (ss_cold) |
-| model | 5 | 27 | 9.3 min (ss_cold) |
-| power | 1 | 15 | 14.6 min (tt) |
-| settle | 5 | 14 | 3.0 min (ss_cold) |
-| decision | 5 | 14 | 4.7 min (ss_cold) |
-| arraymc | 1 | 11 | 11.1 min (ss_cold) |
-| trimcheck | 2 | 9 | 5.2 min (ss_cold) |
-| array, loadstep, loop, line, noise | 25 | 23 | 2.0 min |
-| powerdown | 1 | 4 | 4.4 min (ff_hot) |
-| flow, logic, topology | 3 | 1 | 1.1 min |
+| trimmed | 85 | 260 | 15.5 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
+| steps | 10 | 123 | 17.1 min (fs, group 1) |
+| ramp | 5 | 65 | 14.6 min (ff_hot) |
+| wake | 5 | 38 | 10.4 min (ss_cold) |
+| model | 5 | 35 | 11.8 min (ss_cold) |
+| settle | 5 | 30 | 6.2 min (ss_cold) |
+| decision | 5 | 26 | 8.7 min (ss_cold) |
+| arraymc | 1 | 19 | 19.1 min (ss_cold) |
+| power | 1 | 19 | 18.7 min (tt) |
+| trimcheck | 2 | 18 | 11.2 min (ss_cold) |
+| array, loadstep, loop, line, noise | 25 | 43 | 3.7 min (array, ss_cold) |
+| powerdown | 1 | 6 | 6.0 min (ff_hot) |
+| flow, logic, topology | 3 | 2 | 1.5 min |
 
-They add up to 555 core-minutes, and the last of them ended 71 minutes into the specification's
-part of the run. The trimmed bench's slowest point ran 15.9 minutes there, over the 15 minutes
-aimed at for a run (signoff/pending, ci-time).
+They add up to 682 core-minutes, and the last of them ended 86 minutes into the
+specification's part of the run. Before the cuts of docs/failures.md (a corner's part trimmed
+once a run, the falling sweep along windows, no run of the trimmed bench's own at each corner's
+point, the wake bench at the default trtol), the benches took 555 core-minutes in the run of
+00:39 and 808 in the run of 16:59 for the same figures: the machine ran each run at different
+speeds on those days. CI is over the 80 minutes allowed (signoff/pending, ci-time).
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)

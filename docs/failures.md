@@ -731,11 +731,21 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   against 0.0002 (0.0000 with windows alone). (4) The wake bench runs at ngspice's default
   trtol, as the ramp does (`set xtrtol=7`): at tt its transient took 293 s against 513 s, with
   the same codes at every capture and VREG settled in 0.441 us against 0.442 (`signoff sim
-  signoff/tiq5.toml wake steps --corner tt,ss_cold --at group=2`, 22:02-22:10). Not kept: KLU. A rising sweep at tt, -40 C, 1.08 V took 122 s against 309 s with Sparse, and a falling
+  signoff/tiq5.toml wake steps --corner tt,ss_cold --at group=2`, 22:02-22:10); in the CI run of
+  22:10 below every corner read the same first valid codes as before, and VREG settled 0.001 to
+  0.007 us sooner (0.401-0.469 us against 0.404-0.470). Not kept: KLU. A rising sweep at tt, -40 C, 1.08 V took 122 s against 309 s with Sparse, and a falling
   one at ss_cold, 27 C, 1.32 V 135 s against over ten minutes, with the same crossings to 0.0001
   mV; but the falling sweep at tt, 27 C, 1.08 V had not ended after ten minutes with KLU, where
   Sparse took 397 s (stopped; 21:17-21:32). `option klu` and `reset` in a running session keep
-  Sparse: the solver is chosen when a deck is read.
+  Sparse: the solver is chosen when a deck is read. Result, the CI run of 2026-12-26 22:10 (clean
+  clone of 4a3be19, 8 cores, exit 0): 102 minutes, of which 86 for the specification's benches
+  (682 core-minutes: trimmed 260 against 375, wake 38 against 63, steps 123 against 127, the
+  others as before) and 15 for the faults (882 s against 688: the array fault's five array runs
+  one after another, 880 s). Every figure as in the run of 00:39 but the hysteresis at ss_cold,
+  27 C, 1.32 V (0.0003 LSB). Still over the 80 minutes: eight runs went side by side from start
+  to end, so the time is the work's (682 core-minutes over 8 cores), not the order; arraymc's one
+  run of 19 minutes started 61 minutes in, behind the steps bench's ten, and the own rows now
+  start with the longest runs (arraymc, steps, trimcheck, decision) so that none starts last.
 
 ## Logic supply switch (attempt at pd_current_margin, not kept)
 
