@@ -3,9 +3,11 @@
 * benches/array.sp -- the TIQ array alone, DC sweeps on set rails
 * ==================================================================================================
 * Own rows of the array (design review DR1, DR2, DR5, DR9-DR12)
-* at the corner's temperature: VH swept in 0.25 mV steps at VREG 0.72, 0.82 and 0.92 V (TRIM 0,
-*   mid-code, TRIM 31) -> array_0.72.txt, array_0.82.txt, array_0.92.txt
-* the same process at VREG 0.82 V and -40, 27, 85 C -> array_t-40.txt, array_t27.txt, array_t85.txt
+* at the corner's temperature: VH swept in 0.25 mV steps at VREG 0.72 and 0.92 V (TRIM 0 and
+*   TRIM 31) -> array_0.72.txt, array_0.92.txt
+* the same process at VREG 0.82 V (mid-code) and -40, 27, 85 C -> array_t-40.txt, array_t27.txt,
+*   array_t85.txt; the one at the corner's temperature is also the 0.82 V rail's
+* each window holds T1 to T31 of every corner with 30 mV or more to spare
 * input capacitance: small signal at 1 MHz, VH 300-620 mV in 40 mV steps, VREG 0.82 V, the
 *   corner's temperature -> cin_300.txt .. cin_620.txt
 * transition k: VH where B_k (second inverter) rises through VREG/2; benches/array_post.py
@@ -78,17 +80,15 @@ CA30 a30 0 6f
 CB30 b30 0 6f
 CA31 a31 0 6f
 CB31 b31 0 6f
-.option method=gear reltol=1e-4
+* KLU: Sparse factors the extracted array's network about three times as slowly
+.option method=gear reltol=1e-4 klu
 .control
 save v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) i(vr) i(vh)
 alter VR dc=0.72
-dc VH 0.23 0.58 0.00025
+dc VH 0.255 0.56 0.00025
 wrdata array_0.72.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
-alter VR dc=0.82
-dc VH 0.27 0.65 0.00025
-wrdata array_0.82.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 alter VR dc=0.92
-dc VH 0.32 0.72 0.00025
+dc VH 0.35 0.71 0.00025
 wrdata array_0.92.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 alter VR dc=0.82
 alter VH dc=0.30
@@ -128,13 +128,13 @@ ac lin 1 1e6 1e6
 let cin_pf = abs(imag(i(vh)))/(2*pi*1e6)*1e12
 wrdata cin_620.txt cin_pf
 option temp=-40
-dc VH 0.25 0.68 0.00025
+dc VH 0.30 0.645 0.00025
 wrdata array_t-40.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 option temp=27
-dc VH 0.25 0.68 0.00025
+dc VH 0.30 0.645 0.00025
 wrdata array_t27.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 option temp=85
-dc VH 0.25 0.68 0.00025
+dc VH 0.30 0.645 0.00025
 wrdata array_t85.txt i(vr) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31)
 .endc
 .end

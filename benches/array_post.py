@@ -42,7 +42,13 @@ def widths(t):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    rail = {v: read(os.path.join(d, f"array_{v:.2f}.txt")) for v in RAILS}
+    own = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if own not in TEMPS:
+        sys.exit(f"error: the corner's temperature {own} is not one of the swept {TEMPS}")
+
+    # the 0.82 V rail at the corner's own temperature is that temperature's sweep
+    rail = {v: read(os.path.join(d, f"array_{v:.2f}.txt")) for v in RAILS if v != 0.82}
+    rail[0.82] = read(os.path.join(d, f"array_t{int(own)}.txt"))
     ts = {v: transitions(rail[v], v, f"VREG {v} V") for v in RAILS}
     tt = {c: transitions(read(os.path.join(d, f"array_t{c}.txt")), 0.82, f"{c} C") for c in TEMPS}
     mid = ts[0.82]

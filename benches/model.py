@@ -21,7 +21,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tiq5 import deck, plant, transfer, trim  # noqa: E402
+from tiq5 import deck, part, plant, transfer, trim  # noqa: E402
 from tiq5.ngspice import Session  # noqa: E402
 from tiq5.part import say  # noqa: E402
 
@@ -84,7 +84,7 @@ def array_deck(env):
         "VH vh 0 dc 0.46",
         "XARR " + ARRAY_PORTS,
         *ARRAY_LOADS,
-        deck.OPTIONS,
+        deck.OPTIONS + " klu",          # Sparse factors the extracted array about three times as slowly
         ".end"])
 
 
@@ -388,12 +388,14 @@ def main():
     say("ramp_t31_mv", f"{tr[31]:.3f}")
     log(f"model: {t0() - start:.0f} s")
 
-    # the transistors: the whole core's DC sweep at the same TRIM code
-    s.load(write(env, "model_core.cir", [deck.core(env.header_text, env.netlist, trim=code)]))
+    # the transistors: the whole core's rising DC sweep at the same TRIM code, as the trimmed
+    # bench composes and shares it at this point
+    text = deck.core(deck.header_at(env.header_text, part.TRIM_TEMP, part.TRIM_VDD), env.netlist,
+                     trim=trim.UNTRIMMED)
+    s.load(write(env, "model_core.cir", [text.rstrip("\n")]))
     core = plant.Core(s, env.dir)
-    dc = plant.StaticDC(core, env.vdd, env.temp, code, both=False)
+    cross = part.shared_rising(env, core, code, text)[1]
     log(f"transistors: {t0() - start:.0f} s")
-    cross = dc.up[1]
     bad = [k for k in K if not cross[k]]
     if bad:
         raise BenchError(f"transistors: T{bad} never crossed VDD/2 in 300-620 mV")

@@ -2,9 +2,9 @@
 # ==================================================================================================
 # benches/steps.py -- first conversion after a full-scale step
 # ==================================================================================================
-# The inputs are aimed at the part's own static transfer, taken in the same run at the row's
-# point: half an LSB inside each test code from each of its transitions (tiq5.transfer,
-# aimed_inputs). Each input follows one conversion at the far end of 300-620 mV, so the comparators
+# The inputs are aimed at the part's own static transfer at the row's point (the rising DC sweep
+# that the trimmed bench shares there): half an LSB inside each test code from each of its
+# transitions (tiq5.transfer, aimed_inputs). Each input follows one conversion at the far end of 300-620 mV, so the comparators
 # of the codes between must all flip within the frame; a wrong first code is followed by a second
 # conversion of the same input. The row's parameter `group` splits the codes over two runs.
 import os
@@ -12,16 +12,15 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tiq5 import deck, part, plant, transfer  # noqa: E402
+from tiq5 import deck, part, transfer  # noqa: E402
 from tiq5.part import say  # noqa: E402
 
-# test codes and the static window that holds their transitions, by group
+# test codes by group
 GROUPS = {
-    1: ([0, 1, 2, 15], (300.0, 480.0)),
-    2: ([16, 29, 30, 31], (430.0, 620.0)),
+    1: [0, 1, 2, 15],
+    2: [16, 29, 30, 31],
 }
 LO_MV, HI_MV, MID_MV = 300.0, 620.0, 460.0
-AIM_STEP_MV = 0.2           # the inputs sit 3.125 mV from the transitions found
 
 
 def main():
@@ -29,12 +28,13 @@ def main():
     group = int(float(os.environ.get("SIGNOFF_GROUP", "0")))
     if group not in GROUPS:
         sys.exit("error: SIGNOFF_GROUP must be 1 or 2 (the row's `at` parameter group)")
-    codes, (lo, hi) = GROUPS[group]
+    codes = GROUPS[group]
     core, result = part.trimmed(env, "steps")
 
     # static transfer at this point
-    static = plant.static_window(core, env.vdd, env.temp, result.code, lo, hi, AIM_STEP_MV)
-    inputs = transfer.aimed_inputs(transfer.transitions_inside(static), codes)
+    with open(os.path.join(env.dir, "steps.cir")) as f:
+        static = part.shared_rising(env, core, result.code, f.read())[0]
+    inputs = transfer.aimed_inputs(transfer.transitions(static), codes)
 
     core.start(env.vdd, env.temp, result.code)
     mismatches = late = worst = 0

@@ -43,6 +43,7 @@ def main():
     static = int(codes[0])
     s = part.session(env, "trimcheck", lambda h: deck.converter(h, env.netlist, env.dir,
                                                                 trim=trim.UNTRIMMED))
+    s.cmd(deck.XSPICE_TRTOL)            # the core deck's truncation tolerance, as in the ramp
     serial = trim.search(plant.LogicPlant(s))
     say("trim_serial_code", serial.code)
     say("trim_static_code", static)

@@ -71,12 +71,15 @@ def static_transfer(halves, workdir, dc=True):
 
 
 def transfer_with_fallback(core, env, code, both):
-    """The static transfer by DC sweeps; where a sweep stops, a quasi-static ramp from a new
-    transient (gear, then backward Euler where gear stops at a latch flip). Prints
-    static_method: 0 DC sweep, 1 ramp with gear, 2 ramp with backward Euler. Returns
-    static_transfer's T16 and rising sweep, and the method."""
+    """The static transfer by DC sweeps, the rising one shared with the other benches at this
+    point (part.shared_rising); where a sweep stops, a quasi-static ramp from a new transient
+    (gear, then backward Euler where gear stops at a latch flip). Prints static_method: 0 DC
+    sweep, 1 ramp with gear, 2 ramp with backward Euler. Returns static_transfer's T16 and
+    rising sweep, and the method."""
     try:
-        dc = plant.StaticDC(core, env.vdd, env.temp, code, both=both)
+        with open(os.path.join(env.dir, "trimmed.cir")) as f:
+            up = part.shared_rising(env, core, code, f.read())
+        dc = plant.StaticDC(core, env.vdd, env.temp, code, both=both, up=up)
         say("static_method", 0)
         return static_transfer((dc.up, dc.down), core.workdir) + (0,)
     except SpiceError:

@@ -17,7 +17,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tiq5 import deck, part, plant, serial, transfer  # noqa: E402
+from tiq5 import deck, part, serial, transfer  # noqa: E402
 from tiq5.deck import CLK_NS  # noqa: E402
 from tiq5.ngspice import Session, ShimErrors  # noqa: E402
 from tiq5.part import say  # noqa: E402
@@ -30,23 +30,18 @@ AWAKE_FOR = 27 * CLK_NS * 1e-9
 FIRST_CAPTURE = 1.2 * US                # the tenth CLK edge after PD falls
 CAPTURES = 3                            # 1.2, 2.2 and 3.2 us: a third differing capture fails
 CODE_NODES = ["c4_d", "c3_d", "c2_d", "c1_d", "c0_d"]
-WINDOWS = [(300.0, 420.0), (470.0, 620.0)]
-AIM_STEP_MV = 0.2           # the inputs sit 3.125 mV from the transitions found
 BAND = 0.002                            # V, VREG's settling band
 
 
 def static_transitions(env):
-    """The part trimmed at 27 C and 1.2 V, then its T1, T2, T30 and T31 at this point, printed
-    for the parent."""
+    """The part trimmed at 27 C and 1.2 V, then its T1, T2, T30 and T31 at this point (the
+    rising DC sweep that the trimmed bench shares there), printed for the parent."""
     core, result = part.trimmed(env, "wake_static")
-    t = {}
-    for lo, hi in WINDOWS:
-        window = plant.static_window(core, env.vdd, env.temp, result.code, lo, hi, AIM_STEP_MV)
-        found = transfer.transitions_inside(window)
-        t.update({k: v for k, v in found.items() if v is not None and k not in t})
+    with open(os.path.join(env.dir, "wake_static.cir")) as f:
+        t = transfer.transitions(part.shared_rising(env, core, result.code, f.read())[0])
     for k in (1, 2, 30, 31):
-        if k not in t:
-            sys.exit(f"error: transition {k} is outside the static windows")
+        if t[k] is None:
+            sys.exit(f"error: transition {k} is missing from the static transfer")
         say(f"t{k}_mv", f"{t[k]:.3f}")
 
 

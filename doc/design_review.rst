@@ -135,7 +135,7 @@ pending stands in ``signoff/pending`` with its best figure.
    * - R3-6
      - Steps bench aims at ideal code centres
      - medium
-     - inputs half an LSB inside each code of the part's own static transfer, same run
+     - inputs half an LSB inside each code of the part's own static transfer, same point
      - steps bench, first_code_after_step
    * - R3-7
      - Wake tried at mid inputs only

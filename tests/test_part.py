@@ -1,8 +1,8 @@
 # ==================================================================================================
-# tests/test_part.py -- tests of the shared trim and the falling path
+# tests/test_part.py -- shared records and the falling path
 # ==================================================================================================
-"""The trim record that the runs of one sign-off share (tiq5.part.shared_trim), and the falling
-path of the static transfer (tiq5.plant.falling_path)."""
+"""The trim and rising-sweep records that the runs of one sign-off share (tiq5.part.shared_trim,
+shared_rising), and the falling path of the static transfer (tiq5.plant.falling_path)."""
 import os
 import types
 
@@ -120,3 +120,62 @@ def test_falling_path_merges_close_windows():
     path, grid = plant.falling_path(620.0, 300.0, [400.0, 400.5], 1.0, 0.1, 0.2, 0.02)
     assert len(grid) == 2 + 26                      # the ends, 399.0 to 401.5
     assert all(x > y for x, y in zip(path, path[1:]))
+
+
+def test_falling_path_steps_long_stretches():
+    path, grid = plant.falling_path(620.0, 300.0, [400.04, 460.0], 1.0, 0.1, 0.2, 0.02, 10.0, 1.0)
+    assert path[0] == 620.0 and path[-1] == 300.0
+    assert all(x > y for x, y in zip(path, path[1:]))
+    assert max(x - y for x, y in zip(path, path[1:])) <= 1.0 + 1e-6
+    # the ends, two windows of 21 grid points, and 1 mV steps across 620-461, 459-401, 399-300
+    assert len(grid) == 2 + 42 + 158 + 57 + 98
+
+
+def test_falling_path_keeps_short_stretches_whole():
+    path, _ = plant.falling_path(410.0, 400.0, [402.0, 408.0], 1.0, 0.1, 0.2, 0.02, 10.0, 1.0)
+    gaps = [x - y for x, y in zip(path, path[1:])]
+    assert round(max(gaps), 6) == 4.0               # 407.0 -> 403.0 in one step
+
+
+def point_env(tmp_path, name, temp, vdd):
+    env = run_env(tmp_path, name)
+    env.temp, env.vdd, env.mismatch = temp, vdd, False
+    return env
+
+
+def test_one_rising_sweep_for_benches_at_one_point(tmp_path, monkeypatch):
+    swept = []
+
+    class FakeDC:
+        def __init__(self, core, vdd, temp, trim, both=True, up=None):
+            swept.append((temp, vdd, trim))
+            self.up = ([(300.0, 0), (460.1, 15), (460.1, 16)], {k: [360.0 + k] for k in range(1, 32)})
+
+    monkeypatch.setattr(plant, "StaticDC", FakeDC)
+    a = point_env(tmp_path, "trimmed_tt", 27.0, 1.2)
+    b = point_env(tmp_path, "steps_tt", 27.0, 1.2)
+    c = point_env(tmp_path, "trimmed_tt_cold", -40.0, 1.2)
+    first = part.shared_rising(a, None, 16, DECK.format(t=27, v=1.2, d=a.dir))
+    again = part.shared_rising(b, None, 16, DECK.format(t=27, v=1.2, d=b.dir))
+    assert swept == [(27.0, 1.2, 16)]
+    assert again == first and again[1][16] == [376.0] and again[0][1] == (460.1, 15)
+    part.shared_rising(c, None, 16, DECK.format(t=-40, v=1.2, d=c.dir))
+    part.shared_rising(b, None, 15, DECK.format(t=27, v=1.2, d=b.dir))
+    assert swept == [(27.0, 1.2, 16), (-40.0, 1.2, 16), (27.0, 1.2, 15)]
+
+
+def test_a_mismatch_sample_sweeps_its_own(tmp_path, monkeypatch):
+    swept = []
+
+    class FakeDC:
+        def __init__(self, core, vdd, temp, trim, both=True, up=None):
+            swept.append(trim)
+            self.up = ([(300.0, 0)], {k: [] for k in range(1, 32)})
+
+    monkeypatch.setattr(plant, "StaticDC", FakeDC)
+    a = point_env(tmp_path, "sample_1", -40.0, 1.08)
+    a.mismatch = True
+    part.shared_rising(a, None, 16, DECK.format(t=-40, v=1.08, d=a.dir))
+    part.shared_rising(a, None, 16, DECK.format(t=-40, v=1.08, d=a.dir))
+    assert swept == [16, 16]
+    assert not (tmp_path / "spec" / "shared").exists()

@@ -18,8 +18,9 @@ EVENT_DELAY_NS = 30.0         # d_cosim output delay with the event clock
 # (maxord 1) for the quasi-static ramps, whose latch flips gear-2 does not always get past.
 OPTIONS = ".option method=gear reltol=1e-4"
 # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, a truncation-error tolerance
-# seven times tighter than the core deck's (231 points a frame against 128 at tt). The ramp and
-# the wake set it back to the default; it is a control variable, set in the session before `tran`.
+# seven times tighter than the core deck's (231 points a frame against 128 at tt). The ramp, the
+# wake and trimcheck's serial search set it back to the default; it is a control variable, set in
+# the session before `tran`.
 XSPICE_TRTOL = "set xtrtol=7"
 QUASI_STATIC = "option maxord=1"
 SAMPLED = "option maxord=2"

@@ -98,10 +98,11 @@ def trim_key(env, deck_text):
     """What the trim of a corner's part depends on: the deck (run folder left out), the netlist
     and every source the trim reads. Left out: the comment lines of the deck and the netlist,
     which name the run's point and bench, and a .param that no other line reads (a row's `at`
-    parameter of another bench, such as the steps bench's group)."""
+    parameter of another bench, such as the steps bench's group), and blank lines."""
     with open(env.netlist) as f:
         netlist = [x for x in f.read().splitlines() if not x.startswith("*")]
-    lines = [x for x in deck_text.replace(env.dir, "RUN").splitlines() if not x.startswith("*")]
+    lines = [x for x in deck_text.replace(env.dir, "RUN").splitlines()
+             if x.strip() and not x.startswith("*")]
     unread = set()
     for x in lines:
         m = re.match(r"\.param\s+(\w+)\s*=", x, re.I)
@@ -120,17 +121,40 @@ def shared_trim(env, deck_text, trim_it):
     """The record of the part's trim, made by trim_it() once in a sign-off run and kept beside
     the benches' run folders under trim_key. A run that finds the part's record locked waits
     for it."""
-    folder = os.path.join(os.path.dirname(os.path.dirname(env.dir)), "trims")
+    return _shared(env, trim_key(env, deck_text), trim_it, "trim")
+
+
+def shared_rising(env, core, code, deck_text):
+    """The rising half of the static transfer (plant.StaticDC: TRK held, 300 -> 620 mV in 0.1 mV
+    steps) of a corner's part at the run's supply and temperature and TRIM code, as (sweep,
+    crossings). Swept once in a sign-off run: the trimmed bench at a corner's own point, and the
+    steps, wake and model benches there, read one record, kept under trim_key and the point. A
+    mismatch sample sweeps its own."""
+    def sweep_it():
+        up = plant.StaticDC(core, env.vdd, env.temp, code, both=False).up
+        return {"sweep": up[0], "crossings": {str(k): v for k, v in up[1].items()}}
+
+    if env.mismatch:
+        record = sweep_it()
+    else:
+        key = f"{trim_key(env, deck_text)}_rising_trim{code}_{env.temp:g}C_{env.vdd:g}V"
+        record = _shared(env, key, sweep_it, "rising sweep")
+    return ([tuple(x) for x in record["sweep"]],
+            {int(k): v for k, v in record["crossings"].items()})
+
+
+def _shared(env, key, make, what):
+    folder = os.path.join(os.path.dirname(os.path.dirname(env.dir)), "shared")
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, trim_key(env, deck_text))
+    path = os.path.join(folder, key)
     with open(path + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if os.path.exists(path + ".json"):
             with open(path + ".json") as f:
                 record = json.load(f)
-            sys.stderr.write(f"trim: the record of {record['run']} ({path}.json)\n")
+            sys.stderr.write(f"{what}: the record of {record['run']} ({path}.json)\n")
             return record
-        record = dict(trim_it(), run=env.dir)
+        record = dict(make(), run=env.dir)
         with open(path + ".tmp", "w") as f:
             json.dump(record, f)
         os.replace(path + ".tmp", path + ".json")

@@ -300,7 +300,9 @@ class StaticDC:
     between crossings through the logic's RTL encoder. Where both, the sweep comes back down
     along a path (falling_path): the 0.1 mV grid within WINDOW of every rising transition, with
     FINE_STEP steps within FINE of it, and one step across each stretch between windows, which
-    holds no rising transition. A whole falling sweep spends most of its time in Newton's
+    holds no rising transition; a stretch over LONG (the two ends of the range) is crossed in
+    COARSE steps, since one jump of some 60 mV there made Newton fall back and slowed the whole
+    path (docs/failures.md). A whole falling sweep spends most of its time in Newton's
     fallbacks at the flips, which the fine steps spare, and in Sparse's slowed factoring after
     them (docs/failures.md); the falling crossings are read on the 0.1 mV grid alone, as the
     rising ones. A DC sweep holds no lag: rising less falling is the comparators' and shifters'
@@ -310,15 +312,17 @@ class StaticDC:
     LO, HI, STEP = 300.0, 620.0, 0.1
     WINDOW = 1.0                # mV either side of a rising transition (hysteresis limit 0.625)
     FINE, FINE_STEP = 0.2, 0.02
+    LONG, COARSE = 10.0, 1.0
 
-    def __init__(self, core, vdd, temp, trim, both=True):
+    def __init__(self, core, vdd, temp, trim, both=True, up=None):
+        """up: the rising half where it was swept already (part.shared_rising)."""
         self.vdd, self.workdir = vdd, core.workdir
-        self.up = self._half(core, vdd, temp, trim, self.LO, self.HI)
+        self.up = up or self._half(core, vdd, temp, trim, self.LO, self.HI)
         self.down = None
         if both:
             rising = [v for k in range(1, 32) for v in self.up[1][k]]
             path, grid = falling_path(self.HI, self.LO, rising, self.WINDOW, self.STEP,
-                                      self.FINE, self.FINE_STEP)
+                                      self.FINE, self.FINE_STEP, self.LONG, self.COARSE)
             vh, waves = core.dc_path(vdd, temp, trim, path)
             vh = [vh[i] for i in grid]
             waves = [[w[i] for i in grid] for w in waves]
@@ -329,10 +333,12 @@ class StaticDC:
         return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, self.workdir)
 
 
-def falling_path(hi_mv, lo_mv, centres_mv, window_mv, step_mv, fine_mv, fine_step_mv):
+def falling_path(hi_mv, lo_mv, centres_mv, window_mv, step_mv, fine_mv, fine_step_mv,
+                 long_mv=None, coarse_mv=None):
     """A falling path from hi_mv to lo_mv: the points of the step_mv grid within window_mv of
     a centre, the points of the fine_step_mv grid within fine_mv of it, and the two ends, in
-    falling order. Returns (path in mV, the indices of its points on the step_mv grid)."""
+    falling order; a stretch between them over long_mv gets the points of the coarse_mv grid
+    inside it. Returns (path in mV, the indices of its points on the step_mv grid)."""
     unit = 0.01                             # mV: both grids are whole multiples of it
     step, fine = int(round(step_mv / unit)), int(round(fine_step_mv / unit))
     lo_u, hi_u = int(round(lo_mv / unit)), int(round(hi_mv / unit))
@@ -343,6 +349,12 @@ def falling_path(hi_mv, lo_mv, centres_mv, window_mv, step_mv, fine_mv, fine_ste
         points.update(step * (int(round(c_u / step)) + j) for j in range(-n, n + 1))
         n = int(round(fine_mv / fine_step_mv))
         points.update(fine * (int(round(c_u / fine)) + j) for j in range(-n, n + 1))
+    if long_mv is not None:
+        long_u, coarse = int(round(long_mv / unit)), int(round(coarse_mv / unit))
+        ends = sorted(points)
+        for b, a in zip(ends, ends[1:]):
+            if a - b > long_u:
+                points.update(range(coarse * (b // coarse + 1), a, coarse))
     path = [u for u in sorted(points, reverse=True) if lo_u <= u <= hi_u]
     return [u * unit for u in path], [i for i, u in enumerate(path) if u % step == 0]
 
@@ -509,10 +521,3 @@ class RailDC:
         self.up = sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, rail.workdir,
                         levels=[0.5 * v for v in vreg])
         self.down = None
-
-
-def static_window(core, vdd, temp, trim, lo_mv, hi_mv, step_mv=StaticDC.STEP):
-    """The static transfer of a rising DC sweep from lo_mv to hi_mv, as a list of (VH mV,
-    code)."""
-    vh, waves = core.dc_sweep(vdd, temp, trim, lo_mv, hi_mv, step_mv)
-    return sweep(range(len(vh)), vh, waves, 0, len(vh) - 1, vdd, core.workdir)[0]

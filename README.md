@@ -181,8 +181,11 @@ is `docs/datasheet.md`.
 - **Static transfer** (bench `trimmed`): the core with every analog block, the switch held in
   track, the input swept by DC 300 -> 620 mV in 0.1 mV steps (and back at 27 C, 1.08 and 1.32 V,
   for the hysteresis row, along the same 0.1 mV grid within 1 mV of each rising transition, with
-  0.02 mV steps within 0.2 mV of it, and one step across each stretch between). Each transition is the held input where its T_k crosses VDD/2, and
-  the codes come from the states between crossings through the RTL encoder. The offset is T16
+  0.02 mV steps within 0.2 mV of it, one step across each stretch between, and 1 mV steps
+  across the two ends of the range). Each transition is the held input where its T_k crosses
+  VDD/2, and the codes come from the states between crossings through the RTL encoder. The
+  rising sweep at a corner's own point is made once in a sign-off run and read by the steps,
+  wake and model benches there (`tiq5/part.py`, shared_rising). The offset is T16
   found again in sampled mode (conversions with the logic's frame timing) by bisection within
   0.5 mV of the static T16 and its sampled shift. CI runs all 45 points. The 40 mismatch samples
   run the comparators and their rail alone (`cells/tiq5_rail.spice`: array, regulator and trim

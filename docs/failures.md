@@ -747,6 +747,54 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   run of 19 minutes started 61 minutes in, behind the steps bench's ten, and the own rows now
   start with the longest runs (arraymc, steps, trimcheck, decision) so that none starts last.
 
+- **The landing of 34e50ee was refused again: its CI passed 7200 s** (ci-time). Here the same
+  code had taken 102 and 117 minutes (CI runs of 2026-12-26 22:10 and 23:53), so the landing's
+  machine ran slower still. Cuts (scratch runs of 2026-12-27 03:58-05:15, `signoff sim` on a
+  clone with each change, eight to thirteen runs side by side on eight cores): (1) bench `array`
+  with KLU in place of Sparse (its factoring took 16.3 of 93 s of analysis at tt, 4.9 s with
+  KLU), its 0.82 V rail read from the sweep at the corner's own temperature, which is the same
+  circuit, in place of a second sweep, and windows that hold T1 to T31 of every corner with
+  30 mV to spare (6520 points against 9680): the same figures to the printed digit at all five
+  corners, and the planted swap of codes 16 and 17 still read 6 out of order at each. (2) Bench
+  `loop` with `noopiter`: each of its operating points fell back to gmin stepping, which starts
+  from zero, so Newton's try before it was wasted; 125 s against 190 s at tt, side by side, with
+  the same figures (phase margins equal to 1e-5 degrees). (3) trimcheck's serial search at
+  ngspice's default trtol (`set xtrtol=7`, as ramp and wake): the same picks at tt and ss_cold,
+  5.4 and 7.4 minutes against 7.1 and 11.2. (4) KLU for the model bench's sweeps of the array
+  alone: the same figures and the same model data at all five corners. (5) The rising sweep at
+  a corner's own point is made once in a sign-off run (`tiq5/part.py`, shared_rising): the
+  trimmed bench's run there makes it and the steps, wake and model benches read it, where each
+  swept it or windows of it at 0.2 mV itself (about 30 core-minutes in the run of 22:10); their
+  inputs now sit on transitions read on the 0.1 mV grid (T1 at tt 368.955 mV against 368.906).
+  (6) The falling path crosses its two long ends (620 mV down to the top window, the bottom
+  window down to 300 mV) in 1 mV steps: the one jump of 60-90 mV there had made Newton fall back
+  at ss_cold, 27 C, 1.32 V and Sparse factor slowly for the rest of the path; that path took
+  282 s against over 630 s (stopped), and tt at 1.08 V 151 s against 125 s (thirteen runs side
+  by side), with falling transitions within 0.0022 mV of the CI run's. The trimmed bench at the
+  ten points of the hysteresis row (`--at temp=27 --at vdd=1.08,1.32`, 04:50-05:03) gave every
+  figure of the CI run of 22:10 but the hysteresis at ss_cold, 1.32 V, 0.0000 LSB against
+  0.0003, and took 497 s there for its static transfer against 789 s. Not kept: (a) the
+  offset's transient started with the input held mid-code 15 in place of 460 mV, so that no
+  comparator sits at its trip point in the operating point: at ss_cold, -40 C that operating
+  point still failed at 1.08 and 1.32 V, and the offsets moved (next entry). (b) The steps bench
+  starting from an operating point at its first far input in place of a wake: no operating point
+  with PD low at ss_cold. (c) Bench settle at the default trtol: its errors moved by up to
+  0.009 mV (tt, rising, 0.035 against 0.044 mV). (d) KLU in bench loop: at ff_hot, TRIM 31,
+  0.56 V the operating point fell through to ngspice's transient op and the loop gain crossed
+  0 dB nowhere.
+- **At ss_cold, -40 C the sampled T16 depends on the input held before the first conversion**
+  (open, signoff/pending sampled-memory). The trimmed bench at ss_cold, -40 C, 1.08, 1.2 and
+  1.32 V with the input held at 450.7 mV (mid code 15) before the offset's conversions, where the
+  deck holds 460 mV, read offsets of -0.951, -0.967 and -0.983 LSB against -1.061, -1.077 and
+  -1.093 (CI run of 2026-12-26 22:10): the sampled T16 0.006 mV above the static one against
+  0.681 mV below it, the same part and the same four conversions after (`signoff sim
+  signoff/tiq5.toml trimmed --corner ss_cold --at temp=-40 --at vdd=1.08,1.2,1.32`, scratch
+  clone, 04:26-04:39). At 1.08 and 1.32 V both transients started in power-down, at 1.2 V from
+  an operating point, so the state that the comparator (or its level shifter) carries across
+  frames at -40 C moves its sampled threshold by about 0.11 LSB. No verdict moves (offset_temp
+  allows 4 LSB), but the offset figure at -40 C holds the bench's history, as the wake bench's
+  ss_cold row does.
+
 ## Logic supply switch (attempt at pd_current_margin, not kept)
 
 - **pd_current missed on the routed logic, because its cells leak while PD only gates the clock**.
