@@ -52,7 +52,7 @@ The project's own rows, from the same run, are listed below.
 |---|---|---|---|
 | first code after a full-scale step, inputs half an LSB inside codes 0, 1, 2, 15, 16, 29, 30, 31 from the part's own transitions (first_code_after_step) | 0 wrong | 1 of 6 (group 1) and 4 of 5 (group 2) wrong at ss_cold, none at tt, ff_hot, sf and fs | missed at ss_cold |
 | largest decision time, half an LSB after a full-scale step (decision_time) | ≤ 500 ns | 96 (ff_hot), 255 (fs), 355 (tt), 573 (sf) and 5272 ns (ss_cold, k = 31) | missed at ss_cold and sf |
-| hysteresis, 27 C, 1.08 and 1.32 V (hysteresis) | ≤ 0.1 LSB | 0-0.0003 LSB (CI run of 2026-12-26 22:10; 0-0.0002 in the run of 00:39) | met |
+| hysteresis, 27 C, 1.08 and 1.32 V (hysteresis) | ≤ 0.1 LSB | 0.0000 LSB at all ten points (CI run of 2026-12-27 05:13); 0-0.0003 in the run of 2026-12-26 22:10 and 0-0.0002 in that of 00:39 | met |
 | rail and comparators against the whole core, each corner at its own point (rail_agreement, rail_agreement_cold, rail_agreement_hot) | ≤ 0.05 LSB | 0.0076 (ss_cold) to 0.040 LSB (ff_hot) | met |
 | trim picks alike, serial and static (static_plant_pick) | 1 | tt and ss_cold | met |
 | model's transition order, tt (model_order) | 0 | 0 | met |
@@ -93,34 +93,36 @@ caught in the same run, as listed below.
 | substrate_tie_at_ends (the drawn array's sign-off) | the kit's DRC, LU.b at 179 places |
 
 Each bench's cost is given below in core-minutes (each run from its command file to its last
-file), with its longest single run, from the CI run of 2026-12-26 22:10 (`.ci/run` on a clean
-clone of commit 4a3be19 in a fresh folder, 8 cores, exit 0, SIGNOFF OPEN, 102 minutes: 86
-for the specification's benches, 5164 s, and 15 for the faults, 882 s). Its figures
-are those of the run of 00:39 but one: the hysteresis at ss_cold, 27 C, 1.32 V, 0.0003 LSB
-against 0.0002.
+file), with its longest single run, from the CI run of 2026-12-27 05:13 (`.ci/run` on a clean
+clone of commit e4fb825 in a fresh folder, 8 cores, exit 0, SIGNOFF OPEN, 105 minutes: 94
+for the specification's benches, 5644 s, and 9 for the faults, 559 s). Its figures are those
+of the CI run of 2026-12-26 22:10 but the hysteresis at ss_cold, 27 C, 1.32 V (0.0000 LSB
+against 0.0003) and the wake bench's T1, T2, T30 and T31, now read on the 0.1 mV grid
+(within 0.05 mV of the 0.2 mV windows' values, the same first valid codes).
 
 | bench | runs | core-minutes | longest run |
 |---|---|---|---|
-| trimmed | 85 | 260 | 15.5 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
-| steps | 10 | 123 | 17.1 min (fs, group 1) |
-| ramp | 5 | 65 | 14.6 min (ff_hot) |
-| wake | 5 | 38 | 10.4 min (ss_cold) |
-| model | 5 | 35 | 11.8 min (ss_cold) |
-| settle | 5 | 30 | 6.2 min (ss_cold) |
-| decision | 5 | 26 | 8.7 min (ss_cold) |
-| arraymc | 1 | 19 | 19.1 min (ss_cold) |
-| power | 1 | 19 | 18.7 min (tt) |
-| trimcheck | 2 | 18 | 11.2 min (ss_cold) |
-| array, loadstep, loop, line, noise | 25 | 43 | 3.7 min (array, ss_cold) |
-| powerdown | 1 | 6 | 6.0 min (ff_hot) |
+| trimmed | 85 | 307 | 11.2 min (ss_cold, 27 C, 1.32 V, with the falling sweep) |
+| steps | 10 | 132 | 16.7 min (fs, group 1) |
+| ramp | 5 | 85 | 18.5 min (ss_cold) |
+| wake | 5 | 37 | 8.8 min (ss_cold) |
+| model | 5 | 36 | 13.1 min (ss_cold) |
+| decision | 5 | 26 | 8.4 min (ss_cold) |
+| settle | 5 | 26 | 5.4 min (ff_hot) |
+| power | 1 | 24 | 23.7 min (tt) |
+| arraymc | 1 | 20 | 19.9 min (ss_cold) |
+| trimcheck | 2 | 14 | 8.1 min (ss_cold) |
+| array, loadstep, loop, line, noise | 25 | 34 | 2.7 min (loadstep, ss_cold) |
+| powerdown | 1 | 8 | 8.2 min (ff_hot) |
 | flow, logic, topology | 3 | 2 | 1.5 min |
 
-They add up to 682 core-minutes, and the last of them ended 86 minutes into the
-specification's part of the run. Before the cuts of docs/failures.md (a corner's part trimmed
-once a run, the falling sweep along windows, no run of the trimmed bench's own at each corner's
-point, the wake bench at the default trtol), the benches took 555 core-minutes in the run of
-00:39 and 808 in the run of 16:59 for the same figures: the machine ran each run at different
-speeds on those days. CI is over the 80 minutes allowed (signoff/pending, ci-time).
+They add up to 748 core-minutes, and the last of them ended 94 minutes into the
+specification's part of the run. The benches whose code did not change ran up to 1.3 times as
+long as in the CI run of 2026-12-26 22:10 (the mismatch samples' rising sweeps 66 core-minutes
+against 50, ramp 85 against 65) and some faster (settle 26 against 30), so the machine ran at
+different speeds within the run. Of the cuts of docs/failures.md, the array bench took 6
+core-minutes against 13, trimcheck 14 against 18 and the faults 559 s against 882. CI is over
+the 80 minutes allowed (signoff/pending, ci-time).
 
 ![the TIQ array, both ends](docs/tiq_array_layout.png)
 ![static transfer with DNL](docs/static_transfer.png)
@@ -148,7 +150,8 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 `make sim` builds the logic, the logic's routed netlist, the array's layout and its extraction
 before it simulates. On a clean clone of commit a1e9529 it ran through in 9 minutes
 (2026-12-25 19:16-19:25). `make test` is what CI runs (`.ci/run`, which installs what it uses
-first), 79 to 116 minutes on 8 cores in the CI runs of 2026-12-26 (`signoff/pending`, ci-time). Also:
+first), 79 to 116 minutes on 8 cores in the CI runs of 2026-12-26 and 105 in that of 2026-12-27
+05:13 (`signoff/pending`, ci-time). Also:
 `make layout` (the array's GDS and extraction), `make model` (the model's Icarus build, which
 bench `model` runs), `make array-mc` (200 fixed-seed mismatch samples
 of the array alone at ss, -40 C: sigma(T_k) per code, about 6 minutes on two processes). The datasheet

@@ -88,7 +88,7 @@ Further characteristics, from the project's own rows:
 |---|---|---|
 | offset before trim (27 C, 1.2 V, TRIM 16) | tt +0.41, ss_cold +0.42, ff_hot +0.86, sf +4.74, fs -3.89 LSB | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | trim code chosen | tt 16, ss_cold 16, ff_hot 15, sf 8, fs 23 (in reach at every corner) | CI run of 2026-12-26 00:39 (commit eeb555b) |
-| hysteresis (rising less falling transition, DC sweeps) | 0-0.0003 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-26 22:10, commit 4a3be19, the falling sweep along windows of the rising transitions; 0-0.0002 LSB with the whole falling sweep in the CI run of 2026-12-26 00:39, commit eeb555b); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot, 0-0.0001 LSB there at tt, sf and fs (the trimmed bench of commit 6efdf6e with its falling sweeps at every point, `signoff sim`, 2026-12-25 04:04-04:45 and 09:24-09:53); the falling sweeps now run where the row is judged | |
+| hysteresis (rising less falling transition, DC sweeps) | 0.0000 LSB at 27 C, 1.08 and 1.32 V (CI run of 2026-12-27 05:13, commit e4fb825, the falling sweep along windows of the rising transitions; 0-0.0003 LSB in the CI run of 2026-12-26 22:10 and 0-0.0002 LSB with the whole falling sweep in that of 00:39, commit eeb555b); 0-0.016 LSB at -40 and 85 C at ss_cold and ff_hot, 0-0.0001 LSB there at tt, sf and fs (the trimmed bench of commit 6efdf6e with its falling sweeps at every point, `signoff sim`, 2026-12-25 04:04-04:45 and 09:24-09:53); the falling sweeps now run where the row is judged | |
 | settling after a full-scale step within the 750 ns track (own budget 0.625 mV), read as TRKB leaves the rail | rising 0.04 (tt) to 0.22 mV (ss_cold), falling 0.11-0.27 mV, met at every corner | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | VREG after the array's load steps (input 300/620/460 mV through 10 kOhm, TRIM 0 and 31): back within 1 mV (own row regulator_load_step, 750 ns) | 310 (ss_cold) to 596 ns (ff_hot), met | CI run of 2026-12-26 00:39 (commit eeb555b) |
 | line regulation of VREG, VDD 1.08-1.32 V (own budget 0.5 mV) | 0.39 (ss_cold) to 1.31 mV (ff_hot) | CI run of 2026-12-26 00:39 (commit eeb555b) |
@@ -253,6 +253,6 @@ the attempts made, are in `docs/failures.md`.
 | sigma(T_k) of the array (own row array_sigma, 1.0 mV) | missed | 0.72-1.10 mV, four codes above 1.0 mV (1, 16, 5, 15; 200 fixed-seed samples, ss, -40 C; `signoff sim signoff/tiq5.toml arraymc --corner ss_cold`, 2026-12-25 03:47-03:59) |
 | the ladder's minimum load (15 uA, design review DR3) | open | 12.1 uA at ss_cold, TRIM 0; phase margin at that light load 69.1 deg |
 | the macro's layout beyond the TIQ array | not drawn | |
-| CI time (80 minutes on 8 cores, 30 aimed at; 15 minutes a run aimed at) | missed | 102 minutes (CI run of 2026-12-26 22:10, commit 4a3be19, SIGNOFF OPEN): 86 for the specification's benches, every locked row at every point and sample (682 core-minutes), 15 for the faults; the longest runs arraymc's one run, 19.1 minutes, and power's, 18.7 minutes; 79 minutes in the CI run of 2026-12-26 00:39 (commit eeb555b) and 102 and 116 in those of 15:07 and 16:59, with more work a run (docs/failures.md) |
+| CI time (80 minutes on 8 cores, 30 aimed at; 15 minutes a run aimed at) | missed | 105 minutes (CI run of 2026-12-27 05:13, commit e4fb825, SIGNOFF OPEN): 94 for the specification's benches, every locked row at every point and sample (748 core-minutes), 9 for the faults; the longest runs power's one run, 23.7 minutes, and arraymc's, 19.9 minutes; 79 minutes in the CI run of 2026-12-26 00:39 (commit eeb555b), 102 in that of 22:10 (commit 4a3be19), with runs that took up to 1.3 times as long on 2026-12-27 (docs/failures.md) |
 | the power deck's two-conversion window against ten | open | the deck at its kept settings stopped at 4.50 us when run to 11.5 us (docs/failures.md) |
 | errors of Icarus's shim in the settle and trimcheck decks | open | reported on stderr, which these benches do not read (the ramp and wake benches read it) |

@@ -781,7 +781,16 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   with PD low at ss_cold. (c) Bench settle at the default trtol: its errors moved by up to
   0.009 mV (tt, rising, 0.035 against 0.044 mV). (d) KLU in bench loop: at ff_hot, TRIM 31,
   0.56 V the operating point fell through to ngspice's transient op and the loop gain crossed
-  0 dB nowhere.
+  0 dB nowhere. Result, the CI run of 2026-12-27 05:13 (clean clone of e4fb825, 8 cores, exit 0,
+  SIGNOFF OPEN): 105 minutes, of which 94 for the specification's benches (748 core-minutes) and
+  9 for the faults (559 s against 882: the loop fault's five runs one after another, 9.2
+  minutes, now the longest). Every figure as in the CI run of 22:10 but the hysteresis at
+  ss_cold, 27 C, 1.32 V (0.0000 LSB against 0.0003) and the wake bench's T1, T2, T30 and T31
+  (within 0.05 mV, the same first valid codes). The benches whose code did not change took up to
+  1.3 times as long as in the run of 22:10 (the mismatch samples' rising sweeps 66 core-minutes
+  against 50, ramp 85 against 65, power 24 against 19) and a few less (settle 26 against 30), so
+  the machine's speed within and between runs moves the whole more than these cuts do; the
+  array bench took 6 core-minutes against 13 and trimcheck 14 against 18.
 - **At ss_cold, -40 C the sampled T16 depends on the input held before the first conversion**
   (open, signoff/pending sampled-memory). The trimmed bench at ss_cold, -40 C, 1.08, 1.2 and
   1.32 V with the input held at 450.7 mV (mid code 15) before the offset's conversions, where the
