@@ -802,7 +802,14 @@ Met while drawing it; each was a DRC failure in `signoff run signoff/tiq_array.t
   an operating point, so the state that the comparator (or its level shifter) carries across
   frames at -40 C moves its sampled threshold by about 0.11 LSB. No verdict moves (offset_temp
   allows 4 LSB), but the offset figure at -40 C holds the bench's history, as the wake bench's
-  ss_cold row does.
+  ss_cold row does. Cause (scratch runs of the core deck at ss, -40 C, 1.32 V, TRIM 16, six
+  conversions of 453.5 mV, 0.35 mV under the static T16, after 460 or 450.7 mV held,
+  2026-12-27 07:04-07:08): comparator 16's second inverter settles over several frames. After
+  460 mV its output B16 read 0.823, 0.721, 0.543, 0.420, 0.273 and 0.150 V at the six captures
+  (codes 16, 16, 16, 15, 15, 15), after 450.7 mV 0.000 to 0.026 V (code 15 each time), with
+  VREG 825.52 mV and VH 454.0 mV alike in both. It is the slow decision at small overdrive that
+  the decision_time row misses at ss_cold (5272 ns), not a rail or a latch: the bisection's
+  reads within a mV of T16 come before the comparator has settled.
 
 ## Logic supply switch (attempt at pd_current_margin, not kept)
 
