@@ -27,7 +27,8 @@ Lbrk fbl fbo 1G
 Cinj fbo inj 1
 Vinj inj 0 dc 0 ac 1
 Crep fbl 0 {crep}
-* every operating point here falls back to gmin stepping, which starts from zero: Newton first is wasted
+* every operating point here falls back to gmin stepping, which starts from zero, so Newton's
+* first try is skipped
 .option method=gear reltol=1e-4 noopiter
 .control
 let pmw = 1000

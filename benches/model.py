@@ -84,7 +84,7 @@ def array_deck(env):
         "VH vh 0 dc 0.46",
         "XARR " + ARRAY_PORTS,
         *ARRAY_LOADS,
-        deck.OPTIONS + " klu",          # Sparse factors the extracted array about three times as slowly
+        deck.OPTIONS + " klu",          # Sparse factors the extracted array three times as slowly
         ".end"])
 
 
@@ -392,9 +392,9 @@ def main():
     # bench composes and shares it at this point
     text = deck.core(deck.header_at(env.header_text, part.TRIM_TEMP, part.TRIM_VDD), env.netlist,
                      trim=trim.UNTRIMMED)
-    s.load(write(env, "model_core.cir", [text.rstrip("\n")]))
-    core = plant.Core(s, env.dir)
-    cross = part.shared_rising(env, core, code, text)[1]
+    path = write(env, "model_core.cir", [text.rstrip("\n")])
+    s.load(path)
+    cross = part.shared_rising(env, plant.Core(s, env.dir, deck_file=path), code)[1]
     log(f"transistors: {t0() - start:.0f} s")
     bad = [k for k in K if not cross[k]]
     if bad:

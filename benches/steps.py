@@ -4,9 +4,10 @@
 # ==================================================================================================
 # The inputs are aimed at the part's own static transfer at the row's point (the rising DC sweep
 # that the trimmed bench shares there): half an LSB inside each test code from each of its
-# transitions (tiq5.transfer, aimed_inputs). Each input follows one conversion at the far end of 300-620 mV, so the comparators
-# of the codes between must all flip within the frame; a wrong first code is followed by a second
-# conversion of the same input. The row's parameter `group` splits the codes over two runs.
+# transitions (tiq5.transfer, aimed_inputs). Each input follows one conversion at the far end of
+# 300-620 mV, so the comparators of the codes between must all flip within the frame; a wrong
+# first code is followed by a second conversion of the same input. The row's parameter `group`
+# splits the codes over two runs.
 import os
 import sys
 
@@ -32,8 +33,7 @@ def main():
     core, result = part.trimmed(env, "steps")
 
     # static transfer at this point
-    with open(os.path.join(env.dir, "steps.cir")) as f:
-        static = part.shared_rising(env, core, result.code, f.read())[0]
+    static = part.shared_rising(env, core, result.code)[0]
     inputs = transfer.aimed_inputs(transfer.transitions(static), codes)
 
     core.start(env.vdd, env.temp, result.code)

@@ -77,8 +77,7 @@ def transfer_with_fallback(core, env, code, both):
     sweep, 1 ramp with gear, 2 ramp with backward Euler. Returns static_transfer's T16 and
     rising sweep, and the method."""
     try:
-        with open(os.path.join(env.dir, "trimmed.cir")) as f:
-            up = part.shared_rising(env, core, code, f.read())
+        up = part.shared_rising(env, core, code)
         dc = plant.StaticDC(core, env.vdd, env.temp, code, both=both, up=up)
         say("static_method", 0)
         return static_transfer((dc.up, dc.down), core.workdir) + (0,)

@@ -37,8 +37,7 @@ def static_transitions(env):
     """The part trimmed at 27 C and 1.2 V, then its T1, T2, T30 and T31 at this point (the
     rising DC sweep that the trimmed bench shares there), printed for the parent."""
     core, result = part.trimmed(env, "wake_static")
-    with open(os.path.join(env.dir, "wake_static.cir")) as f:
-        t = transfer.transitions(part.shared_rising(env, core, result.code, f.read())[0])
+    t = transfer.transitions(part.shared_rising(env, core, result.code)[0])
     for k in (1, 2, 30, 31):
         if t[k] is None:
             sys.exit(f"error: transition {k} is missing from the static transfer")

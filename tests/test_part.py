@@ -137,6 +137,14 @@ def test_falling_path_keeps_short_stretches_whole():
     assert round(max(gaps), 6) == 4.0               # 407.0 -> 403.0 in one step
 
 
+def core_with(env, deck_text):
+    """A stand-in for plant.Core: only the deck its session loaded."""
+    path = os.path.join(env.dir, "core.cir")
+    with open(path, "w") as f:
+        f.write(deck_text)
+    return types.SimpleNamespace(deck_file=path)
+
+
 def point_env(tmp_path, name, temp, vdd):
     env = run_env(tmp_path, name)
     env.temp, env.vdd, env.mismatch = temp, vdd, False
@@ -155,12 +163,12 @@ def test_one_rising_sweep_for_benches_at_one_point(tmp_path, monkeypatch):
     a = point_env(tmp_path, "trimmed_tt", 27.0, 1.2)
     b = point_env(tmp_path, "steps_tt", 27.0, 1.2)
     c = point_env(tmp_path, "trimmed_tt_cold", -40.0, 1.2)
-    first = part.shared_rising(a, None, 16, DECK.format(t=27, v=1.2, d=a.dir))
-    again = part.shared_rising(b, None, 16, DECK.format(t=27, v=1.2, d=b.dir))
+    first = part.shared_rising(a, core_with(a, DECK.format(t=27, v=1.2, d=a.dir)), 16)
+    again = part.shared_rising(b, core_with(b, DECK.format(t=27, v=1.2, d=b.dir)), 16)
     assert swept == [(27.0, 1.2, 16)]
     assert again == first and again[1][16] == [376.0] and again[0][1] == (460.1, 15)
-    part.shared_rising(c, None, 16, DECK.format(t=-40, v=1.2, d=c.dir))
-    part.shared_rising(b, None, 15, DECK.format(t=27, v=1.2, d=b.dir))
+    part.shared_rising(c, core_with(c, DECK.format(t=-40, v=1.2, d=c.dir)), 16)
+    part.shared_rising(b, core_with(b, DECK.format(t=27, v=1.2, d=b.dir)), 15)
     assert swept == [(27.0, 1.2, 16), (-40.0, 1.2, 16), (27.0, 1.2, 15)]
 
 
@@ -175,7 +183,7 @@ def test_a_mismatch_sample_sweeps_its_own(tmp_path, monkeypatch):
     monkeypatch.setattr(plant, "StaticDC", FakeDC)
     a = point_env(tmp_path, "sample_1", -40.0, 1.08)
     a.mismatch = True
-    part.shared_rising(a, None, 16, DECK.format(t=-40, v=1.08, d=a.dir))
-    part.shared_rising(a, None, 16, DECK.format(t=-40, v=1.08, d=a.dir))
+    part.shared_rising(a, core_with(a, DECK.format(t=-40, v=1.08, d=a.dir)), 16)
+    part.shared_rising(a, core_with(a, DECK.format(t=-40, v=1.08, d=a.dir)), 16)
     assert swept == [16, 16]
     assert not (tmp_path / "spec" / "shared").exists()

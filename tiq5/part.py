@@ -124,12 +124,12 @@ def shared_trim(env, deck_text, trim_it):
     return _shared(env, trim_key(env, deck_text), trim_it, "trim")
 
 
-def shared_rising(env, core, code, deck_text):
+def shared_rising(env, core, code):
     """The rising half of the static transfer (plant.StaticDC: TRK held, 300 -> 620 mV in 0.1 mV
     steps) of a corner's part at the run's supply and temperature and TRIM code, as (sweep,
     crossings). Swept once in a sign-off run: the trimmed bench at a corner's own point, and the
-    steps, wake and model benches there, read one record, kept under trim_key and the point. A
-    mismatch sample sweeps its own."""
+    steps, wake and model benches there, read one record, kept under trim_key of the core's deck
+    (core.deck_file) and the point. A mismatch sample sweeps its own."""
     def sweep_it():
         up = plant.StaticDC(core, env.vdd, env.temp, code, both=False).up
         return {"sweep": up[0], "crossings": {str(k): v for k, v in up[1].items()}}
@@ -137,7 +137,8 @@ def shared_rising(env, core, code, deck_text):
     if env.mismatch:
         record = sweep_it()
     else:
-        key = f"{trim_key(env, deck_text)}_rising_trim{code}_{env.temp:g}C_{env.vdd:g}V"
+        with open(core.deck_file) as f:
+            key = f"{trim_key(env, f.read())}_rising_trim{code}_{env.temp:g}C_{env.vdd:g}V"
         record = _shared(env, key, sweep_it, "rising sweep")
     return ([tuple(x) for x in record["sweep"]],
             {int(k): v for k, v in record["crossings"].items()})

@@ -339,7 +339,7 @@ def falling_path(hi_mv, lo_mv, centres_mv, window_mv, step_mv, fine_mv, fine_ste
     a centre, the points of the fine_step_mv grid within fine_mv of it, and the two ends, in
     falling order; a stretch between them over long_mv gets the points of the coarse_mv grid
     inside it. Returns (path in mV, the indices of its points on the step_mv grid)."""
-    unit = 0.01                             # mV: both grids are whole multiples of it
+    unit = 0.01                             # mV: every grid is a whole multiple of it
     step, fine = int(round(step_mv / unit)), int(round(fine_step_mv / unit))
     lo_u, hi_u = int(round(lo_mv / unit)), int(round(hi_mv / unit))
     points = {lo_u, hi_u}
